@@ -70,3 +70,12 @@ xr TOP BOT VSS rref
 vi BOT BI 0
 is BI VSS {iref}
 .ends rref_meter
+
+* the four copy pairs and the R_ref meter, as every bench loads the block
+.subckt client_fixture GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB VSS
+xc1 GA GB IOUT1 VDDB VSS client1
+xc2 GA GB IOUT2 VDDB VSS client2
+xc4 GA GB IOUT4 VDDB VSS client4
+xc8 GA GB IOUT8 VDDB VSS client8
+xm VCM RT RB VSS rref_meter
+.ends client_fixture

@@ -13,21 +13,17 @@ xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
 * differential step of 2 mV at 80 us, split about VCM
 vsa VCM GA pwl(0 0 80u 0 80.1u -1m)
 vsb GB VCM pwl(0 0 80u 0 80.1u -1m)
-xc1 GA GB IOUT1 VDDB 0 client1
-xc2 GA GB IOUT2 VDDB 0 client2
-xc4 GA GB IOUT4 VDDB 0 client4
-xc8 GA GB IOUT8 VDDB 0 client8
-xm VCM RT RB 0 rref_meter
+xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control
-save v(VCM) v(IREF) v(xdut.VG0) v(xdut.TAIL) i(vdd) v(RT) v(RB) i(v.xm.vi) i(v.xc1.va) i(v.xc1.vb) i(v.xc2.va) i(v.xc2.vb) i(v.xc4.va) i(v.xc4.vb) i(v.xc8.va) i(v.xc8.vb)
+save v(VCM) v(IREF) v(xdut.VG0) v(xdut.xsplit.TAIL) i(vdd) v(xfix.RT) v(xfix.RB) i(v.xfix.xm.vi) i(v.xfix.xc1.va) i(v.xfix.xc1.vb) i(v.xfix.xc2.va) i(v.xfix.xc2.vb) i(v.xfix.xc4.va) i(v.xfix.xc4.vb) i(v.xfix.xc8.va) i(v.xfix.xc8.vb)
 tran 20n 100u 0 100n uic
-let d1 = i(v.xc1.va) - i(v.xc1.vb)
-let d2 = i(v.xc2.va) - i(v.xc2.vb)
-let d4 = i(v.xc4.va) - i(v.xc4.vb)
-let d8 = i(v.xc8.va) - i(v.xc8.vb)
+let d1 = i(v.xfix.xc1.va) - i(v.xfix.xc1.vb)
+let d2 = i(v.xfix.xc2.va) - i(v.xfix.xc2.vb)
+let d4 = i(v.xfix.xc4.va) - i(v.xfix.xc4.vb)
+let d8 = i(v.xfix.xc8.va) - i(v.xfix.xc8.vb)
 let dsum = d1 + d2 + d4 + d8
-let rr = (v(RT) - v(RB)) / i(v.xm.vi)
+let rr = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 meas tran dpre avg dsum from=75u to=80u
 meas tran dpost avg dsum from=95u to=100u
 meas tran rmeas avg rr from=95u to=100u

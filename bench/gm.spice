@@ -11,34 +11,30 @@ xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
 * GA = VCM + vx, GB = VCM - vx
 vsa GA VCM 0
 eb GB VCM VCM GA 1
-xc1 GA GB IOUT1 VDDB 0 client1
-xc2 GA GB IOUT2 VDDB 0 client2
-xc4 GA GB IOUT4 VDDB 0 client4
-xc8 GA GB IOUT8 VDDB 0 client8
-xm VCM RT RB 0 rref_meter
+xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control
 save all
 op
-let r = (v(RT) - v(RB)) / i(v.xm.vi)
+let r = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 let vdd_vcm = v(VDD) - v(VCM)
-let fa = v(xdut.xcore.FA)
-let fb = v(xdut.xcore.FB)
-let tail = v(xdut.TAIL)
-let slv = v(xdut.SLV)
-let vg0_margin = v(xdut.xcore.FA) - v(xdut.VG0)
-let vbpc = v(xdut.VBPC)
-let vbnc = v(xdut.VBNC)
+let fa = v(xdut.xsplit.xcore.FA)
+let fb = v(xdut.xsplit.xcore.FB)
+let tail = v(xdut.xsplit.TAIL)
+let slv = v(xdut.xsplit.SLV)
+let vg0_margin = v(xdut.xsplit.xcore.FA) - v(xdut.VG0)
+let vbpc = v(xdut.xsplit.VBPC)
+let vbnc = v(xdut.xsplit.VBNC)
 let viref = v(IREF)
-let it_ua = 1e6 * (i(v.xc1.va) + i(v.xc1.vb))
+let it_ua = 1e6 * (i(v.xfix.xc1.va) + i(v.xfix.xc1.vb))
 print r vdd_vcm fa fb tail slv vg0_margin vbpc vbnc viref it_ua
 
 * +-0.5 mV about VCM; even-order terms cancel
 dc vsa -0.5m 0.5m 1m
-let g1 = (i(v.xc1.va) - i(v.xc1.vb))[1] - (i(v.xc1.va) - i(v.xc1.vb))[0]
-let g2 = (i(v.xc2.va) - i(v.xc2.vb))[1] - (i(v.xc2.va) - i(v.xc2.vb))[0]
-let g4 = (i(v.xc4.va) - i(v.xc4.vb))[1] - (i(v.xc4.va) - i(v.xc4.vb))[0]
-let g8 = (i(v.xc8.va) - i(v.xc8.vb))[1] - (i(v.xc8.va) - i(v.xc8.vb))[0]
+let g1 = (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[1] - (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[0]
+let g2 = (i(v.xfix.xc2.va) - i(v.xfix.xc2.vb))[1] - (i(v.xfix.xc2.va) - i(v.xfix.xc2.vb))[0]
+let g4 = (i(v.xfix.xc4.va) - i(v.xfix.xc4.vb))[1] - (i(v.xfix.xc4.va) - i(v.xfix.xc4.vb))[0]
+let g8 = (i(v.xfix.xc8.va) - i(v.xfix.xc8.vb))[1] - (i(v.xfix.xc8.va) - i(v.xfix.xc8.vb))[0]
 let rm = op1.r
 let err_x1_pct = 100 * (g1 / 2m * rm / 1 - 1)
 let err_x2_pct = 100 * (g2 / 2m * rm / 2 - 1)

@@ -10,10 +10,7 @@ vddb VDDB 0 pwl(0 0 1u {vdd})
 xref IREF VDDR 0 chip_ref
 xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
 
-xc1 VCM VCM IOUT1 VDDB 0 client1
-xc2 VCM VCM IOUT2 VDDB 0 client2
-xc4 VCM VCM IOUT4 VDDB 0 client4
-xc8 VCM VCM IOUT8 VDDB 0 client8
+xfix VCM VCM VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control
 save i(vdd) i(vddr) v(VCM)

@@ -24,25 +24,21 @@ xsp xdut.VG0 GP VF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * every client gate on VCM; the reference run steps them by 2 mV at 150 us
 vsa VCM GA pwl(0 0 150u 0 150.1u -1m)
 vsb GB VCM pwl(0 0 150u 0 150.1u -1m)
-xc1 GA GB IOUT1 VDDB 0 client1
-xc2 GA GB IOUT2 VDDB 0 client2
-xc4 GA GB IOUT4 VDDB 0 client4
-xc8 GA GB IOUT8 VDDB 0 client8
-xm VCM RT RB 0 rref_meter
+xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(VCM) v(xdut.VG0) v(RT) v(RB) i(v.xm.vi) i(v.xc1.va) i(v.xc1.vb) i(v.xc2.va) i(v.xc2.vb) i(v.xc4.va) i(v.xc4.vb) i(v.xc8.va) i(v.xc8.vb)
+save v(VCM) v(xdut.VG0) v(xfix.RT) v(xfix.RB) i(v.xfix.xm.vi) i(v.xfix.xc1.va) i(v.xfix.xc1.vb) i(v.xfix.xc2.va) i(v.xfix.xc2.vb) i(v.xfix.xc4.va) i(v.xfix.xc4.vb) i(v.xfix.xc8.va) i(v.xfix.xc8.vb)
 
 * reference: plain power-up in 1 us, gm checked at the end
 tran 20n 170u 0 100n uic
-let i1 = i(v.xc1.va) + i(v.xc1.vb)
-let i2 = i(v.xc2.va) + i(v.xc2.vb)
-let i4 = i(v.xc4.va) + i(v.xc4.vb)
-let i8 = i(v.xc8.va) + i(v.xc8.vb)
-let dsum = i(v.xc1.va) - i(v.xc1.vb) + i(v.xc2.va) - i(v.xc2.vb) + i(v.xc4.va) - i(v.xc4.vb) + i(v.xc8.va) - i(v.xc8.vb)
-let rr = (v(RT) - v(RB)) / i(v.xm.vi)
+let i1 = i(v.xfix.xc1.va) + i(v.xfix.xc1.vb)
+let i2 = i(v.xfix.xc2.va) + i(v.xfix.xc2.vb)
+let i4 = i(v.xfix.xc4.va) + i(v.xfix.xc4.vb)
+let i8 = i(v.xfix.xc8.va) + i(v.xfix.xc8.vb)
+let dsum = i(v.xfix.xc1.va) - i(v.xfix.xc1.vb) + i(v.xfix.xc2.va) - i(v.xfix.xc2.vb) + i(v.xfix.xc4.va) - i(v.xfix.xc4.vb) + i(v.xfix.xc8.va) - i(v.xfix.xc8.vb)
+let rr = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 meas tran dpre avg dsum from=140u to=150u
 meas tran dpost avg dsum from=160u to=170u
 meas tran rref avg rr from=160u to=170u
@@ -54,10 +50,10 @@ wrdata startup_ref.txt i1 i2 i4 i8
 alterparam forced=1
 reset
 tran 20n $&tstop 0 100n uic
-let i1 = i(v.xc1.va) + i(v.xc1.vb)
-let i2 = i(v.xc2.va) + i(v.xc2.vb)
-let i4 = i(v.xc4.va) + i(v.xc4.vb)
-let i8 = i(v.xc8.va) + i(v.xc8.vb)
+let i1 = i(v.xfix.xc1.va) + i(v.xfix.xc1.vb)
+let i2 = i(v.xfix.xc2.va) + i(v.xfix.xc2.vb)
+let i4 = i(v.xfix.xc4.va) + i(v.xfix.xc4.vb)
+let i8 = i(v.xfix.xc8.va) + i(v.xfix.xc8.vb)
 wrdata startup_run.txt i1 i2 i4 i8
 .endc
 .end

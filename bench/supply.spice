@@ -12,11 +12,7 @@ xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
 
 vsa GA VCM 0
 eb GB VCM VCM GA 1
-xc1 GA GB IOUT1 VDDB 0 client1
-xc2 GA GB IOUT2 VDDB 0 client2
-xc4 GA GB IOUT4 VDDB 0 client4
-xc8 GA GB IOUT8 VDDB 0 client8
-xm VCM RT RB 0 rref_meter
+xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control
 save all
@@ -25,23 +21,23 @@ save all
 alterparam vblock=1.62
 reset
 op
-let rlow = (v(RT) - v(RB)) / i(v.xm.vi)
+let rlow = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 dc vsa -0.5m 0.5m 1m
-let lo1 = (i(v.xc1.va) - i(v.xc1.vb))[1] - (i(v.xc1.va) - i(v.xc1.vb))[0]
-let lo2 = (i(v.xc2.va) - i(v.xc2.vb))[1] - (i(v.xc2.va) - i(v.xc2.vb))[0]
-let lo4 = (i(v.xc4.va) - i(v.xc4.vb))[1] - (i(v.xc4.va) - i(v.xc4.vb))[0]
-let lo8 = (i(v.xc8.va) - i(v.xc8.vb))[1] - (i(v.xc8.va) - i(v.xc8.vb))[0]
+let lo1 = (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[1] - (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[0]
+let lo2 = (i(v.xfix.xc2.va) - i(v.xfix.xc2.vb))[1] - (i(v.xfix.xc2.va) - i(v.xfix.xc2.vb))[0]
+let lo4 = (i(v.xfix.xc4.va) - i(v.xfix.xc4.vb))[1] - (i(v.xfix.xc4.va) - i(v.xfix.xc4.vb))[0]
+let lo8 = (i(v.xfix.xc8.va) - i(v.xfix.xc8.vb))[1] - (i(v.xfix.xc8.va) - i(v.xfix.xc8.vb))[0]
 
 * high supply
 alterparam vblock=1.98
 reset
 op
-let rhigh = (v(RT) - v(RB)) / i(v.xm.vi)
+let rhigh = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 dc vsa -0.5m 0.5m 1m
-let hi1 = (i(v.xc1.va) - i(v.xc1.vb))[1] - (i(v.xc1.va) - i(v.xc1.vb))[0]
-let hi2 = (i(v.xc2.va) - i(v.xc2.vb))[1] - (i(v.xc2.va) - i(v.xc2.vb))[0]
-let hi4 = (i(v.xc4.va) - i(v.xc4.vb))[1] - (i(v.xc4.va) - i(v.xc4.vb))[0]
-let hi8 = (i(v.xc8.va) - i(v.xc8.vb))[1] - (i(v.xc8.va) - i(v.xc8.vb))[0]
+let hi1 = (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[1] - (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[0]
+let hi2 = (i(v.xfix.xc2.va) - i(v.xfix.xc2.vb))[1] - (i(v.xfix.xc2.va) - i(v.xfix.xc2.vb))[0]
+let hi4 = (i(v.xfix.xc4.va) - i(v.xfix.xc4.vb))[1] - (i(v.xfix.xc4.va) - i(v.xfix.xc4.vb))[0]
+let hi8 = (i(v.xfix.xc8.va) - i(v.xfix.xc8.vb))[1] - (i(v.xfix.xc8.va) - i(v.xfix.xc8.vb))[0]
 
 let vdd_low = op1.v(VDD)
 let vdd_high = op2.v(VDD)

@@ -45,9 +45,10 @@ passes in the last ``signoff run`` on the schematic; pending items are in
      - A probe at the tail gate alone leaves a slave loop closed and reads
        no phase margin.
      - medium
-     - The loop bench wires the leaf cells itself and puts the Tian probe
-       between the summer output and the whole VG0 net, slave units
-       included.
+     - The top level is wired once, in ``cgm_bias_split``, with the summer
+       output (SUM) and the VG0 net on ports of their own. ``cgm_bias``
+       joins them, and the loop bench puts the Tian probe between them, so
+       the whole VG0 net is on the load side, slave units included.
      - ``loop_pm``
    * - 5
      - Curvature under-budgeted: ss_cold, res high, Iref 2.4 uA gives +2.7 to

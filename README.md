@@ -34,7 +34,7 @@ N replica units, so the client's gm is N/R_ref.
 The blocks are hand-written SPICE subcircuits in `cells/`: `cgm_core`
 (replica pair, R_ref, Iref mirror and sinks, folding sources, cascodes,
 summer mirror, collapse clamp), `rref`, `casc_bias`, `cm_bias`, `out_bank`,
-and the wiring-only top level `cgm_bias`. The design is explained in
+and the wiring-only top levels `cgm_bias_split` and `cgm_bias`. The design is explained in
 `doc/`, with the review of the plan in `doc/design_review.rst` and the
 failures met on the way in `doc/notes.md`.
 

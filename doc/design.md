@@ -61,17 +61,21 @@ while the slave diode catches up.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `bench/`; the clients, the chip's
-reference (a kit PMOS mirror on the same supply, fed by a behavioural sink)
-and the R_ref meter are in
-`bench/fixtures.spice`.
+Each bench is a plain ngspice deck in `bench/`. The fixtures are in
+`bench/fixtures.spice`. Every bench loads the block with `client_fixture`,
+which holds the four copy pairs (their gates GA and GB are ports) and the
+R_ref meter. The chip's reference is a kit PMOS mirror on the same supply,
+fed by a behavioural sink. The decks include `cells/cgm_bias.spice`, whose
+`cgm_bias_split` carries the summer output (SUM) and the VG0 net on separate
+ports. `cgm_bias` ties them together, and the loop bench opens them with
+its Tian probe.
 
 | Bench | Analysis | Figures |
 |---|---|---|
 | function | power-up transient, then a 2 mV differential step on all four copy pairs | gm_err_pct, gmr_x1 .. gmr_x8 |
 | gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, headroom nodes |
 | supply | the same at 1.62 and 1.98 V | change_x1_pct .. change_x8_pct |
-| loop | AC with a Tian probe between the summer output and the whole VG0 net | pm_deg, crossover_hz, gain_margin_db |
+| loop | AC with a Tian probe between SUM and the whole VG0 net | pm_deg, crossover_hz, gain_margin_db |
 | startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, ref_gm_err_pct |
 | idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua |
 
