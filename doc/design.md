@@ -76,10 +76,29 @@ its Tian probe.
 | gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, headroom nodes |
 | supply | the same at 1.62 and 1.98 V | change_x1_pct .. change_x8_pct |
 | loop | AC with a Tian probe between SUM and the whole VG0 net | pm_deg, crossover_hz, gain_margin_db |
-| startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, ref_gm_err_pct |
+| startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, ref_gm_err_pct, switch_leak_pa, hold_error_mv |
 | idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua |
 
 R_ref is read on a bench copy of `rref` at VCM's common mode and Iref, with
 its own mismatch draw, as a client's load resistor would have. The loop and
 start-up figures are computed by `bench/measure.py`, which has its own tests
 in `tests/test_measure.py`.
+
+### Start-up bench
+
+The reference run is a plain power-up in 1 us. Its final currents are the
+average of the last 17 us, and its gm x R is read from a 2 mV step at
+150 us.
+
+The forced run holds VG0 at rail x VDD through the row's ramp with a kit
+transmission gate (8/1 nfet_01v8 and 16/1 pfet_01v8) and releases it with
+10 ns edges. The switch stays open for the whole reference run, with its
+far side at rail x VDD. While open, its gates sit 0.3 V beyond the rails.
+We need both the overdrive and the long channels because the first switch
+(0.15 um, PMOS gate at 2 V) leaked 25 nA into VG0 at ff_hot with its far
+side at VDD, and the reference run's gm error then read -1.14 % for rail 0
+and +1.34 % for rail 1. The bench prints the current the switch draws from
+VG0 between 100 and 150 us (switch_leak_pa, at most 1.6 pA, at ff_hot)
+and how far VG0 sits from its forced value at the end of the ramp
+(hold_error_mv, down to -63 mV at VDD after a 1 ms ramp, where the first
+switch gave -67 mV).
