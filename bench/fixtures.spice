@@ -1,9 +1,11 @@
 * bench fixtures: clients, the chip's reference, the R_ref meter
 
-* one replica unit a side
+* one replica unit a side, fingered as the replica is drawn
 .subckt pair_unit DA DB GA GB S VSS
-xa DA GA S VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xb DB GB S VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa1 DA GA S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2 DA GA S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb1 DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb2 DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends pair_unit
 
 * loads: 0.25 V of swing at N x 5.2 uA a side; the next stage is a pair of N units
@@ -79,3 +81,21 @@ xc4 GA GB IOUT4 VDDB VSS client4
 xc8 GA GB IOUT8 VDDB VSS client8
 xm VCM RT RB VSS rref_meter
 .ends client_fixture
+
+* VDSsat probes: a kit device with the gate and source voltages of a device in the block,
+* copied through controlled sources so the block sees no load, its body on the same net (a
+* junction's leakage only) and its drain 1 V into saturation; the bench reads the model's
+* VDSAT from it
+.subckt vdsat_n G S B w=1 l=1
+eg gate 0 G 0 1
+es source 0 S 0 1
+vd drain source 1
+xm drain gate source B sky130_fd_pr__nfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends vdsat_n
+
+.subckt vdsat_p G S B w=1 l=1
+eg gate 0 G 0 1
+es source 0 S 0 1
+vd source drain 1
+xm drain gate source B sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends vdsat_p

@@ -1,5 +1,10 @@
 * cgm_bias function: power-up, then a 2 mV differential step on all copy pairs
 .param iref=2u
+* 92.5 ns: no event time of the deck is a whole number of steps, which once left ngspice a
+* 4e-16 s step before a breakpoint and stopped the run (timestep too small)
+.param step_limit=92.5n
+.csparam step_full={step_limit}
+.csparam step_half={step_limit/2}
 .include cells/cgm_bias.spice
 .include bench/fixtures.spice
 
@@ -17,7 +22,20 @@ xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control
 save v(VCM) v(IREF) v(xdut.VG0) v(xdut.xsplit.TAIL) i(vdd) v(xfix.RT) v(xfix.RB) i(v.xfix.xm.vi) i(v.xfix.xc1.va) i(v.xfix.xc1.vb) i(v.xfix.xc2.va) i(v.xfix.xc2.vb) i(v.xfix.xc4.va) i(v.xfix.xc4.vb) i(v.xfix.xc8.va) i(v.xfix.xc8.vb)
-tran 20n 100u 0 100n uic
+
+* full step, for the step check only
+tran 20n 100u 0 $&step_full uic
+let dsum = i(v.xfix.xc1.va) - i(v.xfix.xc1.vb) + i(v.xfix.xc2.va) - i(v.xfix.xc2.vb) + i(v.xfix.xc4.va) - i(v.xfix.xc4.vb) + i(v.xfix.xc8.va) - i(v.xfix.xc8.vb)
+let rr = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
+meas tran dpre avg dsum from=75u to=80u
+meas tran dpost avg dsum from=95u to=100u
+meas tran rmeas avg rr from=95u to=100u
+let full_step_gm_err_pct = 100 * ((dpost - dpre) / 2m * rmeas / 15 - 1)
+print full_step_gm_err_pct
+
+* half step: the bench's figures
+reset
+tran 20n 100u 0 $&step_half uic
 let d1 = i(v.xfix.xc1.va) - i(v.xfix.xc1.vb)
 let d2 = i(v.xfix.xc2.va) - i(v.xfix.xc2.vb)
 let d4 = i(v.xfix.xc4.va) - i(v.xfix.xc4.vb)

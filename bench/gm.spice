@@ -13,6 +13,24 @@ vsa GA VCM 0
 eb GB VCM VCM GA 1
 xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
+* VDSsat of each matched group in the core, read on probes because the drawn core's devices
+* lose their names in extraction; the folding units are probed at the diode's source node,
+* since every unit carries the same current
+xhpa VCM xdut.xsplit.TAIL 0 vdsat_n w=8 l=16
+xhpb xdut.xsplit.xcore.GB xdut.xsplit.TAIL 0 vdsat_n w=8 l=16
+xhsu xdut.xsplit.SLV xdut.xsplit.xcore.psd VDD vdsat_p w=16 l=8
+xhca xdut.xsplit.VBPC xdut.xsplit.xcore.FA xdut.xsplit.xcore.FA vdsat_p w=10 l=1
+xhcb xdut.xsplit.VBPC xdut.xsplit.xcore.FB xdut.xsplit.xcore.FB vdsat_p w=10 l=1
+xhsr IREF xdut.xsplit.xcore.nr2 0 vdsat_n w=7 l=14
+xhsf IREF xdut.xsplit.xcore.nf2 0 vdsat_n w=7 l=14
+xhmi xdut.xsplit.xcore.MB xdut.xsplit.xcore.nm2 0 vdsat_n w=7 l=14
+xhmo xdut.xsplit.xcore.MB xdut.xsplit.xcore.nm5 0 vdsat_n w=7 l=14
+xhsq IREF xdut.xsplit.xcore.nq1 0 vdsat_n w=5.25 l=14
+xhkr xdut.xsplit.VBNC xdut.xsplit.xcore.nr1 0 vdsat_n w=3 l=1
+xhkf xdut.xsplit.VBNC xdut.xsplit.xcore.nf1 0 vdsat_n w=3 l=1
+xhki xdut.xsplit.VBNC xdut.xsplit.xcore.nm1 0 vdsat_n w=3 l=1
+xhko xdut.xsplit.VBNC xdut.xsplit.xcore.nm4 0 vdsat_n w=3 l=1
+
 .control
 save all
 op
@@ -28,6 +46,50 @@ let vbnc = v(xdut.xsplit.VBNC)
 let viref = v(IREF)
 let it_ua = 1e6 * (i(v.xfix.xc1.va) + i(v.xfix.xc1.vb))
 print r vdd_vcm fa fb tail slv vg0_margin vbpc vbnc viref it_ua
+
+* headroom: VDS - VDSsat of the tightest device in each matched group, in V
+let pair_a = v(xdut.xsplit.xcore.FA) - v(xdut.xsplit.TAIL) - abs(@m.xhpa.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let pair_b = v(xdut.xsplit.xcore.FB) - v(xdut.xsplit.TAIL) - abs(@m.xhpb.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let source_a = v(xdut.xsplit.xcore.psd) - v(xdut.xsplit.xcore.FA) - abs(@m.xhsu.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let source_b = v(xdut.xsplit.xcore.psd) - v(xdut.xsplit.xcore.FB) - abs(@m.xhsu.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode_a = v(xdut.xsplit.xcore.FA) - v(xdut.VG0) - abs(@m.xhca.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode_b = v(xdut.xsplit.xcore.FB) - v(xdut.xsplit.xcore.MB) - abs(@m.xhcb.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sink_r = v(xdut.xsplit.xcore.nr1) - v(xdut.xsplit.xcore.nr2) - abs(@m.xhsr.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_f = v(xdut.xsplit.xcore.nf1) - v(xdut.xsplit.xcore.nf2) - abs(@m.xhsf.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_q = v(xdut.xsplit.SLV) - v(xdut.xsplit.xcore.nq1) - abs(@m.xhsq.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let mirror_in = v(xdut.xsplit.xcore.nm1) - v(xdut.xsplit.xcore.nm2) - abs(@m.xhmi.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let mirror_out = v(xdut.xsplit.xcore.nm4) - v(xdut.xsplit.xcore.nm5) - abs(@m.xhmo.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let ncas_r = v(xdut.xsplit.xcore.GB) - v(xdut.xsplit.xcore.nr1) - abs(@m.xhkr.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let ncas_f = v(xdut.xsplit.xcore.FB) - v(xdut.xsplit.xcore.nf1) - abs(@m.xhkf.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let ncas_i = v(xdut.xsplit.xcore.MB) - v(xdut.xsplit.xcore.nm1) - abs(@m.xhki.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let ncas_o = v(xdut.VG0) - v(xdut.xsplit.xcore.nm4) - abs(@m.xhko.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let bank_tail = @m.xdut.xsplit.xbank.xt.xq1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xt.xq1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let bank_tail_c = @m.xdut.xsplit.xbank.xt.xq1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xt.xq1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let bank_out = @m.xdut.xsplit.xbank.xo1.xq1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xo1.xq1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let bank_out_c = @m.xdut.xsplit.xbank.xo1.xq1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xo1.xq1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let slave_fold = @m.xdut.xsplit.xbank.xs1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xs1.msky130_fd_pr__nfet_01v8[vdsat]
+let slave_cm = @m.xdut.xsplit.xbank.xs2.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xs2.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let feed_slaved = abs(@m.xdut.xsplit.xcm.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcm.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let feed_iref = abs(@m.xdut.xsplit.xcm.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcm.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+compose h_pair values $&pair_a $&pair_b
+compose h_sources values $&source_a $&source_b
+compose h_cascodes values $&cascode_a $&cascode_b
+compose h_sinks values $&sink_r $&sink_f $&sink_q
+compose h_mirror values $&mirror_in $&mirror_out
+compose h_ncascodes values $&ncas_r $&ncas_f $&ncas_i $&ncas_o
+compose h_bank values $&bank_tail $&bank_tail_c $&bank_out $&bank_out_c
+compose h_slaves values $&slave_fold $&slave_cm
+compose h_feeds values $&feed_slaved $&feed_iref
+let headroom_pair = vecmin(h_pair)
+let headroom_sources = vecmin(h_sources)
+let headroom_cascodes = vecmin(h_cascodes)
+let headroom_sinks = vecmin(h_sinks)
+let headroom_mirror = vecmin(h_mirror)
+let headroom_ncascodes = vecmin(h_ncascodes)
+let headroom_bank = vecmin(h_bank)
+let headroom_slaves = vecmin(h_slaves)
+let headroom_feeds = vecmin(h_feeds)
+print headroom_pair headroom_sources headroom_cascodes headroom_sinks headroom_mirror headroom_ncascodes headroom_bank headroom_slaves headroom_feeds
 
 * +-0.5 mV about VCM; even-order terms cancel
 dc vsa -0.5m 0.5m 1m

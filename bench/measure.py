@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Loop and start-up figures of cgm_bias from ngspice wrdata files."""
+"""Loop, start-up and step-check figures of cgm_bias from ngspice output files."""
 
 import math
+import re
 import sys
 
 import numpy as np
@@ -11,7 +12,11 @@ import numpy as np
 SETTLE_DELAY_S = 20e-6
 SETTLE_SPAN_S = 50e-6
 REFERENCE_SHARE = 0.1
+RIPPLE_SPAN_S = 20e-6
 OUTPUTS = ("x1", "x2", "x4", "x8")
+
+# A figure passes the step check when halving the step moves it by at most this share of its margin to the limit.
+STEP_SHARE = 0.1
 
 # Printed when the phase stays above -180 degrees until |T| is below GAIN_FLOOR, that is a margin of more than 60 dB.
 GAIN_FLOOR = 1e-3
@@ -148,23 +153,31 @@ def read_currents(path):
     return read_wrdata(path, "time", 1 + len(OUTPUTS))[1]
 
 
-def window_from(data, start):
-    """Rows of data from time start on, with a first row interpolated at start."""
+def window(data, start, end=None):
+    """Rows of data from time start on, or from start to end, with rows interpolated at the edges."""
     time = data[:, 0]
-    first = [start] + [np.interp(start, time, data[:, column]) for column in range(1, data.shape[1])]
-    return np.vstack((first, data[time > start]))
+
+    def row_at(moment):
+        return [moment] + [np.interp(moment, time, data[:, column]) for column in range(1, data.shape[1])]
+
+    if end is None:
+        return np.vstack((row_at(start), data[time > start]))
+    return np.vstack((row_at(start), data[(time > start) & (time < end)], row_at(end)))
+
+
+def time_average(rows):
+    span = rows[-1, 0] - rows[0, 0]
+    if span <= 0:
+        raise MeasureError("an averaging window has no length")
+
+    # Weight by time, since ngspice crowds its steps where the circuit moves.
+    steps = np.diff(rows[:, 0])[:, None]
+    return np.sum(steps * (rows[1:, 1:] + rows[:-1, 1:]) / 2, axis=0) / span
 
 
 def final_values(reference):
     time = reference[:, 0]
-    tail = window_from(reference, time[-1] - REFERENCE_SHARE * (time[-1] - time[0]))
-    span = tail[-1, 0] - tail[0, 0]
-    if span <= 0:
-        raise MeasureError("the reference run has no length")
-
-    # Weight by time, since ngspice crowds its steps where the circuit moves.
-    steps = np.diff(tail[:, 0])[:, None]
-    return np.sum(steps * (tail[1:, 1:] + tail[:-1, 1:]) / 2, axis=0) / span
+    return time_average(window(reference, time[-1] - REFERENCE_SHARE * (time[-1] - time[0])))
 
 
 def settle_error(reference, forced, ramp_end):
@@ -186,18 +199,99 @@ def settle_error(reference, forced, ramp_end):
         raise MeasureError(f"the forced run ends at {time[-1]:.4g} s, before {start + SETTLE_SPAN_S:.4g} s")
 
     figures = {}
-    settled = window_from(forced, start)[:, 1:]
+    settled = window(forced, start)[:, 1:]
     for column, name in enumerate(OUTPUTS):
         figures[f"settle_{name}_pct"] = 100 * np.max(np.abs(settled[:, column] - final[column])) / abs(final[column])
 
     # Overshoot counts away from zero, so outputs read as negative currents are judged alike.
-    after = window_from(forced, ramp_end)[:, 1:]
+    after = window(forced, ramp_end)[:, 1:]
     figures["overshoot_pct"] = max(0.0, float(np.max(100 * (after - final) / final)))
     return figures
 
 
-def measure_settle(reference_path, forced_path, ramp_end):
-    return settle_error(read_currents(reference_path), read_currents(forced_path), ramp_end)
+def measure_settle(reference_path, forced_path, half_path, ramp_end, limit):
+    """Settle figures of the run at half the step, and their step check against the full-step run."""
+    reference = read_currents(reference_path)
+    full = settle_error(reference, read_currents(forced_path), ramp_end)
+    half = settle_error(reference, read_currents(half_path), ramp_end)
+    names = [f"settle_{name}_pct" for name in OUTPUTS]
+    return {**half, "step_ratio": max(step_ratio(full[name], half[name], high=limit) for name in names)}
+
+
+# Steady-state ripple
+
+def ripple(reference, end):
+    """Peak-to-peak of each output over RIPPLE_SPAN_S before end, in percent of its mean."""
+    start = end - RIPPLE_SPAN_S
+    time = reference[:, 0]
+    if start < time[0]:
+        raise MeasureError(f"the ripple window starts at {start:.4g} s, before the reference run at {time[0]:.4g} s")
+    # Allow 1 ps for the rounding of the printed times
+    if time[-1] < end - 1e-12:
+        raise MeasureError(f"the reference run ends at {time[-1]:.4g} s, before the ripple window ends at {end:.4g} s")
+
+    quiet = window(reference, start, end)
+    mean = time_average(quiet)
+    figures = {}
+    for column, name in enumerate(OUTPUTS):
+        if mean[column] == 0:
+            raise MeasureError(f"the mean of {name} over the ripple window is zero")
+        swing = np.max(quiet[:, column + 1]) - np.min(quiet[:, column + 1])
+        figures[f"ripple_{name}_pct"] = 100 * swing / abs(mean[column])
+    return figures
+
+
+def measure_ripple(reference_path, end):
+    return ripple(read_currents(reference_path), end)
+
+
+# Step check
+
+def step_ratio(full, half, low=None, high=None):
+    """How far halving the step moved a figure, in units of STEP_SHARE of its margin to the nearer limit.
+
+    At most 1 passes. With no margin left (half on or beyond a limit) the figure can't be confirmed,
+    so the ratio is infinite and fails.
+    """
+    margins = []
+    if high is not None:
+        margins.append(high - half)
+    if low is not None:
+        margins.append(half - low)
+    if not margins:
+        raise MeasureError("a step check needs a lower or an upper limit")
+    margin = min(margins)
+    if not margin > 0:
+        return math.inf
+    return abs(full - half) / (STEP_SHARE * margin)
+
+
+def read_figure(path, name):
+    """The one value printed as 'name = number' in a log."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+
+    found = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {name} is printed {len(found)} times, where once was expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} = {found[0]} is not a finite number")
+    return value
+
+
+def measure_step(log_path, name, low, high):
+    """Step check of a figure that the deck prints twice: as full_step_NAME at its step, as NAME at half of it."""
+    full = read_figure(log_path, f"full_step_{name}")
+    return {"step_ratio": step_ratio(full, read_figure(log_path, name), low, high)}
 
 
 # Command line
@@ -205,7 +299,7 @@ def measure_settle(reference_path, forced_path, ramp_end):
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def seconds(text):
+def seconds(text, label):
     """A time in seconds, as a plain number or with a SPICE scale suffix (1u, 1m)."""
     body = text.strip().lower().rstrip("s")
     scale = 1.0
@@ -218,24 +312,56 @@ def seconds(text):
     except ValueError:
         value = math.nan
     if not math.isfinite(value) or value < 0:
-        raise MeasureError(f"RAMP_END_S '{text}' is not a time in seconds")
+        raise MeasureError(f"{label} '{text}' is not a time in seconds")
     return value
 
 
+def number(text, label, optional=False):
+    if optional and text == "none":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise MeasureError(f"{label} '{text}' is not a number" + (" or none" if optional else ""))
+    return value
+
+
+USAGE = """usage: measure.py loop FILE_V FILE_I
+       measure.py settle REF_FILE RUN_FILE HALF_FILE RAMP_END_S LIMIT_PCT
+       measure.py ripple REF_FILE END_S
+       measure.py step LOG_FILE FIGURE MIN MAX      (MIN or MAX may be none)"""
+
+ARGUMENTS = {"loop": 2, "settle": 5, "ripple": 2, "step": 4}
+
+
 def main(argv):
-    if not (len(argv) == 4 and argv[1] == "loop" or len(argv) == 5 and argv[1] == "settle"):
-        print("usage: measure.py loop FILE_V FILE_I\n"
-              "       measure.py settle REF_FILE RUN_FILE RAMP_END_S", file=sys.stderr)
+    if len(argv) < 2 or ARGUMENTS.get(argv[1]) != len(argv) - 2:
+        print(USAGE, file=sys.stderr)
         return 2
 
+    command, arguments = argv[1], argv[2:]
     try:
-        if argv[1] == "loop":
-            figures = measure_loop(argv[2], argv[3])
+        if command == "loop":
+            figures = measure_loop(*arguments)
+        elif command == "settle":
+            figures = measure_settle(*arguments[:3], seconds(arguments[3], "RAMP_END_S"), number(arguments[4], "LIMIT_PCT"))
+        elif command == "ripple":
+            figures = measure_ripple(arguments[0], seconds(arguments[1], "END_S"))
         else:
-            figures = measure_settle(argv[2], argv[3], seconds(argv[4]))
+            low, high = number(arguments[2], "MIN", optional=True), number(arguments[3], "MAX", optional=True)
+            if low is not None and high is not None and low >= high:
+                raise MeasureError(f"MIN {low:g} is not below MAX {high:g}")
+            figures = measure_step(arguments[0], arguments[1], low, high)
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
+
+    # An infinite step ratio is printed as inf, which signoff reads as no value, so its row fails.
+    for name, value in figures.items():
+        if not (isinstance(value, int) or math.isfinite(value)):
+            print(f"measure.py: {name} is {value}: the figure at half the step has no margin to its limit", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0

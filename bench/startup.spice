@@ -3,10 +3,16 @@
 .param ramp=1u
 .param rail=0
 .param forced=0
+* Step limits, converged by halving down to 2.5 ns (doc/notes.md). No event time of the deck
+* is a whole number of steps: a 40 ns limit once landed 4e-16 s short of the 1 ms ramp's end,
+* and ngspice stopped on the step that was left (timestep too small).
+.param step_limit={ramp < 10u ? 18.5n : 92.5n}
 .param tramp={forced*ramp+(1-forced)*1u}
 .csparam tstop={ramp+120u}
 .csparam ramp_end={ramp}
 .csparam rail_volts={rail*vdd}
+.csparam step_full={step_limit}
+.csparam step_half={step_limit/2}
 .include cells/cgm_bias.spice
 .include bench/fixtures.spice
 
@@ -42,7 +48,7 @@ set wr_vecnames
 save v(VCM) v(xdut.VG0) i(vsw) v(xfix.RT) v(xfix.RB) i(v.xfix.xm.vi) i(v.xfix.xc1.va) i(v.xfix.xc1.vb) i(v.xfix.xc2.va) i(v.xfix.xc2.vb) i(v.xfix.xc4.va) i(v.xfix.xc4.vb) i(v.xfix.xc8.va) i(v.xfix.xc8.vb)
 
 * reference: plain power-up in 1 us, gm checked at the end
-tran 20n 170u 0 100n uic
+tran 20n 170u 0 $&step_full uic
 let i1 = i(v.xfix.xc1.va) + i(v.xfix.xc1.vb)
 let i2 = i(v.xfix.xc2.va) + i(v.xfix.xc2.vb)
 let i4 = i(v.xfix.xc4.va) + i(v.xfix.xc4.vb)
@@ -58,10 +64,19 @@ let switch_leak_pa = 1e12 * abs(switch_leak)
 print ref_gm_err_pct switch_leak_pa
 wrdata startup_ref.txt i1 i2 i4 i8
 
-* forced: the row's ramp and rail
+* forced: the row's ramp and rail, at the step limit for the step check
 alterparam forced=1
 reset
-tran 20n $&tstop 0 100n uic
+tran 20n $&tstop 0 $&step_full uic
+let i1 = i(v.xfix.xc1.va) + i(v.xfix.xc1.vb)
+let i2 = i(v.xfix.xc2.va) + i(v.xfix.xc2.vb)
+let i4 = i(v.xfix.xc4.va) + i(v.xfix.xc4.vb)
+let i8 = i(v.xfix.xc8.va) + i(v.xfix.xc8.vb)
+wrdata startup_run.txt i1 i2 i4 i8
+
+* the same at half the step; its settle figures are the bench's
+reset
+tran 20n $&tstop 0 $&step_half uic
 meas tran held find v(xdut.VG0) at=$&ramp_end
 let hold_error_mv = 1000 * (held - rail_volts)
 print hold_error_mv
@@ -69,6 +84,6 @@ let i1 = i(v.xfix.xc1.va) + i(v.xfix.xc1.vb)
 let i2 = i(v.xfix.xc2.va) + i(v.xfix.xc2.vb)
 let i4 = i(v.xfix.xc4.va) + i(v.xfix.xc4.vb)
 let i8 = i(v.xfix.xc8.va) + i(v.xfix.xc8.vb)
-wrdata startup_run.txt i1 i2 i4 i8
+wrdata startup_half.txt i1 i2 i4 i8
 .endc
 .end

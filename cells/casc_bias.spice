@@ -1,21 +1,28 @@
 * casc_bias: cascode and source gate voltages from Iref
-.subckt casc_bias NREF VBNC VBPC VBP VDD VSS
+.subckt casc_bias NREF VBNT VBNC VBPC VBP VDD VSS
 
-* VBP, the plain Iref diode for sourcing copies
-* 2/2 lvt, fed by a 3.5/14 copy of the Iref sinks' density
-xm1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 VBP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=14 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* VBP, the lvt diode that sourcing copies mirror
+* 4/1 at Iref/2, fed by a 1.75/14 copy of the Iref unit's density
+xm1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 VBP NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=14 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 
-* VBNC
-* 1/8 diode at Iref sits 0.3 V above a cascode's VGS and tracks the sinks' VDSsat with Iref
-xm3 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBNC, the Iref cascodes' gate
+* 0.5/12 diode at Iref/2, strongly inverted: the sinks get about 0.26 V and follow their VDSsat with Iref
+xm3 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* VBPC
-* 1/4 lvt diode at Iref: the folding nodes sit about 0.5 V under VDD
-xm5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6 VBPC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=14 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* VBNT, the bank cascodes' gate
+* 1/13 diode at Iref/2: the bank's 7/3.5 devices get 0.2 to 0.3 V at every corner
+xm8 VBNT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 VBNT VBNT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBPC, the PMOS cascodes' gate
+* 0.5/5 lvt diode at Iref/2 puts FA and FB 0.55 to 0.6 V under VDD, where the folding
+* sources and the cascodes both keep 0.06 V of margin at every corner
+xm5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm6 VBPC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=14 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 
 * wire loads (estimated)
 cw1 VBPC VSS 20f
+cw2 VBNT VSS 20f
 .ends casc_bias

@@ -2,10 +2,10 @@
 
 * SUM is the summer output and VG0 the bank's gate net, kept apart for the loop bench
 .subckt cgm_bias_split IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 SUM VG0 VDD VSS
-xcore IREF VCM SUM TAIL SLV VBNC VBPC VBP VDD VSS cgm_core
-xbias IREF VBNC VBPC VBP VDD VSS casc_bias
+xcore IREF VCM SUM TAIL SLV CMS VBNC VBPC VBP VDD VSS cgm_core
+xbias IREF VBNT VBNC VBPC VBP VDD VSS casc_bias
 xcm CMS VBP IREF VCM VDD VSS cm_bias
-xbank VG0 VBNC TAIL IOUT1 IOUT2 IOUT4 IOUT8 SLV CMS VSS out_bank
+xbank VG0 VBNT TAIL IOUT1 IOUT2 IOUT4 IOUT8 SLV CMS VSS out_bank
 .ends cgm_bias_split
 
 .subckt cgm_bias IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD VSS

@@ -1,19 +1,21 @@
-* cgm_core: replica pair, R_ref, folded-cascode summer, Iref mirror, clamp
-.subckt cgm_core IREF VCM VG0 TAIL SLV VBNC VBPC VBP VDD VSS
+* cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp
+
+
+.subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP VDD VSS
 
 * Iref input diode
-* 2 x 7/14 in series, the sinks' density; its ratio to them only scales Vd
+* 2 x 7/14 in series, the unit of every Iref sink; W/L 0.25 puts gm/ID near 10
 xi1 IREF IREF ni1 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xi2 ni1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * R_ref sink
-* 2 x 7/14 in series: W/L 0.25 puts gm/ID near 7, 196 um2 gives 0.25 % against the FB sink
+* the unit; 196 um2 holds it to 0.25 % against the FB sink, whose ratio to it sets gm x R
 xr2 nr1 IREF nr2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xr3 nr2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* cascode at 0.67 uA/um, the density of every NMOS cascode
+* 3/1 at about 0.6 uA/um, the density of the other Iref cascodes
 xr1 GB VBNC nr1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* FB sink, the same unit; the ratio of the two sinks sets gm x R
+* FB sink
 xf2 nf1 IREF nf2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xf3 nf2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xf1 FB VBNC nf1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -22,37 +24,81 @@ xf1 FB VBNC nf1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6
 xrref VCM GB VSS rref
 
 * replica pair
-* 16/16: gm/ID 11.5 at ss_cold keeps curvature under 2 % at Vd = 55 mV; 256 um2 for 0.9 % offset at Vd = 33 mV
-xpa FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 16/16 a side as two 8/16 fingers, the client unit: gm/ID 11.5 at ss_cold keeps curvature
+* under 2 % at Vd = 55 mV, and 256 um2 gives 0.9 % offset at Vd = 33 mV
+xpa1 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa2 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb1 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb2 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* slave diode, I_T/4 from the bank
-* 77 kOhm drops 0.2 V, as in the copies; 10/20 is half a copy
-xrsd VDD psd VDD sky130_fd_pr__res_high_po_1p41 l=334
-xsd SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* folding sources and their diode
+* Five equal units: the diode sd, A as sa1 and sa2, B as sb1 and sb2, so each source gives
+* 2 x (I_T/4 + 0.75 Iref). A unit is 32/8 lvt as two 16/8 fingers over 50 kOhm, drawn as
+* eight straight 27 um segments. 256 um2 a unit and 0.21 V of drop hold A against B to 0.2 %
+* of their current; gm/ID near 9 leaves 0.05 V of VSD margin at tt, 85 C, 1.62 V, res low.
+xrsd1 VDD sd_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd2 sd_1 sd_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd3 sd_2 sd_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd4 sd_3 sd_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd5 sd_4 sd_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd6 sd_5 sd_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd7 sd_6 sd_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd8 sd_7 psd VDD sky130_fd_pr__res_high_po_1p41 l=27
+xsdm1 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsdm2 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* slaved folding sources, I_T/2 each
-* 400 um2 and 0.2 V of degeneration: A against B about 0.2 % of 5 uA by hand
-xrsa VDD psa VDD sky130_fd_pr__res_high_po_1p41 l=167
-xsa FA SLV psa VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrsb VDD psb VDD sky130_fd_pr__res_high_po_1p41 l=167
-xsb FB SLV psb VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrsa11 VDD sa1_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa12 sa1_1 sa1_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa13 sa1_2 sa1_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa14 sa1_3 sa1_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa15 sa1_4 sa1_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa16 sa1_5 sa1_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa17 sa1_6 sa1_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa18 sa1_7 psa1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xsa1m1 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsa1m2 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Iref folding diode
-* 100 kOhm drops 0.2 V at Iref; fed by a plain Iref copy of the sinks' density
-xrid VDD pid VDD sky130_fd_pr__res_high_po_1p41 l=434
-xid PI PI pid VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin PI IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=14 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xrsa21 VDD sa2_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa22 sa2_1 sa2_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa23 sa2_2 sa2_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa24 sa2_3 sa2_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa25 sa2_4 sa2_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa26 sa2_5 sa2_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa27 sa2_6 sa2_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa28 sa2_7 psa2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xsa2m1 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsa2m2 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* k x Iref folding sources
-* k = 1.5: 12/20 and 67 kOhm; the branches carry (k - 1/2) Iref and FB stays up in the zero state
-xria VDD pia VDD sky130_fd_pr__res_high_po_1p41 l=289
-xia FA PI pia VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrib VDD pib VDD sky130_fd_pr__res_high_po_1p41 l=289
-xib FB PI pib VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrsb11 VDD sb1_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb12 sb1_1 sb1_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb13 sb1_2 sb1_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb14 sb1_3 sb1_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb15 sb1_4 sb1_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb16 sb1_5 sb1_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb17 sb1_6 sb1_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb18 sb1_7 psb1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xsb1m1 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsb1m2 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+xrsb21 VDD sb2_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb22 sb2_1 sb2_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb23 sb2_2 sb2_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb24 sb2_3 sb2_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb25 sb2_4 sb2_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb26 sb2_5 sb2_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb27 sb2_6 sb2_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb28 sb2_7 psb2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xsb2m1 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsb2m2 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* diode's Iref share
+* 0.75 Iref from 2 x 5.25/14: the sources then carry k = 1.5 Iref each with no tail current,
+* so the zero state cannot hold and SLV sits near its working point before VG0 rises
+xq2 nq1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.25 l=14 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xq1 SLV IREF nq1 VSS sky130_fd_pr__nfet_01v8 w=5.25 l=14 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
 
 * PMOS cascodes
-* 10/1 lvt, wells on their sources: VSG near 0.5 V at Iref keeps VBPC above 0.4 V at ss_cold
+* 10/1 lvt, wells on their sources, in weak inversion at Iref: VSD margin 0.4 V at tt
 xca VG0 VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcb MB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -66,26 +112,53 @@ xm6 nm5 MB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=
 xm4 VG0 VBNC nm4 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * collapse clamp
-* It pulls VG0 down only while both cascode branches starve. Each sense PMOS
-* copies its cascode's VSG and draws Iref/10 from its own side, so the two
-* sides stay balanced; a branch counts as starved under about Iref/3.
-* 2/1 sense, a fifth of the cascode's width
-xda DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdb DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.5/20, Iref/10; 0.42 um does not converge at ss, 0 C
-xna DA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xnb DB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* NOR: either live branch holds CL low against about Iref/20
-xka CL DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb CL DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkp CL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.42/1, minimum width: once on it only has to outrun the starved summer
-xk3 VG0 CL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The latch CL is set only when both branches are dead, FA and FB well under their
+* cascodes' turn-on, while the tail draws current; it is reset only when both branches
+* carry more than about Iref/2. While set it sinks a copy of I_T/16 from VG0.
 
-* wire loads (estimated)
-cw1 FA VSS 20f
-cw2 FB VSS 20f
-cw3 VG0 VSS 30f
-cw4 TAIL VSS 20f
-cw5 IREF VSS 20f
+* dead sense: copies of four times a cascode's W/L, each held to Iref/10 by its sink, so a
+* branch reads dead only some 0.15 V under the cascode's turn-on; 6.5/0.65 fingers keep their
+* load on FA and FB to 0.42 of 10/1 ones, which is worth about 1 dB of gain margin
+xda1 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xda2 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xda3 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xda4 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xdb1 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xdb2 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xdb3 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xdb4 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* 0.5/20: Iref/10; 0.42 um does not converge at ss, 0 C
+xna DA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb DB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.42/4: weaker than the latch's own pull-up, so a live branch cannot reset it
+xka CL DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkb CL DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* healthy sense: 2/1 copies, a fifth of a cascode, against Iref/10
+xra RA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb RB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma RA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb RB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reset: both healthy
+xkr1 CL RA nkr VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkr2 nkr RB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* set: Iref/20 into 2 x 4/8 of gate, about 0.5 pF, only while the tail draws current
+* 1/2.5 copies the 4/1 VBP diode at Iref/2; 4/1 on CMS is off in the zero state
+xkp1 nkp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkp2 CL CMS nkp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd1 VSS CL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd2 VSS CL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* latch
+xh1 CLB CL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh2 CLB CL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh3 CLD CLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xh4 CLD CLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkf CL CLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pull-down
+* 1.25/2.5 is a sixteenth of the tail, so the pull fades as VG0 nears its working point
+xk3 VG0 CLD nk3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk4 nk3 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 .ends cgm_core

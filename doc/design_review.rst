@@ -92,8 +92,11 @@ passes in the last ``signoff run`` on the schematic; pending items are in
    * - 11
      - CI time: the 1 ms ramps dominate.
      - low
-     - The ramp runs with a 100 ns step limit.
-     - run time of ``.ci/run`` in the README
+     - The transient benches run with a step limit (deck parameter
+       ``step_limit``) chosen from sweeps down to 2.5 ns, 92.5 ns for the
+       1 ms ramps, and each transient figure is run again at half of it.
+     - own rows ``start_step``, ``start_mid_step``, ``function_step``,
+       ``idd_step``; run time of ``.ci/run`` in the README
    * - C1
      - The start-up bench compares each run with its own end, so a latched
        or drifting output passes.
@@ -118,3 +121,105 @@ passes in the last ``signoff run`` on the schematic; pending items are in
      - A start-up kick in cm_bias pulls VCM up until the slaved feed
        arrives; every client gate is on VCM in the start-up bench.
      - ``start_x*``
+
+Review of the first landed design
+---------------------------------
+
+The landed schematic was reviewed by reading its cells and benches and by
+running them in a copy at the locked corners, at crossings of the
+specification's ranges, with finer time steps and under mismatch. Each
+finding below carries its failing case as it was reproduced, and the run or
+row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The transient benches' 100 ns step with gear damps the clamp's events
+       of about 100 ns: start_x8 at tt, 1.6 uA, 1 us ramp, rail 0 reads
+       0.19 % at 100 ns and 3.64 % at 5 ns (10.7 % at ff_hot).
+     - high
+     - Each transient figure is run again at half its step limit, and the
+       limits (18.5 ns for 1 us ramps, 92.5 ns for 1 ms ramps) come from
+       sweeps down to 2.5 ns on the redesigned circuit, recorded in the
+       notes.
+     - own rows ``start_step``, ``start_mid_step``, ``function_step``,
+       ``idd_step``
+   * - R2
+     - The slaved folding sources sit in triode (0.33 to 0.37 V of VSD
+       against 0.35 to 0.53 V of VDSsat). At ss, 85 C, 1.62 V, res low,
+       1.6 uA gm_x1 reads -5.65 % and the loop -136 degrees with the clamp
+       engaged at the operating point; tt there reads -91 degrees.
+     - high
+     - Folding sources as five equal 32/8 units at 0.21 V of degeneration,
+       FA and FB placed by VBPC, bank quarters 7/3.5 with their own cascode
+       bias, wide VCM feeds, every ratio a count of equal devices. Every
+       matched group keeps at least 50 mV over VDSsat at the six corners
+       (extracted core), and the branches carry 0.75 Iref or more.
+     - own rows ``headroom_pair`` .. ``headroom_feeds`` at every corner;
+       project corners ss_hot_low, tt_hot_low and ss_cold_low;
+       ``make crossings``
+   * - R3
+     - A normal power-up is a chain of clamp firings: VG0 outruns SLV and
+       VCM, both branches starve, and the clamp dumps VG0 and with it VCM's
+       slaved feed.
+     - high
+     - A changed start-up and clamp scheme, reviewed before it was built
+       (next table): the folding sources carry their Iref share in the same
+       units as the slaved part, so SLV sits near its working point before
+       VG0 rises; a keeper holds VCM; the clamp is a latch that needs both
+       branches well under their cascodes' turn-on while the tail draws
+       current, and pulls VG0 with a copy of a sixteenth of the tail.
+     - ``start_x*`` and ``start_mid_x8`` with rails 0, 0.45, 0.55 and 1 at
+       every corner; ``ripple_x*``; the clamp's latch reads 0 V in every
+       plain power-up of the crossing runs
+   * - R4
+     - Mismatch at ss, 0 C, 1.62 V, res low, 1.6 uA: sigma 2.25 % against
+       1.22 % at tt, with two samples at -7.9 and -7.5 %.
+     - medium-high
+     - The device that left its region was the slaved source (R2). The
+       extracted core reads a sigma of 1.91 % there against 1.56 % at tt,
+       with no sample beyond -4.4 %.
+     - own rows ``gm_sigma_x1_ss_cold_low`` and
+       ``gm_x1_ss_cold_low_samples`` (every sample within 5 %)
+   * - R5
+     - The VCM feed (cm_bias xm2) has 0.171 V of VSD against 0.172 V of
+       VDSsat at ss, 0 C, 1.62 V, res low, and is 9 mV short at ff, 85 C,
+       1.62 V, res low.
+     - medium
+     - The feeds are 32/1 and 8/1 lvt in weak inversion: at least 60 mV of
+       margin at the six corners.
+     - own row ``headroom_feeds``
+   * - R6
+     - The start-up bench's open switch leaks about 30 nA into VG0 at
+       1.98 V, 85 C, so the reference run depends on rail (-1.14 % against
+       +1.34 % at ff_hot, 1.6 uA).
+     - medium
+     - 8/1 and 16/1 switches with their gates 0.3 V beyond the rails while
+       open: at most 1.7 pA, and the reference run agrees for both rails to
+       seven digits.
+     - own row ``startup_switch``
+   * - R7
+     - Five decks repeat the copy pairs and the R_ref meter, and the loop
+       bench copies the top-level wiring with nothing checking the two
+       agree.
+     - low
+     - One fixture, ``client_fixture``; ``cgm_bias_split`` carries SUM and
+       VG0 on separate ports, ``cgm_bias`` ties them by instance, and the
+       loop bench instantiates the split level.
+     - every bench
+   * - R8
+     - No row keeps these cases from coming back.
+     - medium
+     - Own rows: ripple at every corner, the project corners with every row
+       at them, mismatch through the transients (10 samples of the plain
+       power-up and of the loop at ff_hot, 1.6 uA), headroom, and the
+       loop's gain margin.
+     - ``ripple_x*``, ``start_mismatch_*``, ``loop_pm_mismatch``,
+       ``loop_gain_margin``

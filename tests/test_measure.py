@@ -1,4 +1,4 @@
-"""Checks of bench/measure.py against loops and start-ups with known answers."""
+"""Checks of bench/measure.py against loops, start-ups, ripple and step checks with known answers."""
 
 import contextlib
 import io
@@ -207,6 +207,7 @@ class LoopTest(unittest.TestCase):
 
 
 RAMP_END = 10e-6
+LIMIT = 20
 FINALS = np.array([1e-6, 2e-6, 4e-6, 8e-6])
 NAMES = ["time", "i(v.xs1)", "i(v.xs2)", "i(v.xs4)", "i(v.xs8)"]
 
@@ -237,13 +238,13 @@ class SettleTest(unittest.TestCase):
         write_table(path, NAMES, [time, *currents.T])
         return path
 
-    def settle(self, forced, run=run_measure):
-        done = run("settle", self.reference, forced, RAMP_END)
+    def settle(self, forced, half=None, run=run_measure):
+        done = run("settle", self.reference, forced, half or forced, RAMP_END, LIMIT)
         self.assertEqual(done.returncode, 0, done.stderr)
         return figures_of(done)
 
-    def assert_fails(self, reference, forced, ramp_end=RAMP_END, run=run_measure):
-        done = run("settle", reference, forced, ramp_end)
+    def assert_fails(self, reference, forced, half=None, ramp_end=RAMP_END, limit=LIMIT, run=run_measure):
+        done = run("settle", reference, forced, half or forced, ramp_end, limit)
         self.assertNotEqual(done.returncode, 0)
         self.assertTrue(done.stderr.startswith("measure.py: "), done.stderr)
         self.assertNotIn("=", done.stdout)
@@ -260,7 +261,8 @@ class SettleTest(unittest.TestCase):
                 for name, value in zip(measure.OUTPUTS, settled):
                     self.assertAlmostEqual(figures[f"settle_{name}_pct"], value, delta=1e-5)
                 self.assertAlmostEqual(figures["overshoot_pct"], overshoot, delta=1e-5)
-                self.assertEqual(len(figures), 5)
+                self.assertEqual(figures["step_ratio"], 0)
+                self.assertEqual(len(figures), 6)
 
     def test_negative_currents_read_alike(self):
         time, currents = reference_run()
@@ -292,6 +294,37 @@ class SettleTest(unittest.TestCase):
         self.settle(self.write("long_enough.txt", *forced_run([0.1] * 4, end=80e-6)), run=run_script)
         self.assert_fails(self.reference, self.write("short.txt", *forced_run([0.1] * 4, end=79e-6)), run=run_script)
 
+    def test_half_step_run_gives_the_figures(self):
+        # settle = 100 |a| exp(-4); the ratio is |settle(full) - settle(half)| / (0.1 (1 - settle(half)))
+        decay = 100 * math.exp(-4)
+        cases = {"worst first": ([0.1, 0.01, 0.01, 0.01], [0.05, 0.01, 0.01, 0.01], 0),
+                 "worst last": ([0.01, 0.01, 0.01, 0.1], [0.01, 0.01, 0.01, 0.05], 3)}
+        for case, (full, half, worst) in cases.items():
+            with self.subTest(case):
+                figures = self.settle(self.write("full.txt", *forced_run(full)), self.write("half.txt", *forced_run(half)))
+                for name, amplitude in zip(measure.OUTPUTS, half):
+                    self.assertAlmostEqual(figures[f"settle_{name}_pct"], decay * amplitude, delta=1e-6)
+                moved, settled = decay * (full[worst] - half[worst]), decay * half[worst]
+                self.assertAlmostEqual(figures["step_ratio"], moved / (0.1 * (LIMIT - settled)), delta=1e-6)
+
+    def test_no_margin_reads_infinite(self):
+        # a 12 % start settles to 12 exp(-4) = 0.22 %; against a limit of 0.22 % or less the ratio can't pass
+        full = self.write("full.txt", *forced_run([0.1] * 4))
+        half = self.write("half.txt", *forced_run([0.12] * 4))
+        for limit in (100 * 0.12 * math.exp(-4), 0.2, -1):
+            with self.subTest(limit=limit):
+                done = run_measure("settle", self.reference, full, half, RAMP_END, repr(limit))
+                self.assertEqual(done.returncode, 0, done.stderr)
+                self.assertIn("step_ratio = inf", done.stdout.splitlines())
+                self.assertIn("no margin", done.stderr)
+                self.assertIn("settle_x1_pct = 0.219788", done.stdout.splitlines())
+
+    def test_bad_limit_fails(self):
+        forced = self.write("forced.txt", *forced_run([0.1] * 4))
+        for text in ("", "one", "nan", "inf"):
+            with self.subTest(text=text):
+                self.assert_fails(self.reference, forced, limit=text)
+
     def test_bad_files_fail(self):
         forced = self.write("forced.txt", *forced_run([0.1] * 4))
         lines = forced.read_text().splitlines(keepends=True)
@@ -304,13 +337,21 @@ class SettleTest(unittest.TestCase):
             with self.subTest(case):
                 path = Path(self.folder.name, "bad.txt")
                 path.write_text("".join(text))
-                self.assert_fails(self.reference, path)
+                self.assert_fails(self.reference, path, forced)
+                self.assert_fails(self.reference, forced, path)
                 self.assert_fails(path, forced)
         with self.subTest("missing"):
-            self.assert_fails(self.reference, Path(self.folder.name, "absent.txt"))
-            self.assert_fails(Path(self.folder.name, "absent.txt"), forced)
+            absent = Path(self.folder.name, "absent.txt")
+            self.assert_fails(self.reference, absent, forced)
+            self.assert_fails(self.reference, forced, absent)
+            self.assert_fails(absent, forced)
         with self.subTest("ramp end"):
-            self.assert_fails(self.reference, forced, "10xs")
+            self.assert_fails(self.reference, forced, ramp_end="10xs")
+
+    def test_old_command_line_fails(self):
+        done = run_measure("settle", self.reference, self.write("forced.txt", *forced_run([0.1] * 4)), RAMP_END)
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("usage", done.stderr)
 
     def test_bad_final_values_fail(self):
         forced = self.write("forced.txt", *forced_run([0.1] * 4))
@@ -322,17 +363,175 @@ class SettleTest(unittest.TestCase):
                 self.assert_fails(self.write("bad_reference.txt", time, changed), forced)
 
 
-if __name__ == "__main__":
-    unittest.main()
+QUIET_END = 150e-6
+
+
+def ripple_run(amplitudes, end=170e-6):
+    """Outputs that settle from +50 %, ripple with the given amplitudes from 125 us, and step by 10 % at 150.1 us."""
+    time = np.linspace(0, end, round(end / 0.05e-6) + 1)
+    wave = np.where(time >= 125e-6, np.sin(2 * np.pi * time / 2e-6), 0)
+    currents = FINALS * (1 + 0.5 * np.exp(-time / 5e-6)[:, None] + np.outer(wave, amplitudes))
+    currents[time > QUIET_END + 0.1e-6] *= 1.1
+    return time, currents
+
+
+class RippleTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, time, currents, name="reference.txt"):
+        path = Path(self.folder.name, name)
+        write_table(path, NAMES, [time, *currents.T])
+        return path
+
+    def assert_fails(self, reference, end=QUIET_END, run=run_measure):
+        done = run("ripple", reference, end)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertTrue(done.stderr.startswith("measure.py: "), done.stderr)
+        self.assertNotIn("=", done.stdout)
+
+    def test_sine_ripple(self):
+        # 20 us hold ten periods, so the mean is the final value and the swing is twice the amplitude
+        # (the start-up tail adds 0.5 exp(-26), which is far below the tolerance)
+        amplitudes = [1e-3, 2e-4, 5e-4, 1e-4]
+        cases = {"largest first": amplitudes, "largest last": amplitudes[::-1]}
+        for case, chosen in cases.items():
+            with self.subTest(case):
+                figures = figures_of(run_script("ripple", self.write(*ripple_run(chosen)), "150u"))
+                self.assertEqual(len(figures), 4)
+                for name, amplitude in zip(measure.OUTPUTS, chosen):
+                    self.assertAlmostEqual(figures[f"ripple_{name}_pct"], 200 * amplitude, delta=1e-6)
+
+    def test_negative_currents_read_alike(self):
+        time, currents = ripple_run([1e-3, 2e-4, 5e-4, 1e-4])
+        figures = measure.measure_ripple(self.write(time, -currents), QUIET_END)
+        self.assertAlmostEqual(figures["ripple_x1_pct"], 0.2, delta=1e-6)
+        self.assertAlmostEqual(figures["ripple_x8_pct"], 0.02, delta=1e-6)
+
+    def test_flat_run_reads_zero(self):
+        time = np.linspace(0, 170e-6, 341)
+        figures = measure.ripple(np.column_stack([time] + [np.full_like(time, value) for value in FINALS]), QUIET_END)
+        self.assertEqual(list(figures.values()), [0, 0, 0, 0])
+
+    def test_window_bounds(self):
+        self.assert_fails(self.write(*ripple_run([1e-3] * 4, end=149e-6)))
+        self.assert_fails(self.write(*ripple_run([1e-3] * 4)), "10u")
+        self.assert_fails(self.write(*ripple_run([1e-3] * 4)), "15x")
+
+    def test_zero_mean_fails(self):
+        time, currents = ripple_run([1e-3] * 4)
+        currents[:, 2] = 0
+        self.assert_fails(self.write(time, currents))
+
+    def test_bad_files_fail(self):
+        good = self.write(*ripple_run([1e-3] * 4))
+        lines = good.read_text().splitlines(keepends=True)
+        bad = {"garbled": lines[:9] + [lines[9].replace("e-0", "x-0", 1)] + lines[10:],
+               "short row": lines[:9] + [" ".join(lines[9].split()[:4]) + "\n"] + lines[10:],
+               "no header": lines[1:],
+               "empty": []}
+        for case, text in bad.items():
+            with self.subTest(case):
+                path = Path(self.folder.name, "bad.txt")
+                path.write_text("".join(text))
+                self.assert_fails(path, run=run_script)
+        with self.subTest("missing"):
+            self.assert_fails(Path(self.folder.name, "absent.txt"))
+
+
+class StepRatioTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def log(self, text):
+        path = Path(self.folder.name, "run.log")
+        path.write_text(text)
+        return path
+
+    def test_known_ratios(self):
+        # moved / (0.1 x margin of the half-step figure to the nearer limit)
+        cases = [((0.3, 0.2, None, 1), 0.1 / 0.08),
+                 ((0.2, 0.3, None, 1), 0.1 / 0.07),
+                 ((-4.2, -4.0, -5, 5), 0.2 / 0.1),
+                 ((4.2, 4.0, -5, 5), 0.2 / 0.1),
+                 ((-4.2, -4.0, None, 5), 0.2 / 0.9),
+                 ((30.0, 31.0, None, 40), 1 / 0.9),
+                 ((0.5, 0.5, None, 1), 0)]
+        for (full, half, low, high), expected in cases:
+            with self.subTest(full=full, half=half, low=low, high=high):
+                self.assertAlmostEqual(measure.step_ratio(full, half, low, high), expected, delta=1e-9)
+
+    def test_no_margin_is_infinite(self):
+        for full, half, low, high in ((0.9, 1.0, None, 1), (1.0, 1.0, None, 1), (1.5, 1.2, None, 1), (-5.0, -5.0, -5, 5),
+                                      (0.0, 6.0, -5, 5)):
+            with self.subTest(full=full, half=half):
+                self.assertEqual(measure.step_ratio(full, half, low, high), math.inf)
+
+    def test_no_limit_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_ratio(0.1, 0.2)
+
+    def test_ngspice_log(self):
+        # full_step_gm_err_pct = -0.3237441638 and gm_err_pct = -0.3237442530 in the log, limits +-5 %
+        done = run_script("step", ROOT / "tests/cases/measure/function_run.log", "gm_err_pct", -5, 5)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        expected = abs(-0.3237441638 + 0.3237442530) / (0.1 * (5 - 0.3237442530))
+        self.assertAlmostEqual(figures_of(done)["step_ratio"] / expected, 1, delta=1e-4)
+
+    def test_lone_limits(self):
+        path = self.log("full_step_core_ua = 3.0741e+01\ncore_ua = 3.0841e+01\n")
+        for low, high, expected in (("none", 40, 0.1 / 0.9159), (20, "none", 0.1 / 1.0841)):
+            with self.subTest(low=low, high=high):
+                ratio = figures_of(run_measure("step", path, "core_ua", low, high))["step_ratio"]
+                self.assertAlmostEqual(ratio / expected, 1, delta=1e-5)
+
+    def test_no_margin_prints_infinite(self):
+        done = run_measure("step", self.log("full_step_core_ua = 40.5\ncore_ua = 41\n"), "core_ua", "none", 40)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout, "step_ratio = inf\n")
+        self.assertIn("no margin", done.stderr)
+
+    def test_bad_logs_fail(self):
+        logs = {"missing full step": "core_ua = 30\n",
+                "missing half step": "full_step_core_ua = 30\n",
+                "printed twice": "full_step_core_ua = 30\ncore_ua = 30\ncore_ua = 31\n",
+                "garbled": "full_step_core_ua = 30\ncore_ua = 3o\n",
+                "not finite": "full_step_core_ua = 30\ncore_ua = nan\n",
+                "value on the next line": "full_step_core_ua = 30\ncore_ua =\n31\n",
+                "empty": ""}
+        for case, text in logs.items():
+            with self.subTest(case):
+                done = run_measure("step", self.log(text), "core_ua", "none", 40)
+                self.assertEqual(done.returncode, 1)
+                self.assertTrue(done.stderr.startswith("measure.py: "), done.stderr)
+                self.assertEqual(done.stdout, "")
+        with self.subTest("missing file"):
+            self.assertEqual(run_measure("step", Path(self.folder.name, "absent.log"), "core_ua", "none", 40).returncode, 1)
+
+    def test_bad_limits_fail(self):
+        path = self.log("full_step_core_ua = 30\ncore_ua = 30\n")
+        for low, high in (("none", "none"), (40, 20), (5, 5), ("x", 40), ("none", "forty"), ("none", "inf")):
+            with self.subTest(low=low, high=high):
+                done = run_measure("step", path, "core_ua", low, high)
+                self.assertEqual(done.returncode, 1)
+                self.assertEqual(done.stdout, "")
 
 
 class SecondsTest(unittest.TestCase):
 
     def test_spice_suffixes(self):
         for text, value in (("1u", 1e-6), ("1m", 1e-3), ("2.5e-6", 2.5e-6), ("20us", 20e-6), ("1meg", 1e6), ("3", 3.0)):
-            self.assertAlmostEqual(measure.seconds(text), value, delta=value * 1e-12, msg=text)
+            self.assertAlmostEqual(measure.seconds(text, "T"), value, delta=value * 1e-12, msg=text)
 
     def test_garbled_times_fail(self):
         for text in ("", "u", "abc", "-1u", "1x", "nan"):
             with self.assertRaises(measure.MeasureError, msg=text):
-                measure.seconds(text)
+                measure.seconds(text, "T")
+
+
+if __name__ == "__main__":
+    unittest.main()

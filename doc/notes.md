@@ -57,3 +57,158 @@ The gm bench first read -200 %: its differential source was placed with the
 wrong polarity, so gm came out negative. The function bench first tried to
 divide by the Iref parameter inside `.control`, which ngspice does not see;
 the R_ref meter now carries its own 0 V source and R is read as V over I.
+
+## The two-branch clamp still fired in a normal start
+
+A review of the landed design found that the "both branches starved" clamp
+fired ten times in a plain power-up at tt, 1.6 uA, once the forced run's
+step limit was cut from 100 ns to 5 ns: start_x8 read 3.6 % (10.7 % at
+ff_hot) where the 100 ns run read 0.19 %. Gear at a 100 ns limit had damped
+the clamp's 100 ns events. In a normal start the slaved sources lag the tail
+(SLV carries about 1000 um2 of gate), both branches run weak for a few us,
+and the clamp dumped VG0. The clamp is now a latch that needs both branches
+some 0.15 V under their cascodes' turn-on and the tail drawing current, and
+resets only when both carry Iref/2 again (see the design); the step limits
+come from sweeps (below).
+
+## Slaved folding sources in triode at hot, low supply
+
+At ss, 85 C, 1.62 V, res low, 1.6 uA the old 20/20 slaved sources had 0.37 V
+of VSD against 0.46 V of VDSsat, gave 86 % of I_T/2, and the branches fell
+to 0.2 Iref; gm_x1 read -5.65 % and the loop read -136 degrees with the
+clamp engaged at the operating point (gm and loop benches, schematic). A
+sweep of every device's VDS - VDSsat over 24 crossings and both Iref ends
+then found eight more groups at or under zero margin there: the Iref sinks,
+the bank's tail devices, the VCM feeds. The folding sources became five
+equal 32/8 units (W/L 4, gm/ID near 9) at 0.21 V of degeneration, the bank
+quarters 7/3.5 under 8/1 cascodes with their own cascode bias VBNT, the VCM
+feeds wide and short, and VBPC moved FA and FB down by about 30 mV. Every
+group now keeps at least 50 mV (gm bench, extracted core, six corners), and
+own rows hold each group at 20 mV or more.
+
+## Model bins broke every scaled ratio
+
+With the folding sources fixed, the branches at res-low corners still ran
+at 0.42 Iref instead of 0.8 Iref. The bank's 5/2.5 quarter for the slave
+carried 8.5 % less than a quarter of the 20/2.5 unit beside it at ss, 0 C,
+1.62 V, res low: the two widths sit in different model bins. A 1.75/14
+sink against the 7/14 unit later moved VBNT by 50 mV the same way. Every
+ratio that matters is now a count of equal devices: the bank unit is four
+quarters, the folding sources and their diode are five equal units, and the
+pair, the VCM stack and the copy pairs use the same 8/16 fingers.
+
+## Bank cascode bias from the slave diode arrived late
+
+A first VBNT came from a small PMOS copy of the folding diode, so it
+tracked I_T. In a power-up it arrived with SLV, several us after VG0 had
+started to rise: the bank could not conduct, VG0 wound up to 0.95 V, and
+when VBNT arrived the tail outgrew the sources and collapsed (tt, 1.6 uA,
+plain power-up, schematic). VBNT is now an NMOS diode at Iref/2.
+
+## VG0 wound up while VCM was low
+
+At ss, 85 C, 1.62 V, res low the plain power-up overshot to 2.8 times the
+final tail current and took 20 us to come back. VG0 had risen while VCM was
+still at 0.7 V: the tail node sat at 0.05 V, the pair's current was set by
+VCM and not by VG0, and the loop wound up. The old kick on VCM let go as soon
+as the slaved feed flowed. It became a keeper that sources current into VCM
+whenever the VCM stack carries less than about Iref/2, which holds VCM near
+its level before the tail starts and through the dip when the clients' tails
+turn on.
+
+## The release sense sat on one branch only
+
+The first latch reset on the B branch alone, through a 2/1 copy that draws
+Iref/10 from FB. That Iref/10 acts like a larger FB sink, and gm x R read
++6.8 to +10 % at every corner. The reset now takes a matched copy on each
+branch, in series.
+
+## Partial collapse at 0.45 of VDD
+
+With VG0 held at 0.45 VDD through the ramp at ss, 85 C, 1.62 V, res low,
+1.6 uA, the tail started at 2.2 times its working current. The slaved
+sources hit their limit (SLV at 0.22 V, the cascoded slave quarter out of
+headroom), FA and FB sat 0.2 V under their working level with both branches
+weak but not dead, the clamp saw no collapse until 12 us, and IOUT8 was
+still 2.1 % off at 21 us (start-up bench, 10 ns and 2.5 ns limits alike).
+The slave quarter lost its cascode, so SLV can fall to about 0.15 V and the
+sources follow a tail of about twice its working current; the same case now
+settles to 0.003 %.
+
+## Gain margin with the smaller bank unit
+
+With 5/2.5 bank quarters the loop's gain margin fell to 6.6 dB at
+ss, 85 C, 1.98 V, res low, 2.4 uA (schematic). The common-mode shelf of the
+loop gain rises to gm_T/(2 C_VG0) above SLV's and the mirror's poles, and
+the shorter quarters had raised gm_T over C_VG0. The 7/3.5 quarters (same
+W/L, twice the area) brought it to 12 dB. The extracted core then lost about
+2 dB to the wiring on FA and FB (90 fF each against the 20 fF estimate), and
+the dead-sense copies, 40/1 of gate on each folding node, were redrawn as
+four 6.5/0.65 fingers, which gave back about 1 dB: at least 11.3 dB at the
+six corners (loop bench, extracted core).
+
+## Core current over 40 uA after the redesign
+
+The redesigned circuit drew 41.3 uA at tt, 2.4 uA (idd bench, schematic).
+The four bias branches of casc_bias now run at Iref/2 with their diodes
+halved in width, which brought it to 36.4 uA.
+
+## Head resistance of the drawn resistors
+
+The first layout drew each 232 um degeneration resistor as eight 29 um
+segments. The kit's model adds its end resistance once a segment, so the
+drawn units simulated 3.3 % high and the sources lost 7 mV of headroom.
+The schematic now has the segments as drawn, eight of 27 um, which keeps
+the units near 50 kOhm and the source margin at 53 mV.
+
+## A probe subcircuit shorted onto the block
+
+The first VDSsat probes in the gm bench named their inner nodes g and s
+beside the ports G and S. ngspice folds case, so each controlled source
+drove its own control net, and gm x R moved by up to 8 % at tt_hot_low.
+The inner nodes are now gate, source and drain.
+
+## Timestep too small at a breakpoint
+
+A 1 ms ramp with a 40 ns step limit stopped at the ramp's end, and a 170 us
+reference run with an 8 ns limit stopped at its last point, both with
+"timestep too small". In a quiet stretch every step is the limit, and after
+25 000 of them the run stood 3.8e-16 s short of the breakpoint; ngspice then
+tried that step and failed to converge. A tighter reltol (1e-4, now set for
+every bench) changed which runs failed but did not stop it. Every step limit
+now leaves no event time of its deck a whole number of steps (18.5, 9.25,
+92.5 and 46.25 ns).
+
+## Step limits from sweeps
+
+One halving of the step only catches a figure that still moves between h
+and h/2: on the first design, settle_x1 read 0.19 % at every limit from
+100 ns down to 20 ns and 2.6 to 4.8 % from 10 ns down. On the redesigned
+circuit, sweeps at tt and ss, 85 C, 1.62 V, res low, 1.6 uA (start-up bench,
+schematic) gave the same settle figures to within 1e-3 of the 1 % limit from
+40 ns down to 2.5 ns for 1 us ramps with VG0 from 0, 0.45 and 1 of VDD, and
+from 100 ns down to 20 ns for 1 ms ramps. The benches use 18.5 ns for 1 us
+ramps and 92.5 ns for 1 ms ramps and the function and idd benches, each
+with its rerun at half the step.
+
+## Layout: DRC and LVS
+
+Met while drawing the core (KLayout deck and Magic's full rules, netgen):
+a 25 nm notch between separate implant boxes (nsdm.1, psdm.1), fixed with
+one box over each group; the MB gate bar 190 nm from a dummy plate
+(m1.3ab), moved to met2; the far edge of the 16 um folding fingers more
+than 15 um from an n-tap (LU.3), fixed with a tap bar under the units; stray
+via2 landings with no met3 (m3.6); a VSS bridge drawn inside its ring
+(met1.2); an off-grid strap; and a source track that missed two FA strips,
+which LVS reported as 18 PMOS against 16. On the test cell before it: corner
+contacts of an n+ ring with only 60 nm of tap (licon.7), a poly contact
+190 nm from p+ diffusion (licon.9, psdm.5a), a resistor row too near its
+ring (psdm.1), and a met2 bus that missed a strip (LVS). Short gates
+(0.15 um) with widened heads broke poly.2, so the script draws no gate
+under 0.65 um.
+
+## The core's sink row read its sources' leakage
+
+The core's own row, the FB sink's current over the R_ref sink's, read
+0.99596 at ff_hot with SLV held at VDD: about 8 nA of the folding sources'
+leakage fed FA and FB. The bench now holds SLV 0.3 V above VDD.
