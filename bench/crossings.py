@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Shortest benches of cgm_bias at every crossing of the specification's ranges, recorded in doc/crossings.md."""
+
+import argparse
+import csv
+import itertools
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "crossings"
+CONFIG = BUILD / "crossings.toml"
+TABLE = ROOT / "doc" / "crossings.md"
+
+PROCESSES = ("ss", "tt", "ff")
+TEMPERATURES = (0, 85)
+SUPPLIES = (1.62, 1.98)
+PASSIVES = ("low", "high")
+IREFS = ("1.6u", "2.4u")
+RAILS = ("0", "0.45", "0.55", "1")
+
+GM_ROWS = ("gm_x1", "gm_x2", "gm_x4", "gm_x8")
+START_ROWS = ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8")
+STEP_ROWS = ("start_step", "start_mid_step")
+
+
+class CrossingError(Exception):
+    pass
+
+
+def corner_name(process, temperature, supply, passives):
+    return f"x_{process}_{temperature}c_{int(round(supply * 100))}_{passives}"
+
+
+def crossings():
+    for process, temperature, supply, passives in itertools.product(PROCESSES, TEMPERATURES, SUPPLIES, PASSIVES):
+        yield corner_name(process, temperature, supply, passives), process, temperature, supply, passives
+
+
+def config_text():
+    lines = ['# written by bench/crossings.py: the locked configuration plus every crossing as a corner',
+             'include = "signoff/cgm_bias.toml"', ""]
+    for name, process, temperature, supply, passives in crossings():
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {supply}",
+                  f"temp = {temperature}", f'res = "{passives}"', f'cap = "{passives}"', ""]
+    return "\n".join(lines)
+
+
+# Reading signoff's values.csv
+
+def read_values(path):
+    """Rows of a values.csv as (row, corner, conditions, value, netlist); a value that is not a number
+    stays a string, so that a failed run shows in the table instead of vanishing."""
+    try:
+        with open(path, newline="") as handle:
+            table = list(csv.reader(handle))
+    except OSError as error:
+        raise CrossingError(f"{path}: {error.strerror}") from None
+    if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise CrossingError(f"{path}: not a values.csv from signoff (header {table[0] if table else 'missing'})")
+    entries = []
+    for number, fields in enumerate(table[1:], start=2):
+        if len(fields) != 5 or not fields[0] or not fields[1]:
+            raise CrossingError(f"{path}, line {number}: {fields} is not row, where, value, unit, netlist")
+        corner, _, conditions = fields[1].partition(" ")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            value = fields[2] or "no value"
+        entries.append((fields[0], corner, dict(re.findall(r"(\w+)=(\S+)", conditions)), value, fields[4]))
+    if not entries:
+        raise CrossingError(f"{path}: no rows")
+    return entries
+
+
+# Worst figures
+
+def largest_magnitude(values):
+    """The value farthest from zero, sign kept; a failed run (a string) wins over any number."""
+    failed = [value for value in values if isinstance(value, str)]
+    if failed:
+        return failed[0]
+    return max(values, key=abs) if values else None
+
+
+def smallest(values):
+    failed = [value for value in values if isinstance(value, str)]
+    if failed:
+        return failed[0]
+    return min(values) if values else None
+
+
+def largest(values):
+    failed = [value for value in values if isinstance(value, str)]
+    if failed:
+        return failed[0]
+    return max(values) if values else None
+
+
+def summary(entries):
+    """One line of worst figures for each crossing and Iref."""
+    lines = {}
+    for row, corner, conditions, value, netlist in entries:
+        key = (corner, conditions.get("iref", "?"))
+        line = lines.setdefault(key, {"gm": [], "headroom": [], "pm": [], "gain": [], "settle": [], "step": [],
+                                      "ripple": [], "netlist": set()})
+        line["netlist"].add(netlist)
+        if row in GM_ROWS:
+            line["gm"].append(value)
+        elif row.startswith("headroom_"):
+            line["headroom"].append(value)
+        elif row == "loop_pm":
+            line["pm"].append(value)
+        elif row == "loop_gain_margin":
+            line["gain"].append(value)
+        elif row in START_ROWS:
+            line["settle"].append(value)
+        elif row in STEP_ROWS:
+            line["step"].append(value)
+        elif row.startswith("ripple_"):
+            line["ripple"].append(value)
+    return {key: {"gm": largest_magnitude(line["gm"]), "headroom": smallest(line["headroom"]),
+                  "pm": smallest(line["pm"]), "gain": smallest(line["gain"]), "settle": largest(line["settle"]),
+                  "step": largest(line["step"]), "ripple": largest(line["ripple"]),
+                  "netlist": "/".join(sorted(line["netlist"]))}
+            for key, line in lines.items()}
+
+
+def cell(value, digits):
+    if value is None:
+        return "not run"
+    if isinstance(value, str):
+        return f"failed ({value})"
+    return f"{value:.{digits}f}"
+
+
+def table_text(rows, commit):
+    out = ["# Crossings", "",
+           f"Made by `make crossings` (bench/crossings.py) on commit {commit}. Each line is one crossing of",
+           "the specification's ranges (process, temperature, supply, and res and cap together) at one",
+           "Iref, with the worst figure over its runs: gm x R / N - 1 over the four copy pairs (gm bench),",
+           "the least VDS - VDSsat over the matched groups (gm bench), phase and gain margin (loop bench),",
+           "and the largest start-up error 20 us after a 1 us ramp with VG0 from 0, 0.45, 0.55 and 1 of VDD",
+           "(startup bench), with the largest step ratio of those runs. The netlist column says which",
+           "blocks were extracted. Nothing here is judged by CI.", "",
+           "| Crossing | Iref | gm error % | headroom V | PM deg | GM dB | settle % | step ratio | ripple % | netlist |",
+           "|---|---|---:|---:|---:|---:|---:|---:|---:|---|"]
+    for name, *_ in crossings():
+        for iref in IREFS:
+            line = rows.get((name, iref))
+            if line is None:
+                out.append(f"| {name} | {iref} | not run | | | | | | | |")
+                continue
+            out.append(f"| {name} | {iref} | {cell(line['gm'], 2)} | {cell(line['headroom'], 3)} | {cell(line['pm'], 1)} | "
+                       f"{cell(line['gain'], 1)} | {cell(line['settle'], 3)} | {cell(line['step'], 3)} | "
+                       f"{cell(line['ripple'], 4)} | {line['netlist']} |")
+    return "\n".join(out) + "\n"
+
+
+def run(bench_groups, jobs):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text(config_text())
+    corners = ",".join(name for name, *_ in crossings())
+    entries = []
+    for tag, benches, conditions in bench_groups:
+        out = BUILD / tag
+        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", corners, "--samples", "0",
+                   "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+        for condition in conditions:
+            command += ["--at", condition]
+        print(" ".join(command), flush=True)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
+        (out / "sim.log").write_text(done.stdout + done.stderr)
+        entries += read_values(out / "spec" / "values.csv")
+    return entries
+
+
+def commit_name():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return (head or "unknown") + (" with uncommitted changes" if dirty else "")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv[1:])
+    irefs = "iref=" + ",".join(IREFS)
+    groups = [("dc", ["gm", "loop"], [irefs]),
+              ("startup", ["startup"], [irefs, "ramp=1u", "rail=" + ",".join(RAILS)])]
+    try:
+        entries = run(groups, arguments.jobs)
+    except CrossingError as error:
+        print(f"crossings.py: {error}", file=sys.stderr)
+        return 1
+    TABLE.write_text(table_text(summary(entries), commit_name()))
+    print(f"wrote {TABLE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

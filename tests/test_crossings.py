@@ -1,0 +1,89 @@
+"""Checks of bench/crossings.py: its reading of signoff's values.csv and its worst figures."""
+
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "crossings"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import crossings  # noqa: E402
+
+
+class Reading(unittest.TestCase):
+    def test_rows_and_conditions(self):
+        entries = crossings.read_values(CASES / "values.csv")
+        self.assertEqual(len(entries), 13)
+        row, corner, conditions, value, netlist = entries[7]
+        self.assertEqual((row, corner, value, netlist), ("start_x8", "x_tt_0c_162_low", 0.01, "schematic"))
+        self.assertEqual(conditions, {"iref": "1.6u", "rail": "0", "ramp": "1u"})
+
+    def test_empty_value_is_kept_as_a_failure(self):
+        entries = crossings.read_values(CASES / "values.csv")
+        self.assertEqual(entries[-1][3], "no value")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.read_values(CASES / "no_such_values.csv")
+
+    def test_foreign_header_fails(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.read_values(CASES / "values_header.csv")
+
+    def test_short_line_fails(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.read_values(CASES / "values_short.csv")
+
+
+class Worst(unittest.TestCase):
+    def test_largest_magnitude_keeps_sign_in_either_order(self):
+        self.assertEqual(crossings.largest_magnitude([2.25, -3.5]), -3.5)
+        self.assertEqual(crossings.largest_magnitude([-3.5, 2.25]), -3.5)
+        self.assertEqual(crossings.largest_magnitude([3.5, -2.25]), 3.5)
+
+    def test_smallest_and_largest_in_either_order(self):
+        self.assertEqual(crossings.smallest([0.08, 0.05]), 0.05)
+        self.assertEqual(crossings.smallest([0.05, 0.08]), 0.05)
+        self.assertEqual(crossings.largest([0.4, 0.01]), 0.4)
+        self.assertEqual(crossings.largest([0.01, 0.4]), 0.4)
+
+    def test_a_failed_run_wins(self):
+        self.assertEqual(crossings.largest([0.4, "no value"]), "no value")
+        self.assertEqual(crossings.smallest(["no value", 0.05]), "no value")
+        self.assertEqual(crossings.largest_magnitude([9.0, "no value"]), "no value")
+
+    def test_summary_of_the_case(self):
+        rows = crossings.summary(crossings.read_values(CASES / "values.csv"))
+        line = rows[("x_tt_0c_162_low", "1.6u")]
+        self.assertEqual(line["gm"], -3.5)
+        self.assertEqual(line["headroom"], 0.05)
+        self.assertEqual(line["pm"], 71.5)
+        self.assertEqual(line["gain"], 12.5)
+        self.assertEqual(line["settle"], 0.4)
+        self.assertEqual(line["step"], 0.02)
+        other = rows[("x_ff_85c_198_high", "2.4u")]
+        self.assertEqual(other["pm"], "no value")
+        self.assertEqual(other["netlist"], "extracted")
+
+
+class Table(unittest.TestCase):
+    def test_every_crossing_has_its_lines(self):
+        rows = crossings.summary(crossings.read_values(CASES / "values.csv"))
+        text = crossings.table_text(rows, "abc1234")
+        lines = [line for line in text.splitlines() if line.startswith("| x_")]
+        self.assertEqual(len(lines), 24 * 2)
+        self.assertIn("abc1234", text)
+        self.assertIn("| x_tt_0c_162_low | 1.6u | -3.50 | 0.050 | 71.5 | 12.5 | 0.400 | 0.020 |", text)
+        self.assertIn("| x_ff_85c_198_high | 2.4u | 1.50 | not run | failed (no value) |", text)
+        self.assertIn("| x_ss_0c_162_low | 1.6u | not run |", text)
+
+    def test_corner_names(self):
+        names = [name for name, *_ in crossings.crossings()]
+        self.assertEqual(len(set(names)), 24)
+        self.assertIn("x_ss_85c_162_low", names)
+        self.assertIn("x_ff_0c_198_high", names)
+
+
+if __name__ == "__main__":
+    unittest.main()
