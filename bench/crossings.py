@@ -76,6 +76,33 @@ def read_values(path):
     return entries
 
 
+# Which cells each run simulated extracted
+
+RUN_FOLDER = re.compile(r"^(x_[a-z]+_\d+c_\d+_[a-z]+)_iref_([0-9.]+u)(_|$)")
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic")
+
+
+def extracted_cells(spec_dir):
+    """For each (crossing, Iref), the cells that every one of its runs took extracted, read from the
+    header lines of each run's cells.spice; a run folder without one, or named otherwise, fails."""
+    folders = sorted(path for path in Path(spec_dir).glob("*/*") if path.is_dir())
+    if not folders:
+        raise CrossingError(f"{spec_dir}: no run folders")
+    found = {}
+    for folder in folders:
+        match = RUN_FOLDER.match(folder.name)
+        if not match:
+            raise CrossingError(f"{folder}: not a crossing's run folder")
+        try:
+            text = (folder / "cells.spice").read_text()
+        except OSError as error:
+            raise CrossingError(f"{folder}/cells.spice: {error.strerror}") from None
+        cells = {hit.group(1) for hit in map(EXTRACTED.match, text.splitlines()) if hit}
+        key = (match.group(1), match.group(2))
+        found[key] = found[key] & cells if key in found else cells
+    return found
+
+
 # Worst figures
 
 def largest_magnitude(values):
@@ -137,16 +164,17 @@ def cell(value, digits):
     return f"{value:.{digits}f}"
 
 
-def table_text(rows, commit):
+def table_text(rows, extracted, commit):
     out = ["# Crossings", "",
            f"Made by `make crossings` (bench/crossings.py) on commit {commit}. Each line is one crossing of",
            "the specification's ranges (process, temperature, supply, and res and cap together) at one",
            "Iref, with the worst figure over its runs: gm x R / N - 1 over the four copy pairs (gm bench),",
            "the least VDS - VDSsat over the matched groups (gm bench), phase and gain margin (loop bench),",
            "and the largest start-up error 20 us after a 1 us ramp with VG0 from 0, 0.45, 0.55 and 1 of VDD",
-           "(startup bench), with the largest step ratio of those runs. The netlist column says which",
-           "blocks were extracted. Nothing here is judged by CI.", "",
-           "| Crossing | Iref | gm error % | headroom V | PM deg | GM dB | settle % | step ratio | ripple % | netlist |",
+           "(startup bench), with the largest step ratio of those runs. The last column names the cells",
+           "that every run of the line simulated extracted from their layout; the rest were schematic.",
+           "Nothing here is judged by CI.", "",
+           "| Crossing | Iref | gm error % | headroom V | PM deg | GM dB | settle % | step ratio | ripple % | extracted |",
            "|---|---|---:|---:|---:|---:|---:|---:|---:|---|"]
     for name, *_ in crossings():
         for iref in IREFS:
@@ -156,15 +184,15 @@ def table_text(rows, commit):
                 continue
             out.append(f"| {name} | {iref} | {cell(line['gm'], 2)} | {cell(line['headroom'], 3)} | {cell(line['pm'], 1)} | "
                        f"{cell(line['gain'], 1)} | {cell(line['settle'], 3)} | {cell(line['step'], 3)} | "
-                       f"{cell(line['ripple'], 4)} | {line['netlist']} |")
+                       f"{cell(line['ripple'], 4)} | {', '.join(sorted(extracted.get((name, iref), ()))) or 'none'} |")
     return "\n".join(out) + "\n"
 
 
 def run(bench_groups, jobs):
     BUILD.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(config_text())
+    (BUILD / "commit.txt").write_text(commit_name() + "\n")
     corners = ",".join(name for name, *_ in crossings())
-    entries = []
     for tag, benches, conditions in bench_groups:
         out = BUILD / tag
         command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", corners, "--samples", "0",
@@ -175,8 +203,22 @@ def run(bench_groups, jobs):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
         (out / "sim.log").write_text(done.stdout + done.stderr)
-        entries += read_values(out / "spec" / "values.csv")
-    return entries
+    return collect(bench_groups)
+
+
+def collect(bench_groups):
+    """The figures and extracted cells of runs already made, and the commit they ran on."""
+    entries, extracted = [], {}
+    for tag, _, _ in bench_groups:
+        spec = BUILD / tag / "spec"
+        entries += read_values(spec / "values.csv")
+        for key, cells in extracted_cells(spec).items():
+            extracted[key] = extracted[key] & cells if key in extracted else cells
+    try:
+        commit = (BUILD / "commit.txt").read_text().strip()
+    except OSError:
+        raise CrossingError(f"{BUILD / 'commit.txt'}: missing, so the runs' commit is unknown") from None
+    return entries, extracted, commit
 
 
 def commit_name():
@@ -189,16 +231,17 @@ def commit_name():
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--table-only", action="store_true", help="rewrite the table from the runs in build/crossings")
     arguments = parser.parse_args(argv[1:])
     irefs = "iref=" + ",".join(IREFS)
     groups = [("dc", ["gm", "loop"], [irefs]),
               ("startup", ["startup"], [irefs, "ramp=1u", "rail=" + ",".join(RAILS)])]
     try:
-        entries = run(groups, arguments.jobs)
+        entries, extracted, commit = collect(groups) if arguments.table_only else run(groups, arguments.jobs)
     except CrossingError as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1
-    TABLE.write_text(table_text(summary(entries), commit_name()))
+    TABLE.write_text(table_text(summary(entries), extracted, commit))
     print(f"wrote {TABLE.relative_to(ROOT)}")
     return 0
 

@@ -36,6 +36,26 @@ class Reading(unittest.TestCase):
             crossings.read_values(CASES / "values_short.csv")
 
 
+class Extracted(unittest.TestCase):
+    def test_cells_taken_extracted_in_every_run(self):
+        found = crossings.extracted_cells(CASES / "spec")
+        self.assertEqual(found[("x_tt_0c_162_low", "1.6u")], {"cgm_core"})
+        self.assertEqual(found[("x_ff_85c_198_high", "2.4u")], set())
+        self.assertEqual(len(found), 2)
+
+    def test_folder_of_another_name_fails(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.extracted_cells(CASES / "spec_bad_name")
+
+    def test_missing_cells_file_fails(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.extracted_cells(CASES / "spec_no_cells")
+
+    def test_no_runs_fails(self):
+        with self.assertRaises(crossings.CrossingError):
+            crossings.extracted_cells(CASES / "no_such_spec")
+
+
 class Worst(unittest.TestCase):
     def test_largest_magnitude_keeps_sign_in_either_order(self):
         self.assertEqual(crossings.largest_magnitude([2.25, -3.5]), -3.5)
@@ -70,12 +90,18 @@ class Worst(unittest.TestCase):
 class Table(unittest.TestCase):
     def test_every_crossing_has_its_lines(self):
         rows = crossings.summary(crossings.read_values(CASES / "values.csv"))
-        text = crossings.table_text(rows, "abc1234")
+        extracted = crossings.extracted_cells(CASES / "spec")
+        text = crossings.table_text(rows, extracted, "abc1234")
         lines = [line for line in text.splitlines() if line.startswith("| x_")]
         self.assertEqual(len(lines), 24 * 2)
         self.assertIn("abc1234", text)
         self.assertIn("| x_tt_0c_162_low | 1.6u | -3.50 | 0.050 | 71.5 | 12.5 | 0.400 | 0.020 |", text)
         self.assertIn("| x_ff_85c_198_high | 2.4u | 1.50 | not run | failed (no value) |", text)
+        self.assertTrue(text.splitlines()[-1].endswith(" |"))
+        tt_line = next(line for line in text.splitlines() if line.startswith("| x_tt_0c_162_low | 1.6u"))
+        self.assertTrue(tt_line.endswith("| cgm_core |"))
+        ff_line = next(line for line in text.splitlines() if line.startswith("| x_ff_85c_198_high | 2.4u"))
+        self.assertTrue(ff_line.endswith("| none |"))
         self.assertIn("| x_ss_0c_162_low | 1.6u | not run |", text)
 
     def test_corner_names(self):

@@ -1,0 +1,3 @@
+* The cells of bench gm
+.subckt cgm_core A B
+.ends
