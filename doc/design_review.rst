@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by hunting concrete
 failing cases in the plan and the kit's models. A second reading of the
 plan added three cases (C1 to C3). The table keeps each case with the fix
 that the design now carries and the run that covers it. "Met" means the row
-passes in the last ``signoff run`` on the schematic; pending items are in
+passes in the last ``signoff run``, on the extracted core; pending items are in
 ``signoff/pending``.
 
 .. list-table::
@@ -177,8 +177,9 @@ row that now covers it.
        branches well under their cascodes' turn-on while the tail draws
        current, and pulls VG0 with a copy of a sixteenth of the tail.
      - ``start_x*`` and ``start_mid_x8`` with rails 0, 0.45, 0.55 and 1 at
-       every corner; ``ripple_x*``; the clamp's latch reads 0 V in every
-       plain power-up of the crossing runs
+       every corner; ``ripple_x*``; the review of the changed scheme read the
+       latch node at or under 0.05 V, with VDD above 0.4 V, in every plain
+       power-up it ran (12 corners, schematic)
    * - R4
      - Mismatch at ss, 0 C, 1.62 V, res low, 1.6 uA: sigma 2.25 % against
        1.22 % at tt, with two samples at -7.9 and -7.5 %.
@@ -223,3 +224,55 @@ row that now covers it.
        loop's gain margin.
      - ``ripple_x*``, ``start_mismatch_*``, ``loop_pm_mismatch``,
        ``loop_gain_margin``
+
+Review of the changed start-up and clamp
+----------------------------------------
+
+The changed folding sources, start-up and collapse clamp were reviewed on
+the committed cells, with the specification and a note on the change as the
+only inputs. The review ran 75 ngspice runs on the schematic: plain
+power-ups with VG0 free at 12 corners and crossings with ramps of 1 us,
+100 us and 1 ms; VG0 held at 0.45 to 0.85 of VDD and at VDD; supply dips
+to 0.6 V, steps between 1.62 and 1.98 V and brown-outs to 0 V while
+running; a reference that arrives 20 us after the supply; five mismatch
+samples of the collapse case; the loop at nine crossings, counting every
+0 dB crossing. It found no fault that fails a requirement. It did not run
+the extracted core, mismatch on plain power-ups or dips, or the whole
+``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The idd bench at tt, 2.4 uA reads 36.96 uA of core current against
+       the 40 uA limit (schematic, the same at 92.5 and 46.25 ns), a margin
+       of 7.6 %.
+     - medium
+     - None. The limit holds at typical only, and the extracted core reads
+       36.4 uA there. Most of the current is the folding units'
+       I_T + 3 Iref, which the start-up and the branch headroom need.
+     - ``idd_core`` at 1.6, 2 and 2.4 uA
+   * - S2
+     - The note on the change claimed at least 0.059 V of VDS over VDSsat,
+       but the gm bench reads 0.054 V for the folding sources at ss, 85 C,
+       1.98 V, res low and 0.058 V at ff, 85 C, 1.62 V, res low (1.6 uA).
+     - low
+     - The design notes now quote 50 mV, and the least margin of every
+       crossing is recorded (0.053 V at tt and ss, 85 C, 1.62 V, res low,
+       1.6 uA, extracted core).
+     - ``headroom_*`` at the six corners; the Crossings table
+   * - S3
+     - In a 1 ms ramp at ff_hot, 1.6 uA (18.5 and 9.25 ns), the latch sits
+       set while VDD is 0.05 to 0.29 V and resets at 0.30 to 0.35 V. VG0
+       stays under 0.1 V and the outputs settle to 2e-5 %.
+     - low
+     - None. Under 0.3 V of supply the latch's inverters have no defined
+       state, and the pull-down, one nfet in series with a sixteenth of the
+       tail, draws nothing from VG0 there. The design notes describe it.
+     - ``start_x*`` with 1 ms ramps at tt, ss_cold and ff_hot

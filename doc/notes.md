@@ -212,3 +212,12 @@ under 0.65 um.
 The core's own row, the FB sink's current over the R_ref sink's, read
 0.99596 at ff_hot with SLV held at VDD: about 8 nA of the folding sources'
 leakage fed FA and FB. The bench now holds SLV 0.3 V above VDD.
+
+## The crossings table named every run schematic
+
+The first crossings table took its netlist column from signoff's
+values.csv, which labels a row by its top cell. Every line read
+"schematic", although each run's cells.spice held the core and R_ref as
+extracted by Magic. The table now names the cells that every run of a line
+took extracted, read from the runs' own netlists, and fails on a run
+folder without one.
