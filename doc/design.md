@@ -3,102 +3,239 @@
 ## Operation
 
 The reference current Iref enters IREF and is mirrored by NMOS sinks of one
-unit size (2 x 7/14 um in series). One sink pulls Iref through R_ref from
-VCM, so the replica pair sees gate A at VCM and gate B at VCM - Vd with
-Vd = Iref x R_ref (41 mV at tt and 2 uA, with R_ref = 20.46 kOhm read by
-the gm bench). A second sink pulls Iref
-from folding node FB.
+unit (two 7/14 um devices in series). One sink pulls Iref through R_ref from
+VCM, so the replica pair sees gate A at VCM and gate B at VCM - Vd, with
+Vd = Iref x R_ref (41 mV at tt and 2 uA, R_ref = 20.46 kOhm). A second sink
+pulls Iref from folding node FB. The pair's drains fold at FA and FB into
+PMOS cascodes. The B branch feeds an NMOS cascode mirror whose output meets
+the A branch on VG0, so the current into VG0 is Iref - (iA - iB). When gm is
+low, iA - iB falls short of Iref, VG0 rises and the tail grows, until
+iA - iB = Iref, that is gm x R_ref = 1 for a pair whose chord
+transconductance equals its small-signal one. The ratio of the two sinks
+sets the target, and Iref itself cancels.
 
-Each folding node gets I_T/2 from a slaved PMOS source plus 1.5 Iref from an
-Iref source. The slaved part follows the tail through an I_T/4 slave unit in
-the bank, so the pair's common-mode current is cancelled at FA and FB and
-both cascode branches carry Iref whatever I_T is. The B branch feeds the
-NMOS summer mirror, whose output meets the A branch on VG0. The current into
-VG0 is Iref - (iA - iB). When gm is low, iA - iB falls short of Iref, VG0
-rises and the tail grows, until iA - iB = Iref, that is gm x R_ref = 1 for a
-pair whose chord transconductance equals its small-signal one. The ratio of
-the two Iref sinks sets the target, and Iref itself cancels.
+VG0 drives a bank of cascoded units: the replica's tail, outputs of 1, 2, 4
+and 8 units, and two quarter-unit slaves. Every ratio in the bank is a count
+of equal 7/3.5 quarters, since a device of another width falls in another
+model bin (a 5/2.5 quarter once ran 8.5 % short of a 20/2.5 unit). The
+bank's gates, about 13 pF, are the loop's dominant pole.
 
-VG0 drives a bank of identical cascoded units: the replica's tail, outputs
-of 1, 2, 4 and 8 units, and the two I_T/4 slaves. The bank's gates form the
-loop's dominant pole. cm_bias builds VCM from a full pair unit at I_T/2 (the
-pair's own current density) over a wide headroom diode, so the tail node
-sits at 0.49 to 0.53 V at every corner (gm bench, schematic).
+### Folding sources
 
-## Sizing
+Each folding node needs the pair's common-mode current, I_T/2, plus a
+standing current that keeps its branch alive. Both come from one slaved
+source a side. The sources and their diode are five equal units, each a
+32/8 pfet_01v8_lvt (two 16/8 fingers) over its own 50 kOhm of res_high_po,
+drawn as eight straight 27 um segments. A is two units, B two, and the
+diode SLV one. The diode is fed by a bank quarter (I_T/4) and by a 0.75 Iref
+sink, so each source gives I_T/2 + 1.5 Iref and both branches carry Iref at
+balance, less the clamp's two Iref/10 sense currents.
 
-Devices were sized from the gm/ID tables in `tables/gmid.md`; the reasons
-are next to each device in `cells/`. The main choices:
+Because the Iref share flows with no tail current at all, SLV sits near its
+working point before VG0 starts to rise, and the sources give 1.5 Iref from
+the start. In the zero state the A branch then pushes 1.5 Iref into VG0
+while the mirror takes back 0.5 Iref, so VG0 leaves ground at Iref/C.
 
-| Device | Size (um) | Why |
+The diode's bank quarter has no cascode. SLV can then fall to about 0.15 V,
+which lets the sources follow a tail of about twice its working current
+before they run out of headroom. The quarter runs 2 to 4 % long, which only
+adds to both branches.
+
+### Bias
+
+| Net | Made by | Sets |
 |---|---|---|
-| replica pair | 16/16 nfet_01v8 | gm/ID near 11.5 at ss_cold limits curvature under 2 % at Vd = 55 mV; 256 um2 for offset |
-| R_ref | 4 x 21 x 1.41 res_high_po | 20.4 kOhm at tt, straight segments |
-| Iref sinks, summer mirror | 2 x 7/14 nfet in series | W/L 0.25, 196 um2: 0.25 % matching |
-| folding sources | 20/20 and 12/20 pfet_01v8_lvt, 0.2 V degeneration | A against B about 0.2 % of the source current, by hand |
-| PMOS cascodes | 10/1 pfet_01v8_lvt | low VSG keeps VBPC at 0.48 V or more at ss_cold (gm bench) |
-| bank unit | 12/4 over 12/1 nfet_01v8 | gm/ID near 12; about 5 pF on VG0 (by hand) for loop speed |
+| VBP | 4/1 lvt diode at Iref/2 | the gates of every sourcing copy (VCM's Iref feed, the other bias branches, the clamp's set current) |
+| VBNC | 0.5/12 NMOS diode at Iref/2 | the Iref sinks' cascodes |
+| VBNT | 1/13 NMOS diode at Iref/2 | the bank's cascodes |
+| VBPC | 0.5/5 lvt diode at Iref/2 from VDD | the PMOS cascodes, and with them FA and FB at 0.55 to 0.6 V under VDD |
 
-Curvature is the largest systematic term. In weak inversion the error is
-about (Vd gm/ID)^2/12, so it grows with Iref and with cold. A DC sweep of
-the pair alone at ss_cold, res high and 2.4 uA, run once while sizing and not
-kept as a bench, gave +1.7 % at gm/ID 11.5. The gm bench on the whole
-schematic reads +1.04 % there.
+VBNT is kept apart from VBNC because the bank runs at I_T, which spreads
+2.5 to 1 over the corners, while the sinks run at Iref. A first VBNT taken
+from a copy of the folding diode tracked I_T well, but it arrived with SLV,
+several us after VG0 had started to rise, and the start-up overshot into a
+collapse (see the notes).
+
+### VCM
+
+cm_bias builds VCM from a pair unit at I_T/2 (the pair's own density) over a
+40/1 headroom diode, so the tail node sits near 0.5 V at every corner. The
+stack is fed by a copy of the bank's second quarter and by an Iref source
+that replaces what the R_ref sink draws from VCM.
+
+The clients' gates load VCM with about 40 pF. A keeper (xs1, xs2, xk1, xk2,
+xk3) senses the stack current through a 4/1 copy of the 40/1 diode and
+sources current into VCM while the stack carries less than about Iref/2.
+Before the tail starts it holds VCM near its level, and it catches VCM when
+the clients' tails turn on and pull it down through their gate capacitance.
+In operation the stack carries I_T/2 and the keeper is off.
 
 ## Start-up and collapse
 
-With VG0 at ground the A branch gives 1.5 Iref and the mirror takes back
-0.5 Iref, so VG0 slews up at Iref over the bank's capacitance. The clients'
-gates load VCM with about 40 pF, so a kick in cm_bias pulls VCM up from
-power-up and releases once the slaved feed flows.
+A normal power-up runs in three steps. The Iref mirror and the bias nets
+settle first, and the keeper brings VCM up. SLV falls from the supply to its
+Iref level. The 0.75 Iref share has to pull down the gates of all five
+units, roughly 7 pF by their area, so this takes a few microseconds. VG0
+then rises at about Iref/C, the tail turns on and the slaved sources follow
+it. In the reference power-ups of the crossings run (the Crossings table,
+commit 5e01bef, extracted core), every output stays within 0.1 % of its
+final value from 8.2 to 14.7 us after the start of a 1 us ramp. The slowest
+is ss, 85 C, 1.62 V, res low, at 1.6 uA.
 
-If the tail ever draws more than the folding sources give, both folding
-nodes fall, both cascodes cut off and nothing would drive VG0. A sense PMOS
-on each folding node copies its cascode's VSG; when neither branch carries
-more than about Iref/3, the clamp pulls VG0 down. One starving branch is not
-enough, since the B branch alone starves for a few us in every normal start
-while the slave diode catches up.
+The loop can collapse. If VG0 is high, the tail outgrows what the slaved
+sources can give, both folding nodes fall, both cascodes cut off, and VG0
+floats where it is. The collapse clamp is a latch on node CL:
+
+- It is set when both branches read dead while the tail draws current. Each
+  dead sense (xda, xdb) is a copy of four times a cascode's W/L, held to
+  Iref/10 by its sink, so a branch reads dead only some 0.15 V under its
+  cascode's turn-on. In a normal power-up the branches run weak for a few us
+  while the sources catch up with the tail, but never that far down. The set
+  current is Iref/20 through xkp2, whose gate is the cm_bias feed diode, so
+  it is zero until the tail draws current. It charges about 0.5 pF to the
+  inverter's threshold.
+- Once set, xkf holds it against the deliberately weak dead-sense NOR.
+- It is reset only when both branches carry more than about Iref/2 (xra, xrb
+  and the series pair xkr1, xkr2).
+- While set, it sinks a copy of a sixteenth of the tail's unit from VG0, so
+  the pull fades as VG0 comes down.
+
+The start-up bench checks this with VG0 held at 0, 0.45, 0.55 and 1 of VDD
+until the ramp ends, and the outputs settle from each of them at every
+corner and crossing. The bench does not print the latch. Probed in the
+review of the changed scheme (12 corners, schematic), it stayed reset in
+every plain power-up once VDD was above 0.4 V. Below about 0.3 V of supply
+its inverters have no defined state, and in a slow ramp it can sit set
+there. That is harmless, because the pull-down draws nothing from VG0 at
+such a supply, and the latch resets by 0.35 V.
+
+## Sizing
+
+Devices were sized from the gm/ID tables in `tables/gmid.md`, and the
+reasons are next to each device in `cells/`. The main choices:
+
+| Device | Size (um) | Why |
+|---|---|---|
+| replica pair | 16/16 nfet_01v8 a side, two 8/16 fingers | gm/ID near 11.5 at ss_cold keeps curvature under 2 % at Vd = 55 mV; 256 um2 for 0.9 % offset |
+| R_ref | 4 x 21 x 1.41 res_high_po | 20.4 kOhm at tt, straight segments |
+| Iref sinks, summer mirror | 2 x 7/14 nfet_01v8 in series | W/L 0.25, 196 um2: 0.25 % matching |
+| folding units | 32/8 pfet_01v8_lvt over 50 kOhm | 0.21 V of drop and 256 um2 hold A against B to 0.2 %; gm/ID near 9 leaves VSD margin at hot, low supply |
+| PMOS cascodes | 10/1 pfet_01v8_lvt | weak inversion at Iref |
+| bank quarter | 7/3.5 under an 8/1 cascode | W/L 8 a unit keeps VDSsat near 0.1 V at 18 uA; 98 um2 a unit puts the VG0 load where the common-mode shelf stays under 0 dB |
+
+Every signal-path device keeps at least 50 mV of VDS over the model's VDSsat
+at the six corners of the configuration, on the extracted core; the gm
+bench prints the least margin of each matched group as headroom_pair ..
+headroom_feeds.
+
+Curvature is the largest systematic term. In weak inversion the error is
+about (Vd gm/ID)^2/12, so it grows with Iref and with cold: the gm bench
+reads +1.04 % at ss_cold, 2.4 uA.
+
+The mismatch budget at tt and 1.6 uA, from VT and resistor sensitivities
+of the schematic (1 mV or 1 % on one device at a time) and the kit's
+matching constants, is about 0.9 % for the pair, 0.9 % for the folding
+units' VT and 0.36 % for their resistors, 0.4 % for the sinks and the
+mirror, and 0.55 % for the bank's tail against an output unit. The gm bench
+reads a sigma of 1.56 % for x1 over 30 samples (extracted core).
+
+## Loop
+
+The main loop is an integrator on VG0 with its crossover at 0.18 to
+0.37 MHz. Above it, the tail's common-mode current reaches VG0 through
+the A branch at once but through the B branch only behind the mirror's pole,
+and the slaved sources cancel it only below SLV's pole. The loop gain
+therefore shows a shelf near 1 MHz, whose height is set by gm_T/(2 C_VG0).
+The bank's 98 um2 units keep that shelf near or under 0 dB, where the
+phase is benign, and the dead-sense copies were drawn short (6.5/0.65) to
+keep their load off FA and FB. The loop bench reads a phase margin of at
+least 99 degrees and a gain margin of at least 11 dB at the six corners on
+the extracted core.
+
+## Layout
+
+The core is drawn by `layout/cgm_core.py` with gdstk and takes
+188.7 x 75.6 um (14 262 um2). The NMOS group sits in one p+ ring: a row of
+the four sink and mirror cascodes and ten 7/14 fingers interdigitated with a
+dummy at each end, in the order xm2 xm5 xr2 xf2 xi1 | xi2 xf3 xr3 xm6 xm3,
+so every stack and the R_ref and FB sinks share the row's centre; below it
+the pair as ABBA with a dummy each side. The folding units form one row,
+A B D B A, with a dummy finger at each end, over their resistor columns with
+the same heads and straps and a dummy segment at each side. R_ref is its own
+cell of four straight segments with dummy ends. The cascode wells sit on FA
+and FB.
+
+![cgm_core layout](cgm_core_layout.png)
 
 ## Benches
 
 Each bench is a plain ngspice deck in `bench/`. The fixtures are in
 `bench/fixtures.spice`. Every bench loads the block with `client_fixture`,
-which holds the four copy pairs (their gates GA and GB are ports) and the
-R_ref meter. The chip's reference is a kit PMOS mirror on the same supply,
-fed by a behavioural sink. The decks include `cells/cgm_bias.spice`, whose
-`cgm_bias_split` carries the summer output (SUM) and the VG0 net on separate
-ports. `cgm_bias` ties them together, and the loop bench opens them with
-its Tian probe.
+which holds the four copy pairs (drawn like the replica, two fingers a side)
+and the R_ref meter. The chip's reference is a kit PMOS mirror on the same
+supply, fed by a behavioural sink. The decks include `cells/cgm_bias.spice`,
+whose `cgm_bias_split` carries the summer output (SUM) and the VG0 net on
+separate ports. `cgm_bias` ties them together, and the loop bench opens them
+with its Tian probe.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| function | power-up transient, then a 2 mV differential step on all four copy pairs | gm_err_pct, gmr_x1 .. gmr_x8 |
-| gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, headroom nodes |
+| function | power-up transient, then a 2 mV differential step on all four copy pairs | gm_err_pct, gmr_x1 .. gmr_x8, step_ratio |
+| gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, node voltages, headroom_pair .. headroom_feeds |
 | supply | the same at 1.62 and 1.98 V | change_x1_pct .. change_x8_pct |
 | loop | AC with a Tian probe between SUM and the whole VG0 net | pm_deg, crossover_hz, gain_margin_db |
-| startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, ref_gm_err_pct, switch_leak_pa, hold_error_mv |
-| idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua |
+| startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, step_ratio, ref_gm_err_pct, ripple_x1_pct .. ripple_x8_pct, switch_leak_pa, hold_error_mv |
+| idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua, step_ratio |
+| sinks (cgm_core) | operating point of the core alone | sink_ratio |
 
 R_ref is read on a bench copy of `rref` at VCM's common mode and Iref, with
-its own mismatch draw, as a client's load resistor would have. The loop and
-start-up figures are computed by `bench/measure.py`, which has its own tests
-in `tests/test_measure.py`.
+its own mismatch draw, as a client's load resistor would have. The loop,
+start-up, ripple and step figures are computed by `bench/measure.py`, which
+has its own tests in `tests/test_measure.py`.
+
+### Headroom
+
+The drawn core's devices lose their names in extraction, so the gm bench
+reads each matched group's VDSsat on a probe: a kit device of the same size
+whose gate and source follow the block's nets through controlled sources,
+with its drain 1 V into saturation. The margin is the block's own VDS less
+that VDSsat. The folding units are probed at the diode's source node, since
+every unit carries the same current. The bank, the slaves and the VCM feeds
+stay schematic and are read directly.
 
 ### Start-up bench
 
 The reference run is a plain power-up in 1 us. Its final currents are the
 average of the last 17 us, and its gm x R is read from a 2 mV step at
-150 us.
+150 us. The ripple figures are the peak-to-peak of each output over the
+20 us before that step, in percent of the output's mean.
 
 The forced run holds VG0 at rail x VDD through the row's ramp with a kit
 transmission gate (8/1 nfet_01v8 and 16/1 pfet_01v8) and releases it with
-10 ns edges. The switch stays open for the whole reference run, with its
-far side at rail x VDD. While open, its gates sit 0.3 V beyond the rails.
-We need both the overdrive and the long channels because the first switch
-(0.15 um, PMOS gate at 2 V) leaked 25 nA into VG0 at ff_hot with its far
-side at VDD, and the reference run's gm error then read -1.14 % for rail 0
-and +1.34 % for rail 1. The bench prints the current the switch draws from
-VG0 between 100 and 150 us (switch_leak_pa, at most 1.6 pA, at ff_hot)
-and how far VG0 sits from its forced value at the end of the ramp
-(hold_error_mv, down to -63 mV at VDD after a 1 ms ramp, where the first
-switch gave -67 mV).
+10 ns edges. While open, its gates sit 0.3 V beyond the rails, so it draws
+at most 1.7 pA from VG0 (startup_switch row).
+
+### Step check
+
+A coarse step limit hides fast events: with gear and a 100 ns limit, the
+first design's clamp events of about 100 ns were damped and a start-up
+figure read far better than it was. Every transient bench therefore runs
+its checked figure at the step limit h and again at h/2, and
+`measure.py` prints
+
+    step_ratio = max |f(h) - f(h/2)| / (0.1 x margin of f(h/2) to its limit)
+
+so a ratio of at most 1 means that halving the step moved the figure by
+less than a tenth of its margin. A figure at or beyond its limit prints inf,
+which fails its row. One halving only catches a figure that still moves
+between h and h/2, so the limits were chosen from sweeps down to 2.5 ns
+(see the notes): 18.5 ns for the 1 us ramps and 92.5 ns for the 1 ms ramps
+and the function and idd benches.
+
+### Mismatch through the transients
+
+The rows start_mismatch_x1 .. x8, start_mismatch_step and loop_pm_mismatch
+draw 10 mismatch samples at ff_hot and 1.6 uA (1 us ramp from 0 for the
+start-up). For a row whose corners name one non-typical corner, signoff
+draws the samples at that corner, with seeds 1 to 10. Every sample must
+hold.
