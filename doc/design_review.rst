@@ -254,9 +254,10 @@ the extracted core, mismatch on plain power-ups or dips, or the whole
        the 40 uA limit (schematic, the same at 92.5 and 46.25 ns), a margin
        of 7.6 %.
      - medium
-     - None. The limit holds at typical only, and the extracted core reads
-       36.4 uA there. Most of the current is the folding units'
-       I_T + 3 Iref, which the start-up and the branch headroom need.
+     - None. The limit holds at typical only, and the ``.ci/run`` on
+       commit 7f0ab55 reads 36.96 uA there with the core extracted. Most
+       of the current is the folding units' I_T + 3 Iref, which the
+       start-up and the branch headroom need.
      - ``idd_core`` at 1.6, 2 and 2.4 uA
    * - S2
      - The note on the change claimed at least 0.059 V of VDS over VDSsat,

@@ -15,77 +15,99 @@ outputs of 1, 2, 4 and 8 units, and each output feeds a client pair made of
 N replica units, so the client's gm is N/R_ref.
 
 ```
- IREF ──► Iref mirror ──► sinks: R_ref, FB, bias copies
+ IREF ──► Iref mirror ──► sinks: R_ref, FB, the diode's Iref share, clamp senses
                                   │
  VCM ─┬──────── gate A            │
       └─ R_ref ─ gate B = VCM - Iref x R_ref
                  replica pair, tail unit from out_bank
-                  FA │       │ FB ◄── folding sources: I_T/2 slaved + 1.5 Iref
+                  FA │       │ FB ◄── slaved folding units: I_T/2 + 1.5 Iref a side
                      │       │
                    PMOS cascodes (VBPC)
                      │       │
                      ▼       ▼
-                    VG0 ◄── summer mirror (input on B); collapse clamp
+                    VG0 ◄── summer mirror (input on B); collapse clamp (latch)
                      │
-  out_bank: tail, IOUT1, IOUT2, IOUT4, IOUT8, I_T/4 slaves for the folding
-            sources and for cm_bias, which makes VCM
+  out_bank: tail, IOUT1, IOUT2, IOUT4, IOUT8, quarter slaves for the folding
+            diode and for cm_bias, which makes VCM and keeps it up at power-up
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/`: `cgm_core`
-(replica pair, R_ref, Iref mirror and sinks, folding sources, cascodes,
+(replica pair, R_ref, Iref mirror and sinks, folding units, cascodes,
 summer mirror, collapse clamp), `rref`, `casc_bias`, `cm_bias`, `out_bank`,
-and the wiring-only top levels `cgm_bias_split` and `cgm_bias`. The design is explained in
-`doc/`, with the review of the plan in `doc/design_review.rst` and the
-failures met on the way in `doc/notes.md`.
+and the wiring-only top levels `cgm_bias_split` and `cgm_bias`. The core is
+drawn by `layout/cgm_core.py` and simulated extracted; the other blocks stay
+schematic. The design is explained in `doc/design.md`, the reviews are in
+`doc/design_review.rst`, the failures met on the way in `doc/notes.md`, and
+the runs at every crossing of the ranges in `doc/crossings.md`.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/cgm_bias.toml` inside
-`.ci/run` on a clean clone of commit d29282d, on the schematic (no layout is
-drawn yet), at the corners tt (27 C, 1.8 V),
-ss_cold (ss, 0 C, 1.62 V, res and cap high) and ff_hot (ff, 85 C, 1.98 V, res
-and cap low), for Iref of 1.6, 2 and 2.4 uA. Mismatch rows use 30 fixed-seed
-samples at tt. The worst value over all those runs is given.
+Every figure below comes from the `.ci/run` on commit 7f0ab55 (13 min 15 s
+on 8 cores). The rows are judged on cgm_bias with its core and R_ref
+extracted from their layout by Magic and the bank, bias blocks and client
+pairs as schematic (every one of the run's 323 netlists holds both cells
+extracted). signoff labels these rows "met on the schematic", because the
+top level has no layout of its own. The worst is taken over tt, ss_cold and
+ff_hot, the project corners ss_hot_low, tt_hot_low and ss_cold_low, and Iref
+of 1.6, 2 and 2.4 uA.
 
-| Row | Limit | Worst (schematic) | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| function_tt: total gm x R / 15 - 1, power-up transient | within 5 % | -0.32 % | tt, 1.6 uA |
-| function: the same at every corner | within 5 % | -1.14 % | ff_hot, 1.6 uA |
-| gm_x1 .. gm_x8: gm x R / N - 1 of each copy pair | within 5 % | -1.15 % | ff_hot, 1.6 uA, x8 |
-| gm_sigma_x1 .. x8: sigma under mismatch | at most 2.5 % | 1.22 % | tt, 1.6 uA, x8 |
-| stretch: the same | at most 1.5 % | 1.22 % | tt, 1.6 uA, x8 |
-| supply_x1 .. x8: change from 1.62 to 1.98 V | within 1 % | -0.19 % | ff_hot, 2.4 uA |
-| loop_pm: phase margin | at least 55 deg | 83.6 deg | ss_cold, 1.6 uA |
-| start_x1 .. x8: error from 20 us after the ramp | at most 1 % | 0.21 % | ff_hot, 1.6 uA, 1 us ramp from 0 |
-| idd_core: core supply current, typical | at most 40 uA | 37.1 uA | tt, 2.4 uA |
-| model_agreement | within 1 pp | not built yet | |
+| gm x R / N - 1, x1 .. x8 (gm bench) | ±5 % | +1.04 % | ss_cold, 2.4 uA |
+| total gm x R / 15 - 1 after power-up (function bench) | ±5 % | +1.02 % | ss_cold, 2.4 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.56 % (x1) | tt, 1.6 uA |
+| sigma of the x1 gm error, stretch | at most 1.5 % | 1.56 %, missed | tt, 1.6 uA |
+| supply change 1.62 to 1.98 V, x1 .. x8 | ±1 % | -0.68 % | ss_hot_low, 2.4 uA |
+| loop phase margin | at least 55 deg | 99.7 deg | ss_cold_low, 1.6 uA |
+| loop phase margin, 10 mismatch samples | at least 55 deg | 99.0 deg | ff_hot, 1.6 uA |
+| loop gain margin | at least 10 dB | 11.3 dB | ff_hot, 2.4 uA |
+| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.023 % | ff_hot, 1.6 uA, 1 us ramp |
+| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.024 % | ff_hot, 1.6 uA |
+| the same, 10 mismatch samples | at most 1 % | 0.00016 % | ff_hot, 1.6 uA |
+| ripple of each output at rest | at most 0.1 % | 3.4e-8 % | ss_cold, 1.6 uA |
+| step check (change at half the step over a tenth of the margin) | at most 1 | 0.001 | ff_hot, 1 ms ramp |
+| core supply current, typical | at most 40 uA | 37.0 uA | tt, 2.4 uA |
+| least VDS - VDSsat of any matched group | at least 0.02 V | 0.053 V (folding sources) | tt_hot_low, 1.6 uA |
+| model against transistors | ±1 pp | not measured (pending) | |
 
-Two rows of the project's own back the start-up rows: the start-up bench's
-reference run must itself hold gm x R within 5 % (worst -1.14 %), and VG0
-released from 0.45 or 0.55 of VDD must settle like the rails do (worst
-0.20 %). Items not built yet, and every row still unmet, are listed in
-`signoff/pending`, which CI prints.
+The core's own configuration checks its sink ratio, which sets gm x R, on
+the extracted core alone: 0.99955 at ff_hot (limit 0.995 to 1.005). It has
+no DRC error in the kit's KLayout deck or in Magic's full rules, and its
+LVS matches. Both configurations catch their planted faults (a missing x8
+unit and a shorted R_ref segment). The runs at every crossing of the ranges
+are recorded in `doc/crossings.md`. What is still open is listed in
+`signoff/pending`: the Python model with its row, fault and datasheet, and
+the stretch row above.
+
+## Layout
+
+![cgm_core layout](doc/cgm_core_layout.png)
+
+The core takes 188.7 x 75.6 um (14 262 um2, of which R_ref is 367 um2).
+`layout/cgm_core.py` draws it and writes `build/gds/cgm_core.gds`, which is
+not committed.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | in | 2 uA ±20 %, sourced into the pin by the chip's reference; the pin sits at 0.74 to 0.83 V (gm bench, schematic) |
-| VCM | out | common-mode bias for the client pairs' gates, no DC load; up to 15 pair units (about 40 pF by hand) |
+| IREF | in | 2 uA ±20 %, sourced into the pin by the chip's reference; the pin sits at 0.74 to 0.83 V |
+| VCM | out | common-mode bias for the client pairs' gates, no DC load; up to 15 pair units (about 40 pF) |
 | IOUT1, IOUT2, IOUT4, IOUT8 | out | cascoded sinks of N x I_T into the client pairs' common sources |
 
-I_T is 10.4 uA at tt and spreads from 7.6 uA (ss_cold) to 16.9 uA (ff_hot) in
-the gm bench on the schematic, since gm, not current, is held. A client built from N replica units (16/16 um
-nfet_01v8 a side) at N x I_T has gm = N/R_ref. A client that wants a short
-channel needs its own replica.
+I_T is 10.4 uA at tt and spreads from 7.6 uA (ss_cold) to 18.3 uA (ss, 85 C,
+1.62 V, res low) in the gm bench of the same run, since gm, not current, is held. A client
+built from N replica units (16/16 um nfet_01v8 a side, as two 8/16 fingers)
+at N x I_T has gm = N/R_ref. A client that wants a short channel needs its
+own replica.
 
 ## Use
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with
-NumPy, and `signoff`, the project's sign-off tool. Only a run whose last line
-is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on
-the pending list.
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Magic, Netgen
+and KLayout, Python 3 with NumPy and gdstk, and `signoff`, the project's
+sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means every failure is on the pending list.
 
 Run the function bench at typical and print each copy pair's gm x R / N:
 
@@ -96,6 +118,12 @@ every configuration in `signoff/`, then print `signoff/pending`:
 
     make test
 
-Both targets install what they need first (`make setup`). `make tables`
-remakes the gm/ID tables in `tables/gmid.md` that the devices were sized
-from. The whole of `.ci/run` took 65 s on a clean clone on this machine (8 cores).
+Both targets install what they need first (`make setup`) and draw the core
+(`make layout`). `make crossings` runs the shortest benches at every
+crossing of the ranges and rewrites `doc/crossings.md`; it is not part of
+CI. `make tables` remakes the gm/ID tables in `tables/gmid.md` that the
+devices were sized from, and `make layout-png` the picture above.
+
+`.ci/run` installs the Python packages, checks that the machine's tools
+are on PATH and runs `make test`. On a clean clone with an empty HOME it
+took 13 min 15 s on 8 cores (commit 7f0ab55).

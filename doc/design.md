@@ -124,33 +124,39 @@ reasons are next to each device in `cells/`. The main choices:
 | bank quarter | 7/3.5 under an 8/1 cascode | W/L 8 a unit keeps VDSsat near 0.1 V at 18 uA; 98 um2 a unit puts the VG0 load where the common-mode shelf stays under 0 dB |
 
 Every signal-path device keeps at least 50 mV of VDS over the model's VDSsat
-at the six corners of the configuration, on the extracted core; the gm
-bench prints the least margin of each matched group as headroom_pair ..
+at the six corners of the configuration (0.053 V for the folding sources at
+tt_hot_low, 1.6 uA, in the `.ci/run` on commit 7f0ab55, extracted core).
+The gm bench prints the least margin of each matched group as headroom_pair ..
 headroom_feeds.
 
 Curvature is the largest systematic term. In weak inversion the error is
-about (Vd gm/ID)^2/12, so it grows with Iref and with cold: the gm bench
-reads +1.04 % at ss_cold, 2.4 uA.
+about (Vd gm/ID)^2/12, so it grows with Iref and with cold. The gm bench
+reads +1.04 % at ss_cold, 2.4 uA in the same run.
 
 The mismatch budget at tt and 1.6 uA, from VT and resistor sensitivities
 of the schematic (1 mV or 1 % on one device at a time) and the kit's
 matching constants, is about 0.9 % for the pair, 0.9 % for the folding
 units' VT and 0.36 % for their resistors, 0.4 % for the sinks and the
 mirror, and 0.55 % for the bank's tail against an output unit. The gm bench
-reads a sigma of 1.56 % for x1 over 30 samples (extracted core).
+reads a sigma of 1.56 % for x1 over 30 samples (`.ci/run` on commit
+7f0ab55, extracted core).
 
 ## Loop
 
-The main loop is an integrator on VG0 with its crossover at 0.18 to
-0.37 MHz. Above it, the tail's common-mode current reaches VG0 through
-the A branch at once but through the B branch only behind the mirror's pole,
-and the slaved sources cancel it only below SLV's pole. The loop gain
-therefore shows a shelf near 1 MHz, whose height is set by gm_T/(2 C_VG0).
-The bank's 98 um2 units keep that shelf near or under 0 dB, where the
-phase is benign, and the dead-sense copies were drawn short (6.5/0.65) to
-keep their load off FA and FB. The loop bench reads a phase margin of at
-least 99 degrees and a gain margin of at least 11 dB at the six corners on
-the extracted core.
+The main loop is an integrator on VG0. Above its crossover, the tail's
+common-mode current reaches VG0 through the A branch at once but through
+the B branch only behind the mirror's pole, and the slaved sources cancel
+it only below SLV's pole. The loop gain therefore shows a shelf near
+1 MHz, whose height is set by gm_T/(2 C_VG0). The bank's 98 um2 units keep
+that shelf near 0 dB, where the phase is benign, and the dead-sense copies
+were drawn short (6.5/0.65) to keep their load off FA and FB.
+
+In the `.ci/run` on commit 7f0ab55 (extracted core), the loop bench puts
+the last 0 dB crossing at 0.10 to 0.37 MHz where the shelf stays under
+0 dB, with a phase margin of 99.7 to 104.7 degrees. At ff_hot, and at the
+hot, low-supply corners with 2 and 2.4 uA, the shelf rises just above
+0 dB and the last crossing moves to 0.9 to 1.2 MHz, with 130 to 142
+degrees. The gain margin is at least 11.3 dB (ff_hot, 2.4 uA).
 
 ## Layout
 

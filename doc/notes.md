@@ -151,7 +151,7 @@ six corners (loop bench, extracted core).
 
 The redesigned circuit drew 41.3 uA at tt, 2.4 uA (idd bench, schematic).
 The four bias branches of casc_bias now run at Iref/2 with their diodes
-halved in width, which brought it to 36.4 uA.
+halved in width, which brought it to 36.4 uA (idd bench, schematic).
 
 ## Head resistance of the drawn resistors
 
@@ -221,3 +221,16 @@ values.csv, which labels a row by its top cell. Every line read
 extracted by Magic. The table now names the cells that every run of a line
 took extracted, read from the runs' own netlists, and fails on a run
 folder without one.
+
+## Operating points that needed ngspice's transient fallback
+
+In the `.ci/run` on commit 7f0ab55, 13 of the gm bench's runs (mismatch
+samples at tt and one at ss_cold_low) and 3 of the supply bench's runs
+found a DC point only after gmin and source stepping failed, by ngspice's
+transient operating point, and signoff notes it. We reran three of them
+(gm at tt, 1.6 uA, sample 4 and at ss_cold_low, sample 29; supply at
+ss_hot_low, 2 uA) with the differential sweep in 0.1 mV steps, so each
+point starts from its neighbour. The gm errors moved by at most 0.016 pp
+and the supply changes not at all, so the fallback gives the same figures.
+The latch and the integrating VG0 node probably make the Newton start hard.
+We left the benches as they are.
