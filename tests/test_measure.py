@@ -476,10 +476,10 @@ class StepRatioTest(unittest.TestCase):
             measure.step_ratio(0.1, 0.2)
 
     def test_ngspice_log(self):
-        # full_step_gm_err_pct = -0.3237441638 and gm_err_pct = -0.3237442530 in the log, limits +-5 %
-        done = run_script("step", ROOT / "tests/cases/measure/function_run.log", "gm_err_pct", -5, 5)
+        # full_step_gm_err_pct = -0.32 and gm_err_pct = -0.33 in the case, limits +-5 %
+        done = run_script("step", ROOT / "tests/cases/measure/function_step.log", "gm_err_pct", -5, 5)
         self.assertEqual(done.returncode, 0, done.stderr)
-        expected = abs(-0.3237441638 + 0.3237442530) / (0.1 * (5 - 0.3237442530))
+        expected = abs(-0.32 + 0.33) / (0.1 * (5 - 0.33))
         self.assertAlmostEqual(figures_of(done)["step_ratio"] / expected, 1, delta=1e-4)
 
     def test_lone_limits(self):
