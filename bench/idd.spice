@@ -1,6 +1,6 @@
 * cgm_bias idd: block supply current at idle, less the outputs
 .param iref=2u
-* 92.5 ns: no event time of the deck is a whole number of steps (see bench/startup.spice)
+* 92.5 ns: no event time of the deck is a whole number of steps, as in the start-up bench
 .param step_limit=92.5n
 .csparam step_full={step_limit}
 .csparam step_half={step_limit/2}

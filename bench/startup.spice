@@ -3,7 +3,7 @@
 .param ramp=1u
 .param rail=0
 .param forced=0
-* Step limits, converged by halving down to 2.5 ns (doc/notes.md). No event time of the deck
+* Step limits, converged by halving down to 2.5 ns. No event time of the deck
 * is a whole number of steps: a 40 ns limit once landed 4e-16 s short of the 1 ms ramp's end,
 * and ngspice stopped on the step that was left (timestep too small).
 .param step_limit={ramp < 10u ? 18.5n : 92.5n}

@@ -234,3 +234,24 @@ point starts from its neighbour. The gm errors moved by at most 0.016 pp
 and the supply changes not at all, so the fallback gives the same figures.
 The latch and the integrating VG0 node probably make the Newton start hard.
 We left the benches as they are.
+
+## A schematic fault in the drawn core no longer reached the rows
+
+The first planted fault swapped the replica pair's gates in the core's
+schematic and was caught by gm_x1. Once every cgm_bias row simulated the
+core extracted from its layout, the patch no longer changed what was
+simulated: a run of the fault with fails = function_tt read -0.20 % at tt,
+1.6 uA, the same as without it. The fault was first replaced by a missing
+x8 bank unit, in a block that stays schematic. The pair fault is back, now
+in the core's own configuration, where LVS finds the patched schematic and
+the unchanged layout apart.
+
+## The start-up bench's reference run at half its step
+
+The reference power-up runs only at the bench's step limit, and the ripple
+and startup_reference rows read it. We reran the start-up bench with the
+step limit at 9.25 ns instead of 18.5 ns at ss_cold (rail 0) and ff_hot
+(rail 1), 1.6 uA, 1 us ramp (`signoff sim ... --at step_limit=9.25n`,
+extracted core). ref_gm_err_pct did not move (0.13366 % and -0.3779 %),
+the ripple figures moved by at most 2.5e-8 % against a 0.1 % limit, and
+settle_x8 at ff_hot moved from 0.023114 to 0.023137 %.
