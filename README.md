@@ -73,11 +73,10 @@ of 1.6, 2 and 2.4 uA.
 The core's own configuration checks its sink ratio, which sets gm x R, on
 the extracted core alone: 0.99955 at ff_hot (limit 0.995 to 1.005). It has
 no DRC error in the kit's KLayout deck or in Magic's full rules, and its
-LVS matches. In that run, cgm_bias caught its planted fault (a missing x8
-unit, on gm_x8) and cgm_core its own (a shorted R_ref segment, by LVS).
-A third fault, the replica pair's gates swapped in the core's schematic,
-was added to cgm_core after that run and is caught by LVS
-(`signoff run signoff/cgm_core.toml --only faults`, 2 of 2). The runs at every crossing of the ranges
+LVS matches. cgm_bias catches its planted fault (a missing x8 unit, on
+gm_x8), and cgm_core catches both of its own by LVS (a shorted R_ref
+segment, and the replica pair's gates swapped in the core's schematic).
+The runs at every crossing of the ranges
 are recorded in `doc/crossings.md`. What is still open is listed in
 `signoff/pending`: the Python model with its row, fault and datasheet, and
 the stretch row above.
@@ -129,4 +128,5 @@ devices were sized from, and `make layout-png` the picture above.
 
 `.ci/run` installs the Python packages, checks that the machine's tools
 are on PATH and runs `make test`. On a clean clone with an empty HOME it
-took 13 min 15 s on 8 cores (commit 7f0ab55).
+took 13 min 16 s on 8 cores (commit 2488800, which also gave every figure
+above unchanged, and the three faults).
