@@ -1,0 +1,125 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import cgm_model  # noqa: E402
+import model as bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+class Terms(unittest.TestCase):
+    def test_loop(self):
+        self.assertAlmostEqual(cgm_model.loop_error(2e-9, 0.8, 0.7, 2e-6), -1e-4, delta=1e-9)
+        self.assertAlmostEqual(cgm_model.loop_error(2e-9, 0.7, 0.8, 2e-6), 1e-4, delta=1e-9)
+
+    def test_offset(self):
+        self.assertAlmostEqual(cgm_model.offset_sigma(256, 0.04), 7.41578e-3, delta=1e-7)
+
+    def test_iref(self):
+        self.assertAlmostEqual(cgm_model.iref_error(2.06e-6, 2e-6), 0.03, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.iref_error(2e-6, 2.06e-6), -0.0291262, delta=1e-7)
+
+    def test_stack(self):
+        self.assertAlmostEqual(cgm_model.stack_gm(10e-6, 1e-6, 12e-6, 2e-6, 0.1e-6), 10.13245e-6, delta=1e-11)
+        self.assertEqual(cgm_model.stack_gm(10e-6, 0, 12e-6, 2e-6, 0.1e-6), 10e-6)
+
+    def test_current_sigma(self):
+        self.assertAlmostEqual(cgm_model.current_sigma(10, 196), 3.39007e-3, delta=1e-8)
+
+    def test_degenerated(self):
+        self.assertAlmostEqual(cgm_model.degenerated_sigma(20e-6, 2e-6, 0, 256, 0.01), 9.6254e-3, delta=1e-7)
+        self.assertAlmostEqual(cgm_model.degenerated_sigma(20e-6, 2e-6, 4 / 20e-6, 256, 0.01), 0.011476, delta=1e-6)
+
+    def test_poly(self):
+        self.assertAlmostEqual(cgm_model.poly_sigma(4, 1.41, 21, 200, 4800), 2.10427e-3, delta=2e-8)
+
+    def test_summer_signs(self):
+        self.assertAlmostEqual(cgm_model.folding_error(2.02e-6, 2e-6, 2e-6), 0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.mirror_error(2e-6, 2.02e-6, 2e-6), -0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.clamp_error(0.4e-6, 0.38e-6, 0, 2e-6), -0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.clamp_error(0.4e-6, 0.4e-6, 0.02e-6, 2e-6), -0.01, delta=1e-12)
+
+    def test_pair_and_copy(self):
+        self.assertAlmostEqual(cgm_model.curvature_error(1.02, 1.0), 0.02, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.copy_error(1.01, 1.0), 0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.load_error(0.99, 1.0), -0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.bank_error(1.02, 1.0, 0.5), 0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.rref_error(1.01, 1.0), 0.01, delta=1e-12)
+
+    def test_total(self):
+        error, sigma = cgm_model.total({"a": (0.01, 0.003), "b": (-0.004, 0.004)})
+        self.assertAlmostEqual(error, 0.006, delta=1e-12)
+        self.assertAlmostEqual(sigma, 0.005, delta=1e-12)
+
+    def test_budget_sums_the_terms(self):
+        p = {"i_fb": 2e-6, "i_r": 2e-6, "g_out": 0.0, "v_vg0": 0.7, "v_mb": 0.8, "pair_area": 256, "vd": 0.04,
+             "sink_gm_id": 10, "sink_area": 196, "i_sa": 8e-6, "i_sb": 8e-6, "unit_gm": 40e-6, "unit_i": 4e-6,
+             "unit_r": 50e3, "unit_area": 256, "unit_r_sigma": 0.001, "i_min": 2e-6, "i_mout": 2e-6,
+             "mirror_gm_id": 10, "mirror_area": 196, "sense_a": 0.4e-6, "sense_b": 0.4e-6, "pull_down": 0.0,
+             "sense_gm_id": 20, "sense_area": 10, "sense_i": 0.2e-6, "g_small": 1e-4, "g_large": 1e-4,
+             "gm_short": 1e-4, "gm_copy": 1e-4, "i_out": 1e-5, "i_tail": 1e-5, "gm_slope": 0.6,
+             "bank_gm_id": 16, "bank_area": 98, "r_meter": 2e4, "r_core": 2e4, "rref_sigma": 0.002}
+        self.assertEqual(cgm_model.total(cgm_model.budget(p))[0], 0)
+        p |= {"i_fb": 2.06e-6, "r_meter": 2.02e4}
+        terms = cgm_model.budget(p)
+        self.assertAlmostEqual(cgm_model.total(terms)[0], 0.04, delta=1e-12)
+        self.assertEqual(set(terms), set(cgm_model.TERMS))
+
+    def test_noise(self):
+        power = {"x1": 1.0, "x2": 2.0, "x3": 4.0}
+        self.assertEqual(cgm_model.noise_by_source(power, lambda d: "g1" if d in ("x1", "x3") else "g2"), {"g1": 5.0, "g2": 2.0})
+        self.assertEqual(cgm_model.noise_by_source(power, lambda d: "g1" if d == "x2" else "g2"), {"g1": 2.0, "g2": 5.0})
+        self.assertAlmostEqual(cgm_model.gm_noise(1e-9, 1e-5, 0.5), 5e-5, delta=1e-15)
+
+
+class Netlist(unittest.TestCase):
+    def setUp(self):
+        self.core = bench.read_subckt((CASES / "core_small.spice").read_text(), "cgm_core")
+
+    def test_read(self):
+        self.assertEqual([device[0] for device in self.core], [f"x{k}" for k in range(11)])
+        name, nets, model, params = self.core[3]
+        self.assertEqual((nets, model, params["w"], params["l"]), (["nr2", "iref", "nr1", "vss"], "nfet_01v8", 7, 14))
+
+    def test_groups(self):
+        found = [bench.group_of(device) for device in self.core]
+        self.assertEqual(found, ["pair_a", "pair_b", None, "sink_r_top", "sink_r_bottom", "source_a",
+                                 "source_segment", None, "rref_segment", "cascode_b", "pull_down"])
+        self.assertEqual(bench.other_end(self.core[0], "fa"), "tail")
+        self.assertEqual(bench.other_end(self.core[5], "fa"), "net_1")
+
+    def test_incomplete_core_fails(self):
+        with self.assertRaisesRegex(bench.Failed, "sink_f_bottom"):
+            bench.groups(self.core)
+
+    def test_garbled_fails(self):
+        with self.assertRaisesRegex(bench.Failed, "no number"):
+            bench.read_subckt((CASES / "core_garbled.spice").read_text(), "cgm_core")
+        with self.assertRaisesRegex(bench.Failed, "no subcircuit"):
+            bench.read_subckt((CASES / "core_small.spice").read_text(), "cgm_bias")
+
+
+class Printed(unittest.TestCase):
+    def setUp(self):
+        self.values = bench.read_values((CASES / "printed.log").read_text())
+
+    def test_values(self):
+        self.assertEqual(self.values["r_meter"], 2.0457349185e4)
+        self.assertEqual(self.values["i_tail"], 1.0414753912e-05)
+
+    def test_missing_and_nan_fail(self):
+        with self.assertRaisesRegex(bench.Failed, "printed no v_fa"):
+            self.values["v_fa"]
+        with self.assertRaisesRegex(bench.Failed, "not finite"):
+            self.values["g_small"]
+        self.assertTrue(math.isnan(dict.get(self.values, "g_small")))
+
+
+if __name__ == "__main__":
+    unittest.main()

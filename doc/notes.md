@@ -255,3 +255,40 @@ step limit at 9.25 ns instead of 18.5 ns at ss_cold (rail 0) and ff_hot
 extracted core). ref_gm_err_pct did not move (0.13366 % and -0.3779 %),
 the ripple figures moved by at most 2.5e-8 % against a 0.1 % limit, and
 settle_x8 at ff_hot moved from 0.023114 to 0.023137 %.
+
+## The noise deck's input source had no AC value
+
+ngspice's noise command needs an input source, and the noise deck first
+named vdd, which had no AC value. ngspice warned that the source had no AC
+value, aborted the first analysis with "Too many iterations without
+convergence" and the second with "ac input not found", and every spectrum
+was missing (tt, 2 uA, extracted core). The message reads like a
+convergence failure, but the operating point was fine. vdd now carries
+ac 1. We do not use the input-referred noise, so the choice of source does
+not matter.
+
+## Per-device noise from ngspice-45
+
+The noise1 plot holds a spectrum for every device only when the noise
+command is given pts_per_summary, its last argument. Without it there is
+only the total. Each device's vector is its density at the output in
+V/sqrt(Hz), and their powers add up to onoise_spectrum to within the ten
+printed digits. Resistors are named onoise_r.PATH with the parts _thermal
+and _1overf, and BSIM4 devices onoise.m.PATH with the parts .id, .1overf,
+.rd, .rs, .rg, the five body resistors and the three gate currents.
+`bench/noise.py` therefore takes a vector as a part when its name without
+the last piece is another vector. With option KLU this ngspice stops the
+analysis with an error rather than giving wrong numbers. The deck asks for
+Sparse, and its log names the solver.
+
+## Poly resistors make noise in .noise
+
+Each res_high_po_1p41 of the kit holds two plain r elements, the head and
+the body, and both make thermal noise. We checked one R_ref segment (X15 of
+the extracted core) and one folding-source segment (X9) at tt, 2 uA. A unit
+AC current across the whole segment gave its transfer H to IOUT1 and IOUT8,
+and R came from the segment's voltage over its current at the operating
+point (5114 and 6496 Ohm). The head and body noise of the segment, summed as
+powers, equals 4kT/R |H|^2 at every point from 100 Hz to 100 MHz to within
+3.5e-7, which is the difference in Boltzmann's constant. The kit gives these
+resistors no flicker noise.
