@@ -91,6 +91,15 @@ let headroom_slaves = vecmin(h_slaves)
 let headroom_feeds = vecmin(h_feeds)
 print headroom_pair headroom_sources headroom_cascodes headroom_sinks headroom_mirror headroom_ncascodes headroom_bank headroom_slaves headroom_feeds
 
+* copy pair unit: gate capacitance, gm and fT of one side (xa1, xa2 of the x1 pair)
+* The model's cgg leaves out the overlap capacitances, about 4 fF a finger, so they are added.
+let cgg_a1 = @m.xfix.xc1.xu1.xa1.msky130_fd_pr__nfet_01v8[cgg] + @m.xfix.xc1.xu1.xa1.msky130_fd_pr__nfet_01v8[cgso] + @m.xfix.xc1.xu1.xa1.msky130_fd_pr__nfet_01v8[cgdo] + @m.xfix.xc1.xu1.xa1.msky130_fd_pr__nfet_01v8[cgbo]
+let cgg_a2 = @m.xfix.xc1.xu1.xa2.msky130_fd_pr__nfet_01v8[cgg] + @m.xfix.xc1.xu1.xa2.msky130_fd_pr__nfet_01v8[cgso] + @m.xfix.xc1.xu1.xa2.msky130_fd_pr__nfet_01v8[cgdo] + @m.xfix.xc1.xu1.xa2.msky130_fd_pr__nfet_01v8[cgbo]
+let unit_cgg_ff = 1e15 * (cgg_a1 + cgg_a2)
+let unit_gm_us = 1e6 * (@m.xfix.xc1.xu1.xa1.msky130_fd_pr__nfet_01v8[gm] + @m.xfix.xc1.xu1.xa2.msky130_fd_pr__nfet_01v8[gm])
+let unit_ft_mhz = 1e3 * unit_gm_us / (2 * pi * unit_cgg_ff)
+print unit_cgg_ff unit_gm_us unit_ft_mhz
+
 * +-0.5 mV about VCM; even-order terms cancel
 dc vsa -0.5m 0.5m 1m
 let g1 = (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[1] - (i(v.xfix.xc1.va) - i(v.xfix.xc1.vb))[0]

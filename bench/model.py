@@ -24,7 +24,8 @@ class Failed(Exception):
 # core netlist
 
 def read_subckt(text, name):
-    """Devices of one .subckt as (name, nets, model, params); continuation lines joined."""
+    """Devices of one .subckt as (name, nets, model, params), continuation lines joined. An
+    instance of the schematic's rref is opened into its segments, named as ngspice names them."""
     text = re.sub(r"\n\+", " ", text)
     found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text)
     if not found:
@@ -33,6 +34,12 @@ def read_subckt(text, name):
     for line in found[2].split("\n"):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
+            continue
+        if len(words) == 5 and words[4].lower() == "rref":
+            ports = dict(zip(("p", "n", "b"), (word.lower() for word in words[1:4])))
+            for inner, nets, model, params in read_subckt(text, "rref"):
+                nets = [ports.get(net, f"{words[0].lower()}.{net}") for net in nets]
+                devices.append((f"{words[0].lower()}.{inner}", nets, model, params))
             continue
         at = next((i for i, word in enumerate(words) if word.lower().startswith(KIT)), None)
         if at is None:
@@ -125,7 +132,7 @@ BLOCKS = {"xdut.xsplit.xbank.": "bank", "xdut.xsplit.xbias.": "bias", "xdut.xspl
 def source_of(path, core):
     """The noise source of one instance path (xdut.xsplit.xcore.x23): a core group, a block, or the bench."""
     if path.startswith("xdut.xsplit.xcore."):
-        group = group_of(core[path.rpartition(".")[2]])
+        group = group_of(core[path[len("xdut.xsplit.xcore."):]])
         return next((source for source, members in SOURCES.items() if group in members), "clamp")
     found = next((source for start, source in BLOCKS.items() if path.startswith(start)), None)
     if found is None:
@@ -371,6 +378,8 @@ def main():
     print(f"model_x1_pct = {100 * error:.6g}")
     print(f"sigma_x1_pct = {100 * sigma:.6g}")
     print(f"transistors_x1_pct = {op['err_x1_pct']:.6g}")
+    print(f"iout1_ua = {1e6 * op['i_out']:.6g}")
+    print(f"vcm_v = {op['v_vcm']:.6g}")
     print(f"diff_x1_pp = {100 * error - op['err_x1_pct']:.6g}")
 
     spectra = output_noise(core, header, netlist, folder)

@@ -94,6 +94,17 @@ class Netlist(unittest.TestCase):
         self.assertEqual(bench.other_end(self.core[0], "fa"), "tail")
         self.assertEqual(bench.other_end(self.core[5], "fa"), "net_1")
 
+    def test_rref_instance_is_opened(self):
+        core = bench.read_subckt((CASES / "core_schematic.spice").read_text(), "cgm_core")
+        self.assertEqual([(name, nets) for name, nets, _, _ in core],
+                         [("xpa1", ["fa", "vcm", "tail", "vss"]), ("xrref.xr1", ["vcm", "xrref.n1", "vss"]),
+                          ("xrref.xr2", ["xrref.n1", "gb", "vss"])])
+        self.assertEqual([bench.group_of(device) for device in core], ["pair_a", "rref_segment", "rref_segment"])
+        self.assertEqual(bench.source_of("xdut.xsplit.xcore.xrref.xr2", {device[0]: device for device in core}), "rref")
+        self.assertEqual(bench.source_of("xdut.xsplit.xbank.xo1.xq1.xm1", {}), "bank")
+        with self.assertRaisesRegex(bench.Failed, "no noise source"):
+            bench.source_of("xother.x1", {})
+
     def test_incomplete_core_fails(self):
         with self.assertRaisesRegex(bench.Failed, "sink_f_bottom"):
             bench.groups(self.core)

@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+"""Fills the tables of doc/datasheet.in.md from one signoff run of cgm_bias and writes doc/datasheet.md."""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low", "tt_hot_low", "ss_cold_low")
+IREFS = ("1.6u", "2u", "2.4u")
+TERMS = (("loop", "finite loop gain"), ("offset", "pair offset"), ("iref", "Iref mismatch (FB sink against R_ref sink)"),
+         ("folding", "folding sources"), ("mirror", "summer mirror"), ("clamp", "collapse clamp's senses"),
+         ("curvature", "large-Vd curvature"), ("copy", "copy pair against replica (common mode, drain voltage)"),
+         ("load", "real load against short circuit"), ("bank", "output unit against tail unit"),
+         ("rref", "R_ref against the client's resistor"))
+SOURCES = (("pair", "replica pair"), ("rref", "R_ref"), ("iref", "Iref mirror and sinks"),
+           ("folding", "folding sources and their resistors"), ("summer", "PMOS cascodes and summer mirror"),
+           ("clamp", "collapse clamp"), ("bank", "output bank"), ("bias", "cascode and VCM bias"),
+           ("reference", "reference current (bench)"), ("clients", "copy pairs and loads (bench)"))
+
+
+class Missing(Exception):
+    pass
+
+
+# reading the run
+
+def read_rows(run):
+    """{row: [(where, value)]} from the run's values.csv."""
+    path = run / "spec" / "values.csv"
+    try:
+        with path.open() as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise Missing(f"{path}: {error.strerror}") from None
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise Missing(f"{path}: not a values table")
+    found = {}
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise Missing(f"{path}: {row['row']} at {row['where']} is not a number") from None
+        found.setdefault(row["row"], []).append((row["where"], value))
+    return found
+
+
+def read_printed(run, bench, where, log):
+    """The 'name = number' lines of one run of a bench."""
+    path = run / "spec" / bench / where / log
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise Missing(f"{path}: {error.strerror}") from None
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)
+            if re.fullmatch(r"[-+]?\d[\d.]*(e[-+]?\d+)?", value, re.I)}
+
+
+def model(run, corner, iref):
+    return read_printed(run, "model", f"{corner}_iref_{iref}", "command.log")
+
+
+def values(rows, name):
+    if name not in rows:
+        raise Missing(f"the run has no row {name}")
+    return [value for _, value in rows[name]]
+
+
+def at(rows, name, where):
+    found = [value for place, value in rows.get(name, []) if place == where]
+    if len(found) != 1:
+        raise Missing(f"the run has {len(found)} values of {name} at {where}")
+    return found[0]
+
+
+def area(gds):
+    import gdstk
+    library = gdstk.read_gds(str(gds))
+    cell = next(cell for cell in library.top_level() if cell.name == "cgm_core")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x1 - x0, y1 - y0
+
+
+# tables
+
+def number(value, digits=3):
+    if value == 0:
+        return "0"
+    text = f"{value:.{digits}g}"
+    return text.replace("-", "\u2212") if value < 0 else text
+
+
+def signed(value, digits=2):
+    return ("+" if value > 0 else "") + number(round(value, digits), 4) if abs(value) >= 10 ** -digits else number(value, 2)
+
+
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+def spread(name, numbers, typical, unit, where="every corner, 1.6 to 2.4 uA", low=True, high=True):
+    return [name, number(min(numbers)) if low else "", number(typical), number(max(numbers)) if high else "", unit, where]
+
+
+def characteristics(run, rows):
+    outputs = [value for name in ("gm_x1", "gm_x2", "gm_x4", "gm_x8") for value in values(rows, name)]
+    sigma = [value for name in ("gm_sigma_x1", "gm_sigma_x2", "gm_sigma_x4", "gm_sigma_x8") for value in values(rows, name)]
+    supply = [value for name in ("supply_x1", "supply_x2", "supply_x4", "supply_x8") for value in values(rows, name)]
+    start = [value for name in ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8") for value in values(rows, name)]
+    figures = {(corner, iref): model(run, corner, iref) for corner in CORNERS for iref in IREFS}
+    pick = lambda name: [found[name] for found in figures.values()]
+    typical = figures[("tt", "2u")]
+    lines = [
+        spread("gm x R / N - 1, outputs x1 to x8 (gm bench)", outputs, at(rows, "gm_x1", "tt iref=2u"), "%"),
+        spread("sigma of that error under mismatch, 30 samples", sigma, at(rows, "gm_sigma_x1", "tt iref=2u, sigma of 30 samples"),
+               "%", "tt, 1.6 to 2.4 uA", low=False),
+        spread("change of gm x R from 1.62 to 1.98 V", supply, at(rows, "supply_x1", "tt iref=2u"), "%"),
+        spread("loop phase margin", values(rows, "loop_pm"), at(rows, "loop_pm", "tt iref=2u"), "deg", high=False),
+        spread("loop gain margin", values(rows, "loop_gain_margin"), at(rows, "loop_gain_margin", "tt iref=2u"), "dB", high=False),
+        spread("loop DC gain (model bench)", pick("loop_dc_gain_db"), typical["loop_dc_gain_db"], "dB", high=False),
+        ["error 20 us after a 1 us or 1 ms supply ramp", "", "", number(max(start)), "%", "every corner and start"],
+        spread("core supply current", values(rows, "idd_core"), at(rows, "idd_core", "tt iref=2u"), "uA", "tt, 1.6 to 2.4 uA"),
+        spread("output current of IOUT1, I_T", pick("iout1_ua"), typical["iout1_ua"], "uA"),
+        spread("VCM", pick("vcm_v"), typical["vcm_v"], "V"),
+        spread("integrated output noise of IOUT1, 1 kHz to 10 MHz", pick("noise_x1_rms_pct"), typical["noise_x1_rms_pct"],
+               "% of I", low=False),
+        spread("resulting gm noise, 1 kHz to 10 MHz", pick("gm_noise_x1_pct"), typical["gm_noise_x1_pct"], "%", low=False),
+        spread("model minus transistors, x1 gm error", values(rows, "model_agreement"), at(rows, "model_agreement", "tt iref=2u"), "pp"),
+    ]
+    for name, label in (("margin_x1", "IOUT1"), ("margin_x8", "IOUT8")):
+        if name in rows:
+            lines.append(spread(f"{label} working voltage above its compliance", values(rows, name), at(rows, name, "tt iref=2u"),
+                                "V", high=False))
+    return table(["Parameter", "Min", "Typ", "Max", "Unit", "Over"], lines)
+
+
+def budget(run, iref):
+    figures = {corner: model(run, corner, iref) for corner in CORNERS}
+    lines = [[label] + [signed(figures[corner][f"term_{name}_pct"]) for corner in CORNERS] for name, label in TERMS]
+    lines.append(["**model, sum of the terms**"] + [f"**{signed(figures[corner]['model_x1_pct'])}**" for corner in CORNERS])
+    lines.append(["transistors (same run)"] + [signed(figures[corner]["transistors_x1_pct"]) for corner in CORNERS])
+    lines.append(["model minus transistors (pp)"] + [signed(figures[corner]["diff_x1_pp"], 3) for corner in CORNERS])
+    return table(["Term (%)", *CORNERS], lines)
+
+
+def mismatch(run, rows):
+    figures = {iref: model(run, "tt", iref) for iref in IREFS}
+    lines = [[label] + [number(figures[iref][f"sigma_{name}_pct"], 2) for iref in IREFS]
+             for name, label in TERMS if any(figures[iref][f"sigma_{name}_pct"] for iref in IREFS)]
+    lines.append(["**model, root sum of squares**"] + [f"**{number(figures[iref]['sigma_x1_pct'], 3)}**" for iref in IREFS])
+    lines.append(["transistors, 30 samples (gm_sigma_x1)"]
+                 + [number(at(rows, "gm_sigma_x1", f"tt iref={iref}, sigma of 30 samples"), 3) for iref in IREFS])
+    return table(["Sigma (%) at tt", *(f"{iref[:-1]} uA" for iref in IREFS)], lines)
+
+
+def noise(run):
+    found = model(run, "tt", "2u")
+    lines = [[label, number(found[f"noise_x1_{name}_pct"], 2), number(found[f"noise_x8_{name}_pct"], 2)] for name, label in SOURCES]
+    lines.append(["**total**", f"**{number(found['noise_x1_rms_pct'], 3)}**", f"**{number(found['noise_x8_rms_pct'], 3)}**"])
+    lines.append(["spot noise at 1 kHz (pA/rtHz)", number(1e12 * found["noise_x1_1k"]), number(1e12 * found["noise_x8_1k"])])
+    lines.append(["spot noise at 1 MHz (pA/rtHz)", number(1e12 * found["noise_x1_1meg"]), number(1e12 * found["noise_x8_1meg"])])
+    return table(["Source (% of the output current, 1 kHz to 10 MHz)", "IOUT1", "IOUT8"], lines)
+
+
+def key(run, rows, size):
+    outputs = [value for name in ("gm_x1", "gm_x2", "gm_x4", "gm_x8") for value in values(rows, name)]
+    sigma = values(rows, "gm_sigma_x1") + values(rows, "gm_sigma_x8")
+    supply = [value for name in ("supply_x1", "supply_x2", "supply_x4", "supply_x8") for value in values(rows, name)]
+    typical = model(run, "tt", "2u")
+    currents = [model(run, corner, iref)["iout1_ua"] for corner in CORNERS for iref in IREFS]
+    noise = [model(run, corner, iref)["noise_x1_rms_pct"] for corner in CORNERS for iref in IREFS]
+    start = [value for name in ("start_x1", "start_x2", "start_x4", "start_x8") for value in values(rows, name)]
+    lines = [
+        ["gm x R / N - 1, every output", number(min(outputs)), number(at(rows, "gm_x1", "tt iref=2u")), number(max(outputs)), "%"],
+        ["sigma of gm x R under mismatch (tt)", "", number(at(rows, "gm_sigma_x1", "tt iref=2u, sigma of 30 samples")),
+         number(max(sigma)), "%"],
+        ["change of gm x R over the supply range", number(min(supply)), number(at(rows, "supply_x1", "tt iref=2u")),
+         number(max(supply)), "%"],
+        ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
+        ["output error 20 us after a supply ramp", "", "", number(max(start)), "%"],
+        ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
+         number(max(values(rows, "idd_core"))), "uA"],
+        ["I_T, the current of IOUT1", number(min(currents)), number(typical["iout1_ua"]), number(max(currents)), "uA"],
+        ["output noise of IOUT1, 1 kHz to 10 MHz", "", number(typical["noise_x1_rms_pct"]), number(max(noise)), "% of I_T"],
+        ["drawn area of the core", "", number(size, 4), "", "um2"],
+    ]
+    return table(["Key parameter", "Min", "Typ", "Max", "Unit"], lines)
+
+
+def unit(run):
+    found = read_printed(run, "gm", "tt_iref_2u", "run.log")
+    return (f"a gate capacitance of {number(found['unit_cgg_ff'])} fF a side, a gm of {number(found['unit_gm_us'])} uS "
+            f"a side and an fT of {number(found['unit_ft_mhz'])} MHz")
+
+
+def ports(run):
+    gm = read_printed(run, "gm", "tt_iref_2u", "run.log")
+    fit = read_printed(run, "compliance", "tt_iref_2u", "run.log")
+    vcm = model(run, "tt", "2u")["vcm_v"]
+    lines = [
+        ["VDD, VSS", "supply", "1.62 to 1.98 V", "the block's supply; the clients' loads may use their own"],
+        ["IREF", "in", f"{number(gm['viref'])} V", "reference current, 1.6 to 2.4 uA into the pin, from a PMOS mirror"],
+        ["VCM", "out", f"{number(vcm)} V", "common-mode bias for the clients' gates; gates only, no DC load"],
+        ["IOUT1", "out", f"{number(fit['work_x1_v'])} V (compliance {number(fit['compliance_x1_v'])} V)",
+         "cascoded sink of I_T into a one-unit client's common source"],
+        ["IOUT2, IOUT4", "out", "as IOUT1", "2 I_T and 4 I_T into clients of two and four units"],
+        ["IOUT8", "out", f"{number(fit['work_x8_v'])} V (compliance {number(fit['compliance_x8_v'])} V)",
+         "8 I_T into a client of eight units"],
+    ]
+    return table(["Port", "Dir", "Voltage at tt, 2 uA", "Use"], lines)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: datasheet.py RUN_FOLDER LABEL", file=sys.stderr)
+        return 2
+    run, label = Path(argv[1]), argv[2]
+    try:
+        rows = read_rows(run)
+        width, height = area(ROOT / "build" / "gds" / "cgm_core.gds")
+        fills = {
+            "run": label,
+            "key": key(run, rows, width * height),
+            "unit": unit(run),
+            "ports": ports(run),
+            "characteristics": characteristics(run, rows),
+            "budget 2u": budget(run, "2u"),
+            "budget 2.4u": budget(run, "2.4u"),
+            "mismatch": mismatch(run, rows),
+            "noise": noise(run),
+            "area": f"{width:.1f} x {height:.1f} um ({width * height:,.0f} um2)".replace(",", " "),
+        }
+    except (Missing, KeyError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    text = (ROOT / "doc" / "datasheet.in.md").read_text()
+    for key, fill in fills.items():
+        marker = f"<!-- {key} -->"
+        if marker not in text:
+            print(f"datasheet.py: the template has no {marker}", file=sys.stderr)
+            return 1
+        text = text.replace(marker, fill)
+    if leftover := re.findall(r"<!-- [\w. ]+ -->", text):
+        print(f"datasheet.py: the template's {leftover[0]} has no fill", file=sys.stderr)
+        return 1
+    (ROOT / "doc" / "datasheet.md").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

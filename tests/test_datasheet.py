@@ -1,0 +1,59 @@
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+
+class Rows(unittest.TestCase):
+    def setUp(self):
+        self.rows = datasheet.read_rows(CASES / "run")
+
+    def test_values_and_places(self):
+        self.assertEqual(datasheet.values(self.rows, "gm_x1"), [0.25, -1.5, 0.75])
+        self.assertEqual(datasheet.at(self.rows, "gm_x1", "ss_cold iref=2u"), -1.5)
+
+    def test_missing_or_twice_fails(self):
+        with self.assertRaisesRegex(datasheet.Missing, "no row gm_x8"):
+            datasheet.values(self.rows, "gm_x8")
+        with self.assertRaisesRegex(datasheet.Missing, "0 values"):
+            datasheet.at(self.rows, "gm_x1", "tt iref=1.6u")
+        with self.assertRaisesRegex(datasheet.Missing, "2 values"):
+            datasheet.at(self.rows, "gm_sigma_x1", "tt iref=2u, sigma of 30 samples")
+
+    def test_garbled_or_absent_fails(self):
+        with self.assertRaisesRegex(datasheet.Missing, "not a number"):
+            datasheet.read_rows(CASES / "garbled")
+        with self.assertRaisesRegex(datasheet.Missing, "No such file"):
+            datasheet.read_rows(CASES / "absent")
+
+
+class Tables(unittest.TestCase):
+    def test_spread_in_both_orders(self):
+        for numbers in ([-1.5, 0.25, 0.75], [0.75, 0.25, -1.5]):
+            line = datasheet.spread("gm", numbers, 0.25, "%")
+            self.assertEqual(line[1:5], ["\u22121.5", "0.25", "0.75", "%"])
+
+    def test_one_sided(self):
+        self.assertEqual(datasheet.spread("pm", [99.7, 120.0], 105.0, "deg", high=False)[1:4], ["99.7", "105", ""])
+
+    def test_signs(self):
+        self.assertEqual(datasheet.signed(0.559339), "+0.56")
+        self.assertEqual(datasheet.signed(-0.633493), "\u22120.63")
+        self.assertEqual(datasheet.signed(0.0025), "0.0025")
+        self.assertEqual(datasheet.number(0), "0")
+
+    def test_printed_figures(self):
+        found = datasheet.model(CASES / "run", "tt", "2u")
+        self.assertEqual(found, {"term_loop_pct": 0.0307406, "model_x1_pct": -0.015, "diff_x1_pp": 0.00379})
+        with self.assertRaisesRegex(datasheet.Missing, "No such file"):
+            datasheet.model(CASES / "run", "ff_hot", "2u")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -187,11 +187,13 @@ with its Tian probe.
 | Bench | Analysis | Figures |
 |---|---|---|
 | function | power-up transient, then a 2 mV differential step on all four copy pairs | gm_err_pct, gmr_x1 .. gmr_x8, step_ratio |
-| gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, node voltages, headroom_pair .. headroom_feeds |
+| gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, node voltages, headroom_pair .. headroom_feeds, unit_cgg_ff, unit_gm_us, unit_ft_mhz |
 | supply | the same at 1.62 and 1.98 V | change_x1_pct .. change_x8_pct |
 | loop | AC with a Tian probe between SUM and the whole VG0 net | pm_deg, crossover_hz, gain_margin_db |
 | startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, step_ratio, ref_gm_err_pct, ripple_x1_pct .. ripple_x8_pct, switch_leak_pa, hold_error_mv |
 | idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua, step_ratio |
+| compliance | operating points with IOUT1, then IOUT8, forced below the working voltage | work_x1_v, work_x8_v, compliance_x1_v, compliance_x8_v, margin_x1_v, margin_x8_v |
+| model | command bench: the closed loop, the loop opened between SUM and VG0, the replica and copy pairs alone, and .noise | diff_x1_pp, term_*_pct, sigma_*_pct, kcl_residual_pct, loop_dc_gain_db, noise_x1_*, noise_x8_* |
 | sinks (cgm_core) | operating point of the core alone | sink_ratio |
 
 R_ref is read on a bench copy of `rref` at VCM's common mode and Iref, with
@@ -208,6 +210,52 @@ with its drain 1 V into saturation. The margin is the block's own VDS less
 that VDSsat. The folding units are probed at the diode's source node, since
 every unit carries the same current. The bank, the slaves and the VCM feeds
 stay schematic and are read directly.
+
+### Output compliance
+
+The compliance of an output is the lowest voltage at which it still carries
+its working current to within 1 %. The working voltage is the common source
+of the copy pair on that output, as it sits in the gm bench. The compliance
+bench solves the gm bench's operating point first. It then takes IOUT1 off
+its copy pair, holds the pair's source at the working voltage and forces the
+output from a source through 1 Ohm, while the other outputs keep their copy
+pairs. The output is stepped down by 40 mV to the first point outside 1 %,
+and that step is halved nine times, so the compliance is known to 0.08 mV.
+IOUT8 follows in the same way. The rows margin_x1 and margin_x8 require the
+working voltage to lie at least 20 mV above the compliance.
+
+Each point is a separate operating point, because a DC sweep of the forced
+output needed gmin stepping at every point and took 9 minutes a run. At tt
+and 2 uA the outputs work at 0.534 V and hold their current down to 0.211 V,
+a margin of 0.323 V. The least margin over the six corners and three
+currents is 0.244 V, at tt_hot_low and 2.4 uA (compliance bench, extracted
+core). IOUT1 and IOUT8 agree to 0.1 mV, since their units are the same
+devices at the same current a unit.
+
+### Copy pair unit
+
+The gm bench also prints the gate capacitance of one side of a pair unit
+(two 8/16 fingers), its gm and its fT = gm / (2 pi Cgg), read from the x1
+copy pair at its working point. The model's cgg is the intrinsic part only,
+so the bench adds the overlap capacitances (cgso, cgdo and cgbo, about 4 fF a
+finger). An AC run of a single finger at the same bias (tt, 2 uA) gave
+684.5 fF of gate capacitance against 684.6 fF from these values.
+
+| Corner, Iref | unit_cgg_ff | unit_gm_us | unit_ft_mhz |
+|---|---|---|---|
+| tt, 2 uA | 1369 | 49.2 | 5.72 |
+| ss_cold, 1.6 uA | 1362 | 44.2 | 5.16 |
+| ss_cold_low, 2.4 uA | 1394 | 58.8 | 6.72 |
+
+The first line is typical and the others are the two ends of the range over
+the six corners and three currents (gm bench, extracted core). As a check,
+the kit's nfet_01v8 has toxe = 4.148 nm, so Cox = 3.9 x 8.854e-3 fF/um
+over 4.148e-3 um = 8.33 fF/um2, and Cox W L = 2131 fF for the 256 um2 of a
+side. The unit reads 0.64 of that, a little under the 2/3 of strong
+inversion in saturation, which fits a device at gm/ID near 9.5 (5.2 uA a
+side at tt). unit_gm_us reads 0.7 % above 1/R_ref, because the pair's
+drains swing on their loads and gds takes that much back from the current
+that the gm bench reads. Fifteen units put 41 pF on VCM.
 
 ### Start-up bench
 

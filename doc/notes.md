@@ -292,3 +292,26 @@ point (5114 and 6496 Ohm). The head and body noise of the segment, summed as
 powers, equals 4kT/R |H|^2 at every point from 100 Hz to 100 MHz to within
 3.5e-7, which is the difference in Boltzmann's constant. The kit gives these
 resistors no flicker noise.
+
+## Operating points of the compliance search
+
+The first compliance bench swept the forced output from its working voltage
+to 0 V in 2 mV steps. Every point of the sweep needed gmin stepping, and a
+run took 9 minutes at tt, 2 uA (extracted core). The bench now runs separate
+operating points, 40 mV apart down to the first one outside 1 %, and then
+halves that step nine times, which takes about 35 s a run.
+
+With the output forced through 1 mOhm from an ideal source and its copy pair
+still on it, every forced operating point at ss_cold, 2 uA fell back to
+ngspice's transient one. That read the output current 0.05 % off even at the
+working voltage, and IOUT1 and IOUT8 read compliances of 0.191 and 0.198 V
+where a 2 mV sweep of IOUT1 gave 0.1943 V. The copy pair is now taken off
+the output and held at its working voltage, and the links to ideal sources
+close to 1 Ohm. Both outputs then read 0.1943 V, and no forced point falls
+back in the 18 runs over the six corners and three currents.
+
+The bench's working point itself still falls back at ss_hot_low, 2 uA. The fallback
+stops after 10 us by default, before the loop has settled, and the working
+current read 0.6 % high, so the compliance came out at 0.296 V instead of
+0.256 V. The bench sets the fallback to 200 us (optran), which agrees with
+50 us to six digits and did not move at half its 100 ns step.

@@ -1,0 +1,165 @@
+# cgm_bias datasheet
+
+*This file is written by `bench/datasheet.py` from `doc/datasheet.in.md` and
+the figures of one signoff run; edit the template, not this file. Figures
+come from <!-- run -->. In that run the core and R_ref are extracted from
+their layout (capacitance only), and the bank, bias blocks and client pairs
+are schematic.*
+
+<!-- key -->
+
+cgm_bias is a constant-transconductance bias generator for SKY130 at 1.8 V.
+It sets the tail currents of the CML and TIA differential pairs that it
+feeds so that each pair's gm is N/R_ref over process, supply (1.62 to
+1.98 V) and temperature (0 to 85 C). R_ref is an on-chip res_high_po
+resistor of about 20 kOhm, so a client of one unit has gm near 50 uS and a
+client of eight units near 400 uS. The block takes a 2 uA reference
+current (1.6 to 2.4 uA), and its value cancels from gm. It has no trim.
+
+## How it works
+
+A replica nfet_01v8 pair sees Vd = Iref x R_ref between its gates. A
+folded-cascode current summer compares the pair's output current iA - iB
+with a second copy of Iref and integrates the difference onto VG0, the
+gate of the pair's tail and of every output unit. At rest iA - iB = Iref,
+so the replica's chord transconductance (iA - iB)/Vd is 1/R_ref. The output
+bank copies the replica's tail current I_T to IOUT1, IOUT2, IOUT4 and
+IOUT8 with cascoded units, so a client pair built of N replica units at
+N x I_T has the replica's current density and therefore N times its gm.
+
+## The client pair
+
+The gm holds only for a client built from the replica's unit. The unit is
+one nfet_01v8 pair with two 8/16 um fingers a side (W = 16 um, L = 16 um a
+side), biased at I_T/2 a side. A client of N units is N such pairs in
+parallel with its common source on IOUTN and its gates biased at VCM. At
+typical conditions the unit has <!-- unit -->. Its long channel is what
+keeps the curvature of the replica small at the largest Vd. A client that
+needs another geometry (a short-channel CML pair, for example) does not
+track this replica, because gm/ID follows the geometry. It needs its own
+replica, that is its own cgm_bias core.
+
+The gm figures in this datasheet are the copy pair's transconductance into
+its real load: d(iA - iB)/d(vA - vB) of its drain currents, with resistor
+loads of 67 kOhm/N to a separate supply at VDD (0.25 V of swing) and the
+gates of a next stage of N units on its drains, so the drains move with the
+signal. The short-circuit gm, with the drains held, is higher by the
+magnitude of the "real load" term in the error budget, about 0.6 %,
+because the output conductance no longer takes its share. A client with a
+lower load resistance sees a figure between the two.
+
+## Ports
+
+<!-- ports -->
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 85 | C |
+| Iref into IREF | 1.6 | 2 | 2.4 | uA |
+| Client pairs | | one of each size on IOUT1, IOUT2, IOUT4, IOUT8 | | |
+
+The process corners run are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res
+and cap high), ff_hot (1.98 V, 85 C, res and cap low), and the crossings
+ss_hot_low (ss, 1.62 V, 85 C, res low), tt_hot_low (tt, 1.62 V, 85 C, res
+low) and ss_cold_low (ss, 1.62 V, 0 C, res low), each at 1.6, 2 and
+2.4 uA.
+
+## Electrical characteristics
+
+Each line comes from the rows of the run named at the top, judged at every
+corner above and at 1.6, 2 and 2.4 uA unless it says otherwise. Typical is
+tt at 2 uA.
+
+<!-- characteristics -->
+
+The start-up figure is the largest error of any output from 20 us after
+the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
+between them until the ramp ends. The output compliance is the lowest
+voltage on IOUTN that keeps its current within 1 % of its value at the
+client's working point, found by the compliance bench. The supply current
+counts what the block draws from VDD, without the output currents and the
+reference current.
+
+## Error budget
+
+The model (`model/cgm_model.py`) writes the error of the x1 copy pair's
+gm x R as the sum of the terms below. The model bench
+(`bench/model.py`) takes each term's parameters from block simulations at
+the same corner and Iref, on the extracted core: the replica's own pair
+devices in a DC sweep for the curvature, the loop opened between the
+summer output and VG0 for the summer's currents and its output conductance,
+and the copy pair with and without its load. It runs the transistors'
+figure in the same run, and a row holds the two within 1 percentage point
+at every corner.
+
+At 2 uA:
+
+<!-- budget 2u -->
+
+At 2.4 uA, where Vd and with it the curvature is largest:
+
+<!-- budget 2.4u -->
+
+The large-Vd curvature and the real load are the two terms that matter,
+and they nearly cancel at tt. The curvature grows with Iref and is largest
+at ss_cold, where the pair's gm/ID is highest. Finite loop gain (about
+66 dB at DC) costs under 0.15 %. The Iref term is the systematic ratio of
+the two Iref sinks, which are drawn alike in one row, and an own row holds
+it within 0.5 %.
+
+Under mismatch the model's sigma is the root sum of squares of each matched
+group's current sigma, from its gm/ID at the working point and the kit's
+matching constants (SKY130 device models, global matching parameters),
+times the group's share of the loop current. It sits beside the
+transistors' sigma from 30 mismatch samples:
+
+<!-- mismatch -->
+
+The folding sources lead the sigma budget, then the pair's offset against
+Vd, which is why sigma falls as Iref grows.
+
+## Noise
+
+Output-current noise comes from an ngspice noise analysis on the whole
+block with the core extracted, each output loaded by its copy pair, at tt
+and 2 uA. Every device's contribution is integrated from 1 kHz to 10 MHz
+and summed by source:
+
+<!-- noise -->
+
+The core's noise moves VG0 and so every output by the same fraction, while
+each output's own bank units add noise of their own, which is why IOUT8
+shows less in relative terms. Flicker noise of the replica pair and of the
+bank dominates below about 100 kHz; the loop filters the core's noise
+above its crossover near 150 kHz. The gm noise is the current noise times
+d ln(gm)/d ln(I_T) of the copy pair, about 0.5. The poly resistors make
+thermal noise in this run and no flicker noise, as the kit models them.
+
+![output current noise](plots/noise.png)
+
+## Layout
+
+The core (replica pair, R_ref, Iref mirror and sinks, folding sources,
+cascodes, summer mirror and collapse clamp) is drawn by
+`layout/cgm_core.py`. It measures <!-- area -->, from the bounding box of
+its GDS. The pair is a common-centroid ABBA array with dummies, the Iref
+sinks share one row with the input diode in the middle, and R_ref is
+straight segments joined in metal. The output bank and bias blocks are not
+drawn yet.
+
+![cgm_core layout](cgm_core_layout.png)
+
+## Curves
+
+The plots are made by `make plots` from the runs that `make records`
+leaves in `build/records`, each with the core schematic on the left and
+extracted on the right.
+
+![gm error against Iref](plots/gm_vs_iref.png)
+
+![loop gain and phase](plots/loop_gain.png)
+
+![start-up from both rails](plots/startup.png)
