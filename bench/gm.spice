@@ -33,6 +33,9 @@ xhko xdut.xsplit.VBNC xdut.xsplit.xcore.nm4 0 vdsat_n w=3 l=1
 
 .control
 save all
+* A failed operating point falls back to a transient that stops at 10 us by default, before
+* the loop has settled; 200 us lets it settle.
+optran 1 1 1 100n 200u 0
 op
 let r = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 let vdd_vcm = v(VDD) - v(VCM)

@@ -20,6 +20,9 @@ save all
 * low supply
 alterparam vblock=1.62
 reset
+* A failed operating point falls back to a transient that stops at 10 us by default, before
+* the loop has settled; 200 us lets it settle.
+optran 1 1 1 100n 200u 0
 op
 let rlow = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 dc vsa -0.5m 0.5m 1m
@@ -31,6 +34,7 @@ let lo8 = (i(v.xfix.xc8.va) - i(v.xfix.xc8.vb))[1] - (i(v.xfix.xc8.va) - i(v.xfi
 * high supply
 alterparam vblock=1.98
 reset
+optran 1 1 1 100n 200u 0
 op
 let rhigh = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 dc vsa -0.5m 0.5m 1m

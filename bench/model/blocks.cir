@@ -41,6 +41,9 @@ ikt KS 0 {i_tail}
 xkp KDA KDB CGA CGB KS 0 pair_unit
 
 .control
+* A failed operating point falls back to a transient that stops at 10 us by default, before
+* the loop has settled; 200 us lets it settle.
+optran 1 1 1 100n 200u 0
 * probes
 .endc
 .end

@@ -19,6 +19,9 @@ h8 N8 0 vs8 1
 xfix VCM VCM VCM S1 IOUT2 IOUT4 S8 VDDB 0 client_fixture
 
 .control
+* A failed operating point falls back to a transient that stops at 10 us by default, before
+* the loop has settled; 200 us lets it settle.
+optran 1 1 1 100n 200u 0
 op
 let i_x1 = i(vs1)
 let i_x8 = i(vs8)

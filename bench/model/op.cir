@@ -10,6 +10,9 @@ eb GB VCM VCM GA 1
 xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control
+* A failed operating point falls back to a transient that stops at 10 us by default, before
+* the loop has settled; 200 us lets it settle.
+optran 1 1 1 100n 200u 0
 op
 let r_meter = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 print r_meter

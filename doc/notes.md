@@ -315,3 +315,41 @@ stops after 10 us by default, before the loop has settled, and the working
 current read 0.6 % high, so the compliance came out at 0.296 V instead of
 0.256 V. The bench sets the fallback to 200 us (optran), which agrees with
 50 us to six digits and did not move at half its 100 ns step.
+
+## Mismatch samples on an unsettled transient operating point
+
+Two trial resizings of the folding sources (next note) gave mismatch samples
+at +7 to +12 % in the gm bench at tt, 1.6 uA (schematic core, 30 samples),
+far outside the rest. Each of them was a sample whose operating point had
+failed and fallen back to ngspice's transient one, which stops at 10 us by
+default, before the loop has settled. With `optran 1 1 1 100n 200u 0` ahead
+of the operating point the same samples landed among the others. The gm,
+supply and model decks now set it. On the present design the x1 sigma at
+tt, 1.6 uA (30 samples, extracted core, `signoff sim` of the gm bench on the
+tree with this change) moved only from 1.557 % (the `.ci/run` on 7f0ab55) to
+1.548 %, since its fallbacks had happened to settle.
+
+## Attempts at the stretch sigma
+
+The model bench at tt, 1.6 uA gives a sigma of 1.61 % for the x1 gm error,
+led by the folding sources (1.15 %), then the pair's offset (0.92 %), the
+bank (0.40 %) and R_ref against the client's resistor (0.30 %). The folding
+sources are therefore the place to try. Both attempts below were run on the
+schematic core only, in a copy of the tree, and neither was built.
+
+1. Each folding unit as four 16/8 fingers instead of two, twice the area at
+   twice the W/L. The model gave 1.46 %. The transistors gave 3.74 % over
+   30 samples, with five samples on the unsettled fallback above; it was not
+   rerun after that fix.
+2. Each folding finger 22.6/11.3 instead of 16/8, twice the area at the same
+   W/L. The model gave 1.42 %, and the transistors 1.13 % over 30 samples
+   (fallback fixed) against 1.25 % for the present design on the same seeds.
+   The loop gain margin at ff_hot, 2.4 uA fell from 12.84 to 11.58 dB on the
+   schematic, because the larger drains load FA and FB. The extracted core
+   now has 11.3 dB, so this would leave about 10 dB against the 10 dB row.
+   The wider fingers also do not fit the 17.1 um pitch of the resistor
+   columns under them.
+
+The row stays a missed stretch row at 1.56 %. A third attempt would need
+the loop's gain margin back first, for example from a larger share of the
+bank's capacitance on VG0.
