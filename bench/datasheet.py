@@ -87,12 +87,14 @@ def area(gds):
 def number(value, digits=3):
     if value == 0:
         return "0"
-    text = f"{value:.{digits}g}"
-    return text.replace("-", "\u2212") if value < 0 else text
+    text = f"{value:.0f}" if abs(value) >= 100 else f"{value:.{digits}g}"
+    return text.replace("-", "\u2212")
 
 
-def signed(value, digits=2):
-    return ("+" if value > 0 else "") + number(round(value, digits), 4) if abs(value) >= 10 ** -digits else number(value, 2)
+def signed(value, decimals=3):
+    """A term of the budget: fixed decimals and a sign, so that the columns line up."""
+    text = f"{value:+.{decimals}f}"
+    return "0" if float(text) == 0 else text.replace("-", "\u2212")
 
 
 def table(header, lines):
@@ -185,7 +187,7 @@ def key(run, rows, size):
          number(max(values(rows, "idd_core"))), "uA"],
         ["I_T, the current of IOUT1", number(min(currents)), number(typical["iout1_ua"]), number(max(currents)), "uA"],
         ["output noise of IOUT1, 1 kHz to 10 MHz", "", number(typical["noise_x1_rms_pct"]), number(max(noise)), "% of I_T"],
-        ["drawn area of the core", "", number(size, 4), "", "um2"],
+        ["drawn area of the core", "", number(size), "", "um2"],
     ]
     return table(["Key parameter", "Min", "Typ", "Max", "Unit"], lines)
 
@@ -237,8 +239,8 @@ def main(argv):
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1
     text = (ROOT / "doc" / "datasheet.in.md").read_text()
-    for key, fill in fills.items():
-        marker = f"<!-- {key} -->"
+    for name, fill in fills.items():
+        marker = f"<!-- {name} -->"
         if marker not in text:
             print(f"datasheet.py: the template has no {marker}", file=sys.stderr)
             return 1

@@ -43,10 +43,13 @@ class Tables(unittest.TestCase):
         self.assertEqual(datasheet.spread("pm", [99.7, 120.0], 105.0, "deg", high=False)[1:4], ["99.7", "105", ""])
 
     def test_signs(self):
-        self.assertEqual(datasheet.signed(0.559339), "+0.56")
-        self.assertEqual(datasheet.signed(-0.633493), "\u22120.63")
-        self.assertEqual(datasheet.signed(0.0025), "0.0025")
+        self.assertEqual(datasheet.signed(0.559339), "+0.559")
+        self.assertEqual(datasheet.signed(-0.633493), "\u22120.633")
+        self.assertEqual(datasheet.signed(0.0004), "0")
+        self.assertEqual(datasheet.signed(-0.0004), "0")
         self.assertEqual(datasheet.number(0), "0")
+        self.assertEqual(datasheet.number(14262.3), "14262")
+        self.assertEqual(datasheet.number(-0.0293), "\u22120.0293")
 
     def test_printed_figures(self):
         found = datasheet.model(CASES / "run", "tt", "2u")

@@ -105,10 +105,15 @@ At 2.4 uA, where Vd and with it the curvature is largest:
 
 The large-Vd curvature and the real load are the two terms that matter,
 and they nearly cancel at tt. The curvature grows with Iref and is largest
-at ss_cold, where the pair's gm/ID is highest. Finite loop gain (about
-66 dB at DC) costs under 0.15 %. The Iref term is the systematic ratio of
-the two Iref sinks, which are drawn alike in one row, and an own row holds
-it within 0.5 %.
+at ss_cold, where the pair's gm/ID is highest. At the hot, low-supply
+corners the copy pair also differs from the replica by a few tenths of a
+percent, because its drains sit higher than the replica's folding nodes.
+Finite loop gain costs about a tenth of a percent at most, the loop's DC
+gain being the one in the table above. The Iref term is the systematic
+ratio of the two Iref sinks, which are drawn alike in one row, and an own
+row holds it within 0.5 %. The summer's and the clamp's systematic terms
+are zero to the third decimal, because their two sides are drawn alike and
+the loop holds their drains together.
 
 Under mismatch the model's sigma is the root sum of squares of each matched
 group's current sigma, from its gm/ID at the working point and the kit's
@@ -119,7 +124,8 @@ transistors' sigma from 30 mismatch samples:
 <!-- mismatch -->
 
 The folding sources lead the sigma budget, then the pair's offset against
-Vd, which is why sigma falls as Iref grows.
+Vd, and both fall as Iref grows. Thirty samples give the transistors' sigma
+to about 13 %, so the two columns agree within that.
 
 ## Noise
 
@@ -132,10 +138,11 @@ and summed by source:
 
 The core's noise moves VG0 and so every output by the same fraction, while
 each output's own bank units add noise of their own, which is why IOUT8
-shows less in relative terms. Flicker noise of the replica pair and of the
-bank dominates below about 100 kHz; the loop filters the core's noise
-above its crossover near 150 kHz. The gm noise is the current noise times
-d ln(gm)/d ln(I_T) of the copy pair, about 0.5. The poly resistors make
+shows less in relative terms. The spectrum rises as flicker noise below
+about 10 kHz, is flat up to the loop's crossover, and falls above it, where
+the bank's gate capacitance filters the core's noise. The gm noise in the
+characteristics is the current noise times d ln(gm)/d ln(I_T) of the copy
+pair, which the model bench measures (about 0.5). The poly resistors make
 thermal noise in this run and no flicker noise, as the kit models them.
 
 ![output current noise](plots/noise.png)
