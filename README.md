@@ -42,21 +42,21 @@ the runs at every crossing of the ranges in `doc/crossings.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on commit 7f0ab55 (13 min 15 s
-on 8 cores). The rows are judged on cgm_bias with its core and R_ref
-extracted from their layout by Magic and the bank, bias blocks and client
-pairs as schematic (every one of the run's 323 netlists holds both cells
-extracted). signoff labels these rows "met on the schematic", because the
-top level has no layout of its own. The worst is taken over tt, ss_cold and
-ff_hot, the project corners ss_hot_low, tt_hot_low and ss_cold_low, and Iref
-of 1.6, 2 and 2.4 uA.
+Every figure below comes from the `.ci/run` on commit dabbf06 (15 min 49 s
+on 8 cores, a clean clone with an empty HOME). The rows are judged on
+cgm_bias with its core and R_ref extracted from their layout by Magic and
+the bank, bias blocks and client pairs as schematic. signoff labels these
+rows "met on the schematic", because the top level has no layout of its
+own. The worst is taken over tt, ss_cold and ff_hot, the project corners
+ss_hot_low, tt_hot_low and ss_cold_low, and Iref of 1.6, 2 and 2.4 uA. Both
+configurations end `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | gm x R / N - 1, x1 .. x8 (gm bench) | ±5 % | +1.04 % | ss_cold, 2.4 uA |
 | total gm x R / 15 - 1 after power-up (function bench) | ±5 % | +1.02 % | ss_cold, 2.4 uA |
-| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.56 % (x1) | tt, 1.6 uA |
-| sigma of the x1 gm error, stretch | at most 1.5 % | 1.56 %, missed | tt, 1.6 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.55 % (x1) | tt, 1.6 uA |
+| sigma of the x1 gm error, stretch | at most 1.5 % | 1.55 %, missed | tt, 1.6 uA |
 | supply change 1.62 to 1.98 V, x1 .. x8 | ±1 % | -0.68 % | ss_hot_low, 2.4 uA |
 | loop phase margin | at least 55 deg | 99.7 deg | ss_cold_low, 1.6 uA |
 | loop phase margin, 10 mismatch samples | at least 55 deg | 99.0 deg | ff_hot, 1.6 uA |
@@ -68,18 +68,25 @@ of 1.6, 2 and 2.4 uA.
 | step check (change at half the step over a tenth of the margin) | at most 1 | 0.001 | ff_hot, 1 ms ramp |
 | core supply current, typical | at most 40 uA | 37.0 uA | tt, 2.4 uA |
 | least VDS - VDSsat of any matched group | at least 0.02 V | 0.053 V (folding sources) | tt_hot_low, 1.6 uA |
-| model against transistors | ±1 pp | not measured (pending) | |
+| output working voltage above its compliance, x1 and x8 | at least 0.02 V | 0.244 V | tt_hot_low, 2.4 uA |
+| model against transistors, x1 gm error | ±1 pp | +0.010 pp | ss_cold, 2.4 uA |
+| model's current balance at the summer | ±0.05 % | -0.0002 % | ss_hot_low, 1.6 uA |
+| model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.011 % | tt_hot_low, 1.6 uA |
 
 The core's own configuration checks its sink ratio, which sets gm x R, on
 the extracted core alone: 0.99955 at ff_hot (limit 0.995 to 1.005). It has
 no DRC error in the kit's KLayout deck or in Magic's full rules, and its
-LVS matches. cgm_bias catches its planted fault (a missing x8 unit, on
-gm_x8), and cgm_core catches both of its own by LVS (a shorted R_ref
-segment, and the replica pair's gates swapped in the core's schematic).
-The runs at every crossing of the ranges
-are recorded in `doc/crossings.md`. What is still open is listed in
-`signoff/pending`: the Python model with its row, fault and datasheet, and
-the stretch row above.
+LVS matches. cgm_bias catches both of its planted faults: a missing x8
+unit, on gm_x8, and an FB sink drawn 13.6 um long instead of 14 um, whose
+model Iref term read 2.87 to 2.90 % at every point. cgm_core catches both
+of its own by LVS (a shorted R_ref segment, and the replica pair's gates
+swapped in the core's schematic). The runs at every crossing of the ranges
+are recorded in `doc/crossings.md`. `signoff/pending` lists what is still
+open: the stretch row above, with two attempts recorded in `doc/notes.md`.
+
+The datasheet, `doc/datasheet.md`, gives the characteristics, the error
+budget term by term at each corner beside the transistors, the sigma
+budget, the output noise by source and the curves, all from the same run.
 
 ## Layout
 
@@ -107,7 +114,7 @@ own replica.
 ## Use
 
 The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Magic, Netgen
-and KLayout, Python 3 with NumPy and gdstk, and `signoff`, the project's
+and KLayout, Python 3 with NumPy, gdstk and Matplotlib, and `signoff`, the project's
 sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means every failure is on the pending list.
 
@@ -124,9 +131,13 @@ Both targets install what they need first (`make setup`) and draw the core
 (`make layout`). `make crossings` runs the shortest benches at every
 crossing of the ranges and rewrites `doc/crossings.md`; it is not part of
 CI. `make tables` remakes the gm/ID tables in `tables/gmid.md` that the
-devices were sized from, and `make layout-png` the picture above.
+devices were sized from, and `make layout-png` the picture above. The
+datasheet's curves come from `make records`, which runs the benches behind
+them on the schematic and on the extracted core into `build/records`, and
+`make plots`, which draws them into `doc/plots`; neither is part of CI.
+After `make test`, `make datasheet RUN="..."` writes `doc/datasheet.md`
+from its template and the run just made, named by RUN.
 
 `.ci/run` installs the Python packages, checks that the machine's tools
-are on PATH and runs `make test`. On a clean clone with an empty HOME it
-took 13 min 16 s on 8 cores (commit 2488800, which also gave every figure
-above unchanged, and the three faults).
+are on PATH and runs `make test`. On a clean clone of commit dabbf06 with
+an empty HOME it took 15 min 49 s on 8 cores and gave every figure above.

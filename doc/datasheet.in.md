@@ -44,7 +44,7 @@ its real load: d(iA - iB)/d(vA - vB) of its drain currents, with resistor
 loads of 67 kOhm/N to a separate supply at VDD (0.25 V of swing) and the
 gates of a next stage of N units on its drains, so the drains move with the
 signal. The short-circuit gm, with the drains held, is higher by the
-magnitude of the "real load" term in the error budget, about 0.6 %,
+magnitude of the "real load" term in the error budget, 0.6 to 0.75 %,
 because the output conductance no longer takes its share. A client with a
 lower load resistance sees a figure between the two.
 
@@ -108,8 +108,8 @@ and they nearly cancel at tt. The curvature grows with Iref and is largest
 at ss_cold, where the pair's gm/ID is highest. At the hot, low-supply
 corners the copy pair also differs from the replica by a few tenths of a
 percent, because its drains sit higher than the replica's folding nodes.
-Finite loop gain costs about a tenth of a percent at most, the loop's DC
-gain being the one in the table above. The Iref term is the systematic
+Finite loop gain costs under 0.15 % at any corner, the loop's DC gain
+being the one in the characteristics above. The Iref term is the systematic
 ratio of the two Iref sinks, which are drawn alike in one row, and an own
 row holds it within 0.5 %. The summer's and the clamp's systematic terms
 are zero to the third decimal, because their two sides are drawn alike and
@@ -162,8 +162,10 @@ drawn yet.
 ## Curves
 
 The plots are made by `make plots` from the runs that `make records`
-leaves in `build/records`, each with the core schematic on the left and
-extracted on the right.
+leaves in `build/records`, last made on commit dabbf06, each with the core
+schematic on the left and extracted on the right. The two sides differ by
+less than the line width: at DC the extracted core adds only capacitance,
+and in the loop gain it moves the phase above about 50 MHz.
 
 ![gm error against Iref](plots/gm_vs_iref.png)
 

@@ -158,6 +158,47 @@ hot, low-supply corners with 2 and 2.4 uA, the shelf rises just above
 0 dB and the last crossing moves to 0.9 to 1.2 MHz, with 130 to 142
 degrees. The gain margin is at least 11.3 dB (ff_hot, 2.4 uA).
 
+## Error model
+
+`model/cgm_model.py` writes the x1 copy pair's gm x R error as a sum of
+terms, and `bench/model.py` finds each term's parameters on the extracted
+core at the corner and Iref in question. It reads the core's devices from
+the netlist that signoff hands it and sorts them into matched groups by
+their nets, because extraction renames them. Then it runs three decks.
+
+The first is the block closed, as the gm bench runs it: the transistors'
+figure, and the voltages of VCM, GB, FA, FB, MB and VG0. The second opens
+the loop between the summer output SUM and the bank's gate net VG0, holds
+VG0 where the closed loop put it, and reads every group's current twice,
+with SUM at MB's voltage and at VG0's. With SUM at MB the summer's two
+sides see the same drain voltages, so what the sources, the mirror and the
+clamp's senses still add to iA - iB is their own systematic error. Moving
+SUM up to VG0 adds the finite-gain term. At that second point the summer
+gives VG0 no current, so iA - iB must equal the FB sink's current plus
+these terms. The model bench prints that balance as kcl_residual_pct, and
+a row holds it within 0.05 %, which would show a current path that the
+model had left out. The same deck also sweeps the replica's own devices
+(copied from the netlist) at the core's drain voltages and tail current,
+for the curvature, and runs a copy pair at the replica's current with and
+without its load. The third deck is the noise analysis.
+
+Because every term comes from the same circuit at the same point, the sum
+lands within 0.02 pp of the transistors. The agreement therefore checks
+that the budget is complete, and the terms show where the error comes
+from. A slip in one block moves its own term: the planted FB sink fault
+(tests/faults) moves the Iref term to between +2.87 and +2.90 % at every
+corner and Iref (`.ci/run` on commit dabbf06), while the sum still follows
+the transistors.
+
+The sigma side is a prediction. Each matched group's current sigma is its
+gm/ID at the working point times the kit's VT matching constant over the
+root of its gate area (a series stack counts as one long device, with the
+stack's gm), and the poly resistors add their body and head terms from the
+kit. Each is weighted by its group's share of the loop current and summed
+as squares. At tt it reads 1.61, 1.35 and 1.18 % at 1.6, 2 and 2.4 uA
+against 1.55, 1.27 and 1.08 % from 30 mismatch samples (`.ci/run` on
+commit dabbf06, extracted core).
+
 ## Layout
 
 The core is drawn by `layout/cgm_core.py` with gdstk and takes
@@ -229,7 +270,7 @@ output needed gmin stepping at every point and took 9 minutes a run. At tt
 and 2 uA the outputs work at 0.534 V and hold their current down to 0.211 V,
 a margin of 0.323 V. The least margin over the six corners and three
 currents is 0.244 V, at tt_hot_low and 2.4 uA (compliance bench, extracted
-core). IOUT1 and IOUT8 agree to 0.1 mV, since their units are the same
+core, `.ci/run` on commit dabbf06). IOUT1 and IOUT8 agree to 0.1 mV, since their units are the same
 devices at the same current a unit.
 
 ### Copy pair unit
@@ -248,7 +289,8 @@ finger). An AC run of a single finger at the same bias (tt, 2 uA) gave
 | ss_cold_low, 2.4 uA | 1394 | 58.8 | 6.72 |
 
 The first line is typical and the others are the two ends of the range over
-the six corners and three currents (gm bench, extracted core). As a check,
+the six corners and three currents (gm bench, extracted core, `.ci/run` on
+commit dabbf06). As a check,
 the kit's nfet_01v8 has toxe = 4.148 nm, so Cox = 3.9 x 8.854e-3 fF/um
 over 4.148e-3 um = 8.33 fF/um2, and Cox W L = 2131 fF for the 256 um2 of a
 side. The unit reads 0.64 of that, a little under the 2/3 of strong

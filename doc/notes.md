@@ -350,6 +350,6 @@ schematic core only, in a copy of the tree, and neither was built.
    The wider fingers also do not fit the 17.1 um pitch of the resistor
    columns under them.
 
-The row stays a missed stretch row at 1.56 %. A third attempt would need
-the loop's gain margin back first, for example from a larger share of the
-bank's capacitance on VG0.
+The row stays a missed stretch row, at 1.55 % in the `.ci/run` on commit
+dabbf06. A third attempt would need the loop's gain margin back first, for
+example from a larger share of the bank's capacitance on VG0.

@@ -1,0 +1,261 @@
+# cgm_bias datasheet
+
+*This file is written by `bench/datasheet.py` from `doc/datasheet.in.md` and
+the figures of one signoff run; edit the template, not this file. Figures
+come from the `.ci/run` on commit dabbf06 (a clean clone, empty HOME, 15 min 49 s on 8 cores). In that run the core and R_ref are extracted from
+their layout (capacitance only), and the bank, bias blocks and client pairs
+are schematic.*
+
+| Key parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| gm x R / N - 1, every output | −0.388 | 0.0086 | 1.04 | % |
+| sigma of gm x R under mismatch (tt) |  | 1.27 | 1.55 | % |
+| change of gm x R over the supply range | −0.682 | −0.0968 | −0.0293 | % |
+| loop phase margin | 99.7 | 104 |  | deg |
+| output error 20 us after a supply ramp |  |  | 0.0231 | % |
+| core supply current (tt) | 31.9 | 34.4 | 37 | uA |
+| I_T, the current of IOUT1 | 7.63 | 10.4 | 18.3 | uA |
+| output noise of IOUT1, 1 kHz to 10 MHz |  | 0.178 | 0.195 | % of I_T |
+| drawn area of the core |  | 14262 |  | um2 |
+
+cgm_bias is a constant-transconductance bias generator for SKY130 at 1.8 V.
+It sets the tail currents of the CML and TIA differential pairs that it
+feeds so that each pair's gm is N/R_ref over process, supply (1.62 to
+1.98 V) and temperature (0 to 85 C). R_ref is an on-chip res_high_po
+resistor of about 20 kOhm, so a client of one unit has gm near 50 uS and a
+client of eight units near 400 uS. The block takes a 2 uA reference
+current (1.6 to 2.4 uA), and its value cancels from gm. It has no trim.
+
+## How it works
+
+A replica nfet_01v8 pair sees Vd = Iref x R_ref between its gates. A
+folded-cascode current summer compares the pair's output current iA - iB
+with a second copy of Iref and integrates the difference onto VG0, the
+gate of the pair's tail and of every output unit. At rest iA - iB = Iref,
+so the replica's chord transconductance (iA - iB)/Vd is 1/R_ref. The output
+bank copies the replica's tail current I_T to IOUT1, IOUT2, IOUT4 and
+IOUT8 with cascoded units, so a client pair built of N replica units at
+N x I_T has the replica's current density and therefore N times its gm.
+
+## The client pair
+
+The gm holds only for a client built from the replica's unit. The unit is
+one nfet_01v8 pair with two 8/16 um fingers a side (W = 16 um, L = 16 um a
+side), biased at I_T/2 a side. A client of N units is N such pairs in
+parallel with its common source on IOUTN and its gates biased at VCM. At
+typical conditions the unit has a gate capacitance of 1369 fF a side, a gm of 49.2 uS a side and an fT of 5.72 MHz. Its long channel is what
+keeps the curvature of the replica small at the largest Vd. A client that
+needs another geometry (a short-channel CML pair, for example) does not
+track this replica, because gm/ID follows the geometry. It needs its own
+replica, that is its own cgm_bias core.
+
+The gm figures in this datasheet are the copy pair's transconductance into
+its real load: d(iA - iB)/d(vA - vB) of its drain currents, with resistor
+loads of 67 kOhm/N to a separate supply at VDD (0.25 V of swing) and the
+gates of a next stage of N units on its drains, so the drains move with the
+signal. The short-circuit gm, with the drains held, is higher by the
+magnitude of the "real load" term in the error budget, 0.6 to 0.75 %,
+because the output conductance no longer takes its share. A client with a
+lower load resistance sees a figure between the two.
+
+## Ports
+
+| Port | Dir | Voltage at tt, 2 uA | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | the block's supply; the clients' loads may use their own |
+| IREF | in | 0.789 V | reference current, 1.6 to 2.4 uA into the pin, from a PMOS mirror |
+| VCM | out | 1.38 V | common-mode bias for the clients' gates; gates only, no DC load |
+| IOUT1 | out | 0.534 V (compliance 0.211 V) | cascoded sink of I_T into a one-unit client's common source |
+| IOUT2, IOUT4 | out | as IOUT1 | 2 I_T and 4 I_T into clients of two and four units |
+| IOUT8 | out | 0.534 V (compliance 0.211 V) | 8 I_T into a client of eight units |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 85 | C |
+| Iref into IREF | 1.6 | 2 | 2.4 | uA |
+| Client pairs | | one of each size on IOUT1, IOUT2, IOUT4, IOUT8 | | |
+
+The process corners run are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res
+and cap high), ff_hot (1.98 V, 85 C, res and cap low), and the crossings
+ss_hot_low (ss, 1.62 V, 85 C, res low), tt_hot_low (tt, 1.62 V, 85 C, res
+low) and ss_cold_low (ss, 1.62 V, 0 C, res low), each at 1.6, 2 and
+2.4 uA.
+
+## Electrical characteristics
+
+Each line comes from the rows of the run named at the top, judged at every
+corner above and at 1.6, 2 and 2.4 uA unless it says otherwise. Typical is
+tt at 2 uA.
+
+| Parameter | Min | Typ | Max | Unit | Over |
+|---|---|---|---|---|---|
+| gm x R / N - 1, outputs x1 to x8 (gm bench) | −0.388 | 0.0086 | 1.04 | % | every corner, 1.6 to 2.4 uA |
+| sigma of that error under mismatch, 30 samples |  | 1.27 | 1.55 | % | tt, 1.6 to 2.4 uA |
+| change of gm x R from 1.62 to 1.98 V | −0.682 | −0.0968 | −0.0293 | % | every corner, 1.6 to 2.4 uA |
+| loop phase margin | 99.7 | 104 |  | deg | every corner, 1.6 to 2.4 uA |
+| loop gain margin | 11.3 | 12.4 |  | dB | every corner, 1.6 to 2.4 uA |
+| loop DC gain (model bench) | 49.6 | 68 |  | dB | every corner, 1.6 to 2.4 uA |
+| error 20 us after a 1 us or 1 ms supply ramp |  |  | 0.0235 | % | every corner and start |
+| core supply current | 31.9 | 34.4 | 37 | uA | tt, 1.6 to 2.4 uA |
+| output current of IOUT1, I_T | 7.63 | 10.4 | 18.3 | uA | every corner, 1.6 to 2.4 uA |
+| VCM | 1.37 | 1.38 | 1.46 | V | every corner, 1.6 to 2.4 uA |
+| integrated output noise of IOUT1, 1 kHz to 10 MHz |  | 0.178 | 0.195 | % of I | every corner, 1.6 to 2.4 uA |
+| resulting gm noise, 1 kHz to 10 MHz |  | 0.0897 | 0.103 | % | every corner, 1.6 to 2.4 uA |
+| model minus transistors, x1 gm error | 0.00149 | 0.00379 | 0.0101 | pp | every corner, 1.6 to 2.4 uA |
+| IOUT1 working voltage above its compliance | 0.244 | 0.323 |  | V | every corner, 1.6 to 2.4 uA |
+| IOUT8 working voltage above its compliance | 0.244 | 0.323 |  | V | every corner, 1.6 to 2.4 uA |
+
+The start-up figure is the largest error of any output from 20 us after
+the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
+between them until the ramp ends. The output compliance is the lowest
+voltage on IOUTN that keeps its current within 1 % of its value at the
+client's working point, found by the compliance bench. The supply current
+counts what the block draws from VDD, without the output currents and the
+reference current.
+
+## Error budget
+
+The model (`model/cgm_model.py`) writes the error of the x1 copy pair's
+gm x R as the sum of the terms below. The model bench
+(`bench/model.py`) takes each term's parameters from block simulations at
+the same corner and Iref, on the extracted core: the replica's own pair
+devices in a DC sweep for the curvature, the loop opened between the
+summer output and VG0 for the summer's currents and its output conductance,
+and the copy pair with and without its load. It runs the transistors'
+figure in the same run, and a row holds the two within 1 percentage point
+at every corner.
+
+At 2 uA:
+
+| Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low |
+|---|---|---|---|---|---|---|
+| finite loop gain | +0.031 | +0.026 | +0.061 | +0.098 | +0.099 | +0.043 |
+| pair offset | 0 | 0 | 0 | 0 | 0 | 0 |
+| Iref mismatch (FB sink against R_ref sink) | −0.002 | −0.007 | 0 | −0.010 | −0.011 | −0.010 |
+| folding sources | 0 | 0 | +0.002 | +0.004 | +0.004 | +0.001 |
+| summer mirror | 0 | 0 | 0 | 0 | 0 | 0 |
+| collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 |
+| large-Vd curvature | +0.559 | +1.138 | +0.182 | +0.189 | +0.197 | +0.338 |
+| copy pair against replica (common mode, drain voltage) | +0.057 | +0.051 | +0.060 | +0.285 | +0.268 | +0.082 |
+| real load against short circuit | −0.633 | −0.647 | −0.638 | −0.739 | −0.719 | −0.670 |
+| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 |
+| R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 |
+| **model, sum of the terms** | **+0.012** | **+0.562** | **−0.333** | **−0.172** | **−0.161** | **−0.216** |
+| transistors (same run) | +0.009 | +0.555 | −0.334 | −0.175 | −0.164 | −0.219 |
+| model minus transistors (pp) | +0.004 | +0.007 | +0.002 | +0.003 | +0.003 | +0.003 |
+
+At 2.4 uA, where Vd and with it the curvature is largest:
+
+| Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low |
+|---|---|---|---|---|---|---|
+| finite loop gain | +0.026 | +0.024 | +0.044 | +0.108 | +0.106 | +0.036 |
+| pair offset | 0 | 0 | 0 | 0 | 0 | 0 |
+| Iref mismatch (FB sink against R_ref sink) | −0.003 | −0.007 | −0.001 | −0.009 | −0.010 | −0.009 |
+| folding sources | 0 | 0 | +0.001 | +0.003 | +0.003 | 0 |
+| summer mirror | 0 | 0 | 0 | 0 | 0 | 0 |
+| collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 |
+| large-Vd curvature | +0.797 | +1.624 | +0.255 | +0.305 | +0.306 | +0.479 |
+| copy pair against replica (common mode, drain voltage) | +0.067 | +0.062 | +0.073 | +0.456 | +0.415 | +0.102 |
+| real load against short circuit | −0.635 | −0.650 | −0.638 | −0.742 | −0.722 | −0.671 |
+| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 |
+| R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 |
+| **model, sum of the terms** | **+0.253** | **+1.054** | **−0.266** | **+0.122** | **+0.100** | **−0.062** |
+| transistors (same run) | +0.247 | +1.044 | −0.268 | +0.117 | +0.096 | −0.066 |
+| model minus transistors (pp) | +0.005 | +0.010 | +0.002 | +0.004 | +0.004 | +0.004 |
+
+The large-Vd curvature and the real load are the two terms that matter,
+and they nearly cancel at tt. The curvature grows with Iref and is largest
+at ss_cold, where the pair's gm/ID is highest. At the hot, low-supply
+corners the copy pair also differs from the replica by a few tenths of a
+percent, because its drains sit higher than the replica's folding nodes.
+Finite loop gain costs under 0.15 % at any corner, the loop's DC gain
+being the one in the characteristics above. The Iref term is the systematic
+ratio of the two Iref sinks, which are drawn alike in one row, and an own
+row holds it within 0.5 %. The summer's and the clamp's systematic terms
+are zero to the third decimal, because their two sides are drawn alike and
+the loop holds their drains together.
+
+Under mismatch the model's sigma is the root sum of squares of each matched
+group's current sigma, from its gm/ID at the working point and the kit's
+matching constants (SKY130 device models, global matching parameters),
+times the group's share of the loop current. It sits beside the
+transistors' sigma from 30 mismatch samples:
+
+| Sigma (%) at tt | 1.6 uA | 2 uA | 2.4 uA |
+|---|---|---|---|
+| pair offset | 0.92 | 0.73 | 0.61 |
+| Iref mismatch (FB sink against R_ref sink) | 0.28 | 0.26 | 0.23 |
+| folding sources | 1.2 | 0.95 | 0.81 |
+| summer mirror | 0.28 | 0.24 | 0.22 |
+| collapse clamp's senses | 0.15 | 0.13 | 0.12 |
+| output unit against tail unit | 0.4 | 0.4 | 0.4 |
+| R_ref against the client's resistor | 0.3 | 0.3 | 0.3 |
+| **model, root sum of squares** | **1.61** | **1.35** | **1.18** |
+| transistors, 30 samples (gm_sigma_x1) | 1.55 | 1.27 | 1.09 |
+
+The folding sources lead the sigma budget, then the pair's offset against
+Vd, and both fall as Iref grows. Thirty samples give the transistors' sigma
+to about 13 %, so the two columns agree within that.
+
+## Noise
+
+Output-current noise comes from an ngspice noise analysis on the whole
+block with the core extracted, each output loaded by its copy pair, at tt
+and 2 uA. Every device's contribution is integrated from 1 kHz to 10 MHz
+and summed by source:
+
+| Source (% of the output current, 1 kHz to 10 MHz) | IOUT1 | IOUT8 |
+|---|---|---|
+| replica pair | 0.11 | 0.11 |
+| R_ref | 0.049 | 0.049 |
+| Iref mirror and sinks | 0.048 | 0.048 |
+| folding sources and their resistors | 0.053 | 0.053 |
+| PMOS cascodes and summer mirror | 0.048 | 0.048 |
+| collapse clamp | 0.025 | 0.025 |
+| output bank | 0.094 | 0.062 |
+| cascode and VCM bias | 0.016 | 0.016 |
+| reference current (bench) | 0.0076 | 0.0076 |
+| copy pairs and loads (bench) | 0.0016 | 0.0015 |
+| **total** | **0.178** | **0.163** |
+| spot noise at 1 kHz (pA/rtHz) | 60.1 | 468 |
+| spot noise at 1 MHz (pA/rtHz) | 5.11 | 36.2 |
+
+The core's noise moves VG0 and so every output by the same fraction, while
+each output's own bank units add noise of their own, which is why IOUT8
+shows less in relative terms. The spectrum rises as flicker noise below
+about 10 kHz, is flat up to the loop's crossover, and falls above it, where
+the bank's gate capacitance filters the core's noise. The gm noise in the
+characteristics is the current noise times d ln(gm)/d ln(I_T) of the copy
+pair, which the model bench measures (about 0.5). The poly resistors make
+thermal noise in this run and no flicker noise, as the kit models them.
+
+![output current noise](plots/noise.png)
+
+## Layout
+
+The core (replica pair, R_ref, Iref mirror and sinks, folding sources,
+cascodes, summer mirror and collapse clamp) is drawn by
+`layout/cgm_core.py`. It measures 188.7 x 75.6 um (14 262 um2), from the bounding box of
+its GDS. The pair is a common-centroid ABBA array with dummies, the Iref
+sinks share one row with the input diode in the middle, and R_ref is
+straight segments joined in metal. The output bank and bias blocks are not
+drawn yet.
+
+![cgm_core layout](cgm_core_layout.png)
+
+## Curves
+
+The plots are made by `make plots` from the runs that `make records`
+leaves in `build/records`, last made on commit dabbf06, each with the core
+schematic on the left and extracted on the right. The two sides differ by
+less than the line width: at DC the extracted core adds only capacitance,
+and in the loop gain it moves the phase above about 50 MHz.
+
+![gm error against Iref](plots/gm_vs_iref.png)
+
+![loop gain and phase](plots/loop_gain.png)
+
+![start-up from both rails](plots/startup.png)
