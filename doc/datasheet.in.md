@@ -163,9 +163,10 @@ drawn yet.
 
 The plots are made by `make plots` from the runs that `make records`
 leaves in `build/records`, last made on commit dabbf06, each with the core
-schematic on the left and extracted on the right. The two sides differ by
-less than the line width: at DC the extracted core adds only capacitance,
-and in the loop gain it moves the phase above about 50 MHz.
+schematic on the left and extracted on the right. The two sides agree to
+within the line width, except for the loop's phase above about 50 MHz,
+where the extracted wiring adds its capacitance to FA, FB and VG0. At DC
+the extraction adds nothing, since it extracts capacitance only.
 
 ![gm error against Iref](plots/gm_vs_iref.png)
 
