@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -7,7 +8,37 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import datasheet  # noqa: E402
 
-CASES = ROOT / "tests" / "cases" / "datasheet"
+# a run folder as signoff leaves it, written for each test: rows, one model run, and a garbled table
+FILES = {
+    "run/spec/values.csv": """row,where,value,unit,netlist
+gm_x1,tt iref=2u,0.25,%,schematic
+gm_x1,ss_cold iref=2u,-1.5,%,schematic
+gm_x1,ff_hot iref=2u,0.75,%,schematic
+gm_sigma_x1,"tt iref=2u, sigma of 30 samples",1.25,%,schematic
+gm_sigma_x1,"tt iref=2u, sigma of 30 samples",1.5,%,schematic
+""",
+    "run/spec/model/tt_iref_2u/command.log": """term_loop_pct = 0.0307406
+model_x1_pct = -1.5e-2
+a note = not a figure
+diff_x1_pp = 3.79e-03
+""",
+    "garbled/spec/values.csv": """row,where,value,unit,netlist
+gm_x1,tt iref=2u,0.2S,%,schematic
+""",
+}
+
+
+def setUpModule():
+    global FOLDER, CASES
+    FOLDER = tempfile.TemporaryDirectory()
+    CASES = Path(FOLDER.name)
+    for place, text in FILES.items():
+        Path(CASES, place).parent.mkdir(parents=True, exist_ok=True)
+        Path(CASES, place).write_text(text)
+
+
+def tearDownModule():
+    FOLDER.cleanup()
 
 
 class Rows(unittest.TestCase):

@@ -477,7 +477,7 @@ class StepRatioTest(unittest.TestCase):
 
     def test_ngspice_log(self):
         # full_step_gm_err_pct = -0.32 and gm_err_pct = -0.33 in the case, limits +-5 %
-        done = run_script("step", ROOT / "tests/cases/measure/function_step.log", "gm_err_pct", -5, 5)
+        done = run_script("step", ROOT / "tests/cases/measure/function_step.txt", "gm_err_pct", -5, 5)
         self.assertEqual(done.returncode, 0, done.stderr)
         expected = abs(-0.32 + 0.33) / (0.1 * (5 - 0.33))
         self.assertAlmostEqual(figures_of(done)["step_ratio"] / expected, 1, delta=1e-4)

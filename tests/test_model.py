@@ -118,7 +118,7 @@ class Netlist(unittest.TestCase):
 
 class Printed(unittest.TestCase):
     def setUp(self):
-        self.values = bench.read_values((CASES / "printed.log").read_text())
+        self.values = bench.read_values((CASES / "printed.txt").read_text())
 
     def test_values(self):
         self.assertEqual(self.values["r_meter"], 2.0457349185e4)
