@@ -27,38 +27,46 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, scale, columns):
+def read_lines(path, error=MeasureError):
+    """The numbered lines of a text file that are not blank."""
     try:
         with open(path) as handle:
             lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), start=1) if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    except OSError as failure:
+        raise error(f"{path}: {failure.strerror}") from None
     except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
+        raise error(f"{path}: not a text file") from None
     if not lines:
-        raise MeasureError(f"{path}: empty")
+        raise error(f"{path}: empty")
+    return lines
 
+
+def numeric_rows(path, lines, columns, error=MeasureError):
+    """The rows below a header as an array; every row must hold that many finite numbers."""
+    rows = []
+    for number, line in lines:
+        fields = line.split()
+        if len(fields) != columns:
+            raise error(f"{path}, line {number}: {len(fields)} fields where {columns} were expected")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}, line {number}: a field is not a number") from None
+        if not all(map(math.isfinite, row)):
+            raise error(f"{path}, line {number}: a value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise error(f"{path}: fewer than two points")
+    return np.array(rows)
+
+
+def read_wrdata(path, scale, columns):
+    lines = read_lines(path)
     names = lines[0][1].split()
     if len(names) != columns or names[0] != scale:
         raise MeasureError(f"{path}: header '{lines[0][1].strip()}' is not {scale} and {columns - 1} columns; "
                            "the deck needs set wr_singlescale and set wr_vecnames")
-
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != columns:
-            raise MeasureError(f"{path}, line {number}: {len(fields)} fields where {columns} were expected")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}, line {number}: a field is not a number") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasureError(f"{path}, line {number}: a value is not finite")
-        rows.append(row)
-
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
-    data = np.array(rows)
+    data = numeric_rows(path, lines[1:], columns)
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: {scale} goes backward")
     return names, data

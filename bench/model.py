@@ -207,7 +207,7 @@ def total_current(prefix, devices, quantity="id"):
 
 # the two runs
 
-def closed_loop(core, header, netlist, folder):
+def closed_loop(header, netlist, folder):
     prefix = "xdut.xsplit.xcore."
     tail = " + ".join(f"@m.xdut.xsplit.xbank.xt.xq{k}.xm1.m{KIT}nfet_01v8[id]" for k in range(1, 5))
     out = " + ".join(f"@m.xdut.xsplit.xbank.xo1.xq{k}.xm1.m{KIT}nfet_01v8[id]" for k in range(1, 5))
@@ -235,7 +235,6 @@ def opened_loop(core, header, netlist, folder, op):
     probes = ["op"]
     for name in currents:
         probes += let(f"i_{name}_m", total_current(prefix, g[name]))
-    probes += let("i_sum_m", "i(vsum)")
 
     # working point: the summer output held where the closed loop put it
     probes += ["alter vsum dc = {:.10g}".format(op["v_vg0"]), "op"]
@@ -307,7 +306,26 @@ def output_noise(core, header, netlist, folder):
     return found
 
 
-def parameters(core, op, blocks, g, fingers):
+def poly_width(device):
+    """The width of a kit poly resistor, which its name carries (res_high_po_1p41 is 1.41 um)."""
+    found = re.search(r"_(\d+)p(\d+)$", device[2])
+    if not found:
+        raise Failed(f"no width in the resistor model {device[2]}")
+    return float(f"{found[1]}.{found[2]}")
+
+
+def bank_area(netlist):
+    """Gate area of one bank unit: its quarters' devices on the gate net G."""
+    text = Path(netlist).read_text()
+    quarter = sum(p["w"] * p["l"] for _, nets, _, p in read_subckt(text, "bank_quarter") if nets[1] == "g")
+    unit = re.search(r"(?ims)^\.subckt\s+bank_unit\b(.*?)^\.ends", text)
+    count = len(re.findall(r"(?im)^x\S*\s.*\sbank_quarter\s*$", unit[1])) if unit else 0
+    if not quarter or not count:
+        raise Failed("the bank's unit has no gate area")
+    return quarter * count
+
+
+def parameters(op, blocks, g, fingers, netlist):
     """The model's parameters, named as in cgm_model.budget."""
     b = blocks
     stack = {}
@@ -324,15 +342,20 @@ def parameters(core, op, blocks, g, fingers):
         i = lambda name: b[f"i_{name}{state}"]
         return (i("source_a") - i("source_b") - (i("mirror_out_cascode") - i("mirror_in_cascode"))
                 - (i("sense_da") + i("sense_ra") - i("sense_db") - i("sense_rb")) - i("pull_down"))
+    # resistor chains: the folding units' segments shared among the units, and R_ref's
     segments = g["source_segment"]
-    per_unit = len(segments) / 5
+    units = {other_end(device, net) for name, net in (("source_a", "fa"), ("source_b", "fb"), ("source_diode", "slv"))
+             for device in g[name]}
+    per_unit = len(segments) / len(units)
     unit_r = (b["v_vdd"] - b["unit_vs"]) / b["unit_i"]
-    head = lambda width: 345.8312 / (width + 0.1558)
-    width, length = segments[0][3].get("w", 1.41), segments[0][3]["l"]
-    unit_r_sigma = cgm_model.poly_sigma(per_unit, width, length, head(width), unit_r / per_unit - head(width))
+    width = poly_width(segments[0])
+    head = cgm_model.poly_head(width)
+    unit_r_sigma = cgm_model.poly_sigma(per_unit, width, segments[0][3]["l"], head, unit_r / per_unit - head)
     rref = g["rref_segment"]
     r_core = vd / i_r
-    rref_sigma = cgm_model.poly_sigma(len(rref), width, rref[0][3]["l"], head(width), r_core / len(rref) - head(width))
+    width = poly_width(rref[0])
+    head = cgm_model.poly_head(width)
+    rref_sigma = cgm_model.poly_sigma(len(rref), width, rref[0][3]["l"], head, r_core / len(rref) - head)
     # The loop term takes the summer's conductance with the pair's currents held, over the whole
     # span from V_MB to V_VG0, because at hot, low-supply corners it bends within that span.
     # The DC gain takes the slope at V_VG0.
@@ -354,7 +377,7 @@ def parameters(core, op, blocks, g, fingers):
         "g_small": b["g_small"], "g_large": b["i_pair_large"] / vd,
         "gm_copy": b["gm_copy_tail"], "gm_short": b["gm_short"], "i_out": op["i_out"], "i_tail": op["i_tail"],
         "gm_slope": math.log(b["gm_copy_up"] / b["gm_copy_tail"]) / math.log(1.05),
-        "bank_gm_id": b["bank_gm_id"], "bank_area": 4 * 7 * 3.5,
+        "bank_gm_id": b["bank_gm_id"], "bank_area": bank_area(netlist),
         "r_meter": op["r_meter"], "r_core": r_core, "rref_sigma": rref_sigma,
         "pair_difference": b["i_pair_a"] - b["i_pair_b"], "summer": summer(""),
     }
@@ -363,9 +386,9 @@ def parameters(core, op, blocks, g, fingers):
 def main():
     header, netlist, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
     core = read_subckt(Path(netlist).read_text(), "cgm_core")
-    op = closed_loop(core, header, netlist, folder)
+    op = closed_loop(header, netlist, folder)
     blocks, g, fingers = opened_loop(core, header, netlist, folder, op)
-    p = parameters(core, op, blocks, g, fingers)
+    p = parameters(op, blocks, g, fingers, netlist)
     terms = cgm_model.budget(p)
     error, sigma = cgm_model.total(terms)
     for name, (value, spread) in terms.items():

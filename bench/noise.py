@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 BAND_HZ = (1e3, 1e7)
 SPOTS_HZ = {"1k": 1e3, "1meg": 1e6}
 OUTPUTS = ("x1", "x8")
@@ -33,37 +35,12 @@ class NoiseError(Exception):
 
 def read_columns(path):
     """Vector names, frequency and one column a vector, from wrdata with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), start=1) if line.strip()]
-    except OSError as error:
-        raise NoiseError(f"{path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise NoiseError(f"{path}: not a text file") from None
-    if not lines:
-        raise NoiseError(f"{path}: empty")
-
+    lines = measure.read_lines(path, NoiseError)
     header = lines[0][1].split()
     if header[0] != "frequency":
         raise NoiseError(f"{path}: the first column is {header[0]}, not frequency; "
                          "the deck needs set wr_singlescale and set wr_vecnames")
-
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(header):
-            raise NoiseError(f"{path}, line {number}: {len(fields)} fields where {len(header)} were expected")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise NoiseError(f"{path}, line {number}: a field is not a number") from None
-        if not all(map(math.isfinite, row)):
-            raise NoiseError(f"{path}, line {number}: a value is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: fewer than two points")
-
-    data = np.array(rows)
+    data = measure.numeric_rows(path, lines[1:], len(header), NoiseError)
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: frequencies must be positive and rising")

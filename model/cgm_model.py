@@ -15,6 +15,11 @@ AVT = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3, "pfet_01v8_lvt": 10.89e-3}
 POLY_BODY = 2.060e-2
 POLY_HEAD = 6.300e-2
 
+# The same models' res_high_po (poly resistor section): each segment has one
+# head of 345.8312 ohm um over its width plus 0.1558 um, in series with its body.
+POLY_HEAD_OHM_UM = 345.8312
+POLY_HEAD_WIDEN = 0.1558
+
 TERMS = ("loop", "offset", "iref", "folding", "mirror", "clamp", "curvature", "copy", "load", "bank", "rref")
 
 
@@ -59,6 +64,10 @@ def degenerated_sigma(gm, i_unit, r_source, area, r_sigma, avt=AVT["pfet_01v8_lv
     from_vt = (gm / i_unit) / (1 + loop) * math.sqrt(2) * avt / math.sqrt(area)
     from_r = loop / (1 + loop) * math.sqrt(2) * r_sigma
     return math.hypot(from_vt, from_r)
+
+
+def poly_head(width):
+    return POLY_HEAD_OHM_UM / (width + POLY_HEAD_WIDEN)
 
 
 def poly_sigma(segments, width, length, r_head, r_body):
@@ -107,8 +116,8 @@ def rref_error(r_meter, r_core):
 def budget(p):
     """{term: (systematic, sigma)}, relative, for the x1 copy pair."""
     i_fb = p["i_fb"]
-    sense = math.hypot(current_sigma(p["sense_gm_id"], p["sense_area"]),
-                       current_sigma(p["sense_gm_id"], p["sense_area"]))
+    # two pairs of sense sinks, dead and healthy, each against its twin
+    sense = math.sqrt(2) * current_sigma(p["sense_gm_id"], p["sense_area"])
     return {
         "loop": (loop_error(p["g_out"], p["v_vg0"], p["v_mb"], i_fb), 0.0),
         "offset": (0.0, offset_sigma(p["pair_area"], p["vd"])),

@@ -36,6 +36,9 @@ class Terms(unittest.TestCase):
         self.assertAlmostEqual(cgm_model.degenerated_sigma(20e-6, 2e-6, 0, 256, 0.01), 9.6254e-3, delta=1e-7)
         self.assertAlmostEqual(cgm_model.degenerated_sigma(20e-6, 2e-6, 4 / 20e-6, 256, 0.01), 0.011476, delta=1e-6)
 
+    def test_poly_head(self):
+        self.assertAlmostEqual(cgm_model.poly_head(1.41), 220.87, delta=0.01)
+
     def test_poly(self):
         self.assertAlmostEqual(cgm_model.poly_sigma(4, 1.41, 21, 200, 4800), 2.10427e-3, delta=2e-8)
 
@@ -104,6 +107,16 @@ class Netlist(unittest.TestCase):
         self.assertEqual(bench.source_of("xdut.xsplit.xbank.xo1.xq1.xm1", {}), "bank")
         with self.assertRaisesRegex(bench.Failed, "no noise source"):
             bench.source_of("xother.x1", {})
+
+    def test_poly_width(self):
+        self.assertEqual(bench.poly_width(self.core[6]), 1.41)
+        with self.assertRaisesRegex(bench.Failed, "no width"):
+            bench.poly_width(("x1", ["a", "b", "vss"], "res_high_po", {"l": 1}))
+
+    def test_bank_area(self):
+        self.assertEqual(bench.bank_area(CASES / "bank.spice"), 4 * 7 * 3.5)
+        with self.assertRaisesRegex(bench.Failed, "no subcircuit bank_quarter"):
+            bench.bank_area(CASES / "core_small.spice")
 
     def test_incomplete_core_fails(self):
         with self.assertRaisesRegex(bench.Failed, "sink_f_bottom"):

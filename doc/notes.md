@@ -353,3 +353,31 @@ schematic core only, in a copy of the tree, and neither was built.
 The row stays a missed stretch row, at 1.55 % in the `.ci/run` on commit
 dabbf06. A third attempt would need the loop's gain margin back first, for
 example from a larger share of the bank's capacitance on VG0.
+
+## The model's current balance at the hot, low-supply corners
+
+The first model bench took the finite-gain term as the summer's small-signal
+output conductance at VG0 times V_VG0 - V_MB. Its balance row
+(kcl_residual_pct, limit 0.05 %) then read up to 0.29 % at ss_hot_low and
+0.08 % at tt_hot_low (model bench, extracted core). Two causes showed up.
+The operating point at the signoff's reltol of 1e-4 left VG0 up to 0.5 mV
+off balance, worth 5 nA at the summer, and the summer's conductance bends
+over the 0.12 V between V_MB and V_VG0 at those corners. The model's decks
+now solve at reltol 1e-6, and the bench reads every group's current twice,
+with the summer output at V_MB and at V_VG0, so the finite-gain term is the
+difference of the two. The balance then read within 0.00023 % everywhere.
+
+## The schematic core's R_ref instance
+
+The model bench first read only kit devices from cgm_core, which is right
+for the extracted core, where R_ref is flattened. On the schematic core it
+stopped at the instance of rref. The reader now opens that instance into
+its segments under the names ngspice gives them.
+
+## The first FB sink fault shorted in the layout
+
+The FB sink fault was first drawn 7.2 um wide instead of 7 um. The wider
+diffusion ran into the sink row's neighbours above it, and LVS found MB,
+NI1 and NR1 shorted to other nets, so the fault would have been caught by
+LVS for the wrong reason. The fault now draws the two fingers 13.6 um long,
+which moves nothing outside their own islands, and LVS matches.
