@@ -376,8 +376,10 @@ its segments under the names ngspice gives them.
 
 ## The first FB sink fault shorted in the layout
 
-The FB sink fault was first drawn 7.2 um wide instead of 7 um. The wider
-diffusion ran into the sink row's neighbours above it, and LVS found MB,
-NI1 and NR1 shorted to other nets, so the fault would have been caught by
-LVS for the wrong reason. The fault now draws the two fingers 13.6 um long,
+The FB sink fault was first drawn 7.2 um wide instead of 7 um, with the
+row's implant widened to match. LVS then found 37 nets in the layout
+against 40 in the schematic (MB, NI1 and NR1 among the unmatched ones) and
+extra gates and drains on VSS, so the wider diffusion had joined nets in
+the tightly packed row, and the fault would have been caught by LVS for
+the wrong reason. The fault now draws the two fingers 13.6 um long,
 which moves nothing outside their own islands, and LVS matches.
