@@ -141,3 +141,6 @@ from its template and the run just made, named by RUN.
 `.ci/run` installs the Python packages, checks that the machine's tools
 are on PATH and runs `make test`. On a clean clone of commit dabbf06 with
 an empty HOME it took 15 min 49 s on 8 cores and gave every figure above.
+A second run on commit 42e04ee, after the model bench began to read the
+bank's gate area and the poly widths from the netlist, took 15 min 58 s
+and gave every figure of the first to the last digit.
