@@ -15,7 +15,7 @@ BUILD = ROOT / "build" / "crossings"
 CONFIG = BUILD / "crossings.toml"
 TABLE = ROOT / "doc" / "crossings.md"
 
-PROCESSES = ("ss", "tt", "ff")
+PROCESSES = ("ss", "tt", "ff", "fs", "sf")
 TEMPERATURES = (0, 85)
 SUPPLIES = (1.62, 1.98)
 PASSIVES = ("low", "high")
@@ -23,6 +23,7 @@ IREFS = ("1.6u", "2.4u")
 RAILS = ("0", "0.45", "0.55", "1")
 
 GM_ROWS = ("gm_x1", "gm_x2", "gm_x4", "gm_x8")
+SUPPLY_ROWS = ("supply_x1", "supply_x2", "supply_x4", "supply_x8")
 START_ROWS = ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8")
 STEP_ROWS = ("start_step", "start_mid_step")
 
@@ -132,11 +133,13 @@ def summary(entries):
     lines = {}
     for row, corner, conditions, value, netlist in entries:
         key = (corner, conditions.get("iref", "?"))
-        line = lines.setdefault(key, {"gm": [], "headroom": [], "pm": [], "gain": [], "settle": [], "step": [],
-                                      "ripple": [], "netlist": set()})
+        line = lines.setdefault(key, {"gm": [], "supply": [], "headroom": [], "pm": [], "gain": [], "settle": [],
+                                      "step": [], "ripple": [], "netlist": set()})
         line["netlist"].add(netlist)
         if row in GM_ROWS:
             line["gm"].append(value)
+        elif row in SUPPLY_ROWS:
+            line["supply"].append(value)
         elif row.startswith("headroom_"):
             line["headroom"].append(value)
         elif row == "loop_pm":
@@ -149,7 +152,8 @@ def summary(entries):
             line["step"].append(value)
         elif row.startswith("ripple_"):
             line["ripple"].append(value)
-    return {key: {"gm": largest_magnitude(line["gm"]), "headroom": smallest(line["headroom"]),
+    return {key: {"gm": largest_magnitude(line["gm"]), "supply": largest_magnitude(line["supply"]),
+                  "headroom": smallest(line["headroom"]),
                   "pm": smallest(line["pm"]), "gain": smallest(line["gain"]), "settle": largest(line["settle"]),
                   "step": largest(line["step"]), "ripple": largest(line["ripple"]),
                   "netlist": "/".join(sorted(line["netlist"]))}
@@ -169,20 +173,22 @@ def table_text(rows, extracted, commit):
            f"Made by `make crossings` (bench/crossings.py) on commit {commit}. Each line is one crossing of",
            "the specification's ranges (process, temperature, supply, and res and cap together) at one",
            "Iref, with the worst figure over its runs: gm x R / N - 1 over the four copy pairs (gm bench),",
-           "the least VDS - VDSsat over the matched groups (gm bench), phase and gain margin (loop bench),",
-           "and the largest start-up error 20 us after a 1 us ramp with VG0 from 0, 0.45, 0.55 and 1 of VDD",
-           "(startup bench), with the largest step ratio of those runs. The last column names the cells",
-           "that every run of the line simulated extracted from their layout; the rest were schematic.",
-           "Nothing here is judged by CI.", "",
-           "| Crossing | Iref | gm error % | headroom V | PM deg | GM dB | settle % | step ratio | ripple % | extracted |",
-           "|---|---|---:|---:|---:|---:|---:|---:|---:|---|"]
+           "its change when the block's supply goes from 1.62 to 1.98 V with the client loads on the",
+           "crossing's supply (supply bench), the least VDS - VDSsat over the matched groups (gm bench),",
+           "phase and gain margin (loop bench), and the largest start-up error 20 us after a 1 us ramp",
+           "with VG0 from 0, 0.45, 0.55 and 1 of VDD (startup bench), with the largest step ratio of those",
+           "runs. The last column names the cells that every run of the line simulated extracted from",
+           "their layout; the rest were schematic. Nothing here is judged by CI.", "",
+           "| Crossing | Iref | gm error % | supply % | headroom V | PM deg | GM dB | settle % | step ratio | ripple % | extracted |",
+           "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for name, *_ in crossings():
         for iref in IREFS:
             line = rows.get((name, iref))
             if line is None:
-                out.append(f"| {name} | {iref} | not run | | | | | | | |")
+                out.append(f"| {name} | {iref} | not run | | | | | | | | |")
                 continue
-            out.append(f"| {name} | {iref} | {cell(line['gm'], 2)} | {cell(line['headroom'], 3)} | {cell(line['pm'], 1)} | "
+            out.append(f"| {name} | {iref} | {cell(line['gm'], 2)} | {cell(line['supply'], 2)} | {cell(line['headroom'], 3)} | "
+                       f"{cell(line['pm'], 1)} | "
                        f"{cell(line['gain'], 1)} | {cell(line['settle'], 3)} | {cell(line['step'], 3)} | "
                        f"{cell(line['ripple'], 4)} | {', '.join(sorted(extracted.get((name, iref), ()))) or 'none'} |")
     return "\n".join(out) + "\n"
@@ -234,7 +240,7 @@ def main(argv):
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the runs in build/crossings")
     arguments = parser.parse_args(argv[1:])
     irefs = "iref=" + ",".join(IREFS)
-    groups = [("dc", ["gm", "loop"], [irefs]),
+    groups = [("dc", ["gm", "supply", "loop"], [irefs]),
               ("startup", ["startup"], [irefs, "ramp=1u", "rail=" + ",".join(RAILS)])]
     try:
         entries, extracted, commit = collect(groups) if arguments.table_only else run(groups, arguments.jobs)

@@ -1,6 +1,7 @@
 """Checks of bench/crossings.py: its reading of signoff's values.csv and its worst figures."""
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -14,8 +15,8 @@ import crossings  # noqa: E402
 class Reading(unittest.TestCase):
     def test_rows_and_conditions(self):
         entries = crossings.read_values(CASES / "values.csv")
-        self.assertEqual(len(entries), 13)
-        row, corner, conditions, value, netlist = entries[7]
+        self.assertEqual(len(entries), 18)
+        row, corner, conditions, value, netlist = entries[10]
         self.assertEqual((row, corner, value, netlist), ("start_x8", "x_tt_0c_162_low", 0.01, "schematic"))
         self.assertEqual(conditions, {"iref": "1.6u", "rail": "0", "ramp": "1u"})
 
@@ -36,24 +37,57 @@ class Reading(unittest.TestCase):
             crossings.read_values(CASES / "values_short.csv")
 
 
+# cells.spice heads of three runs, as signoff writes them into each run folder
+EXTRACTED_BOTH = "* The cells of bench gm\n* cgm_core, extracted by Magic\n.subckt cgm_core A B\n.ends\n" \
+                 "* rref, extracted by Magic\n.subckt rref A B\n.ends\n"
+EXTRACTED_CORE = "* The cells of bench startup\n* cgm_core, extracted by Magic\n.subckt cgm_core A B\n.ends\n" \
+                 "* rref\n.subckt rref A B\n.ends\n"
+SCHEMATIC = "* The cells of bench gm\n.subckt cgm_core A B\n.ends\n"
+
+
 class Extracted(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.spec = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_folder(self, bench, name, text):
+        path = self.spec / bench / name
+        path.mkdir(parents=True)
+        if text is not None:
+            (path / "cells.spice").write_text(text)
+
     def test_cells_taken_extracted_in_every_run(self):
-        found = crossings.extracted_cells(CASES / "spec")
+        self.run_folder("gm", "x_tt_0c_162_low_iref_1.6u", EXTRACTED_BOTH)
+        self.run_folder("startup", "x_tt_0c_162_low_iref_1.6u_rail_0.45_ramp_1u", EXTRACTED_CORE)
+        self.run_folder("gm", "x_ff_85c_198_high_iref_2.4u", SCHEMATIC)
+        found = crossings.extracted_cells(self.spec)
         self.assertEqual(found[("x_tt_0c_162_low", "1.6u")], {"cgm_core"})
         self.assertEqual(found[("x_ff_85c_198_high", "2.4u")], set())
         self.assertEqual(len(found), 2)
 
+    def test_skewed_process_folders_are_read(self):
+        self.run_folder("supply", "x_fs_85c_162_low_iref_2.4u", EXTRACTED_BOTH)
+        self.run_folder("gm", "x_sf_0c_198_high_iref_1.6u", SCHEMATIC)
+        found = crossings.extracted_cells(self.spec)
+        self.assertEqual(found[("x_fs_85c_162_low", "2.4u")], {"cgm_core", "rref"})
+        self.assertEqual(found[("x_sf_0c_198_high", "1.6u")], set())
+
     def test_folder_of_another_name_fails(self):
+        self.run_folder("gm", "x_tt_0c_162_low", EXTRACTED_BOTH)
         with self.assertRaises(crossings.CrossingError):
-            crossings.extracted_cells(CASES / "spec_bad_name")
+            crossings.extracted_cells(self.spec)
 
     def test_missing_cells_file_fails(self):
+        self.run_folder("gm", "x_tt_0c_162_low_iref_1.6u", None)
         with self.assertRaises(crossings.CrossingError):
-            crossings.extracted_cells(CASES / "spec_no_cells")
+            crossings.extracted_cells(self.spec)
 
     def test_no_runs_fails(self):
         with self.assertRaises(crossings.CrossingError):
-            crossings.extracted_cells(CASES / "no_such_spec")
+            crossings.extracted_cells(self.spec / "no_such_spec")
 
 
 class Worst(unittest.TestCase):
@@ -77,12 +111,14 @@ class Worst(unittest.TestCase):
         rows = crossings.summary(crossings.read_values(CASES / "values.csv"))
         line = rows[("x_tt_0c_162_low", "1.6u")]
         self.assertEqual(line["gm"], -3.5)
+        self.assertEqual(line["supply"], -0.75)
         self.assertEqual(line["headroom"], 0.05)
         self.assertEqual(line["pm"], 71.5)
         self.assertEqual(line["gain"], 12.5)
         self.assertEqual(line["settle"], 0.4)
         self.assertEqual(line["step"], 0.02)
         other = rows[("x_ff_85c_198_high", "2.4u")]
+        self.assertEqual(other["supply"], 0.75)
         self.assertEqual(other["pm"], "no value")
         self.assertEqual(other["netlist"], "extracted")
 
@@ -90,13 +126,13 @@ class Worst(unittest.TestCase):
 class Table(unittest.TestCase):
     def test_every_crossing_has_its_lines(self):
         rows = crossings.summary(crossings.read_values(CASES / "values.csv"))
-        extracted = crossings.extracted_cells(CASES / "spec")
+        extracted = {("x_tt_0c_162_low", "1.6u"): {"cgm_core"}, ("x_ff_85c_198_high", "2.4u"): set()}
         text = crossings.table_text(rows, extracted, "abc1234")
         lines = [line for line in text.splitlines() if line.startswith("| x_")]
-        self.assertEqual(len(lines), 24 * 2)
+        self.assertEqual(len(lines), 40 * 2)
         self.assertIn("abc1234", text)
-        self.assertIn("| x_tt_0c_162_low | 1.6u | -3.50 | 0.050 | 71.5 | 12.5 | 0.400 | 0.020 |", text)
-        self.assertIn("| x_ff_85c_198_high | 2.4u | 1.50 | not run | failed (no value) |", text)
+        self.assertIn("| x_tt_0c_162_low | 1.6u | -3.50 | -0.75 | 0.050 | 71.5 | 12.5 | 0.400 | 0.020 |", text)
+        self.assertIn("| x_ff_85c_198_high | 2.4u | 1.50 | 0.75 | not run | failed (no value) |", text)
         self.assertTrue(text.splitlines()[-1].endswith(" |"))
         tt_line = next(line for line in text.splitlines() if line.startswith("| x_tt_0c_162_low | 1.6u"))
         self.assertTrue(tt_line.endswith("| cgm_core |"))
@@ -106,8 +142,10 @@ class Table(unittest.TestCase):
 
     def test_corner_names(self):
         names = [name for name, *_ in crossings.crossings()]
-        self.assertEqual(len(set(names)), 24)
+        self.assertEqual(len(set(names)), 40)
         self.assertIn("x_ss_85c_162_low", names)
+        self.assertIn("x_fs_85c_162_low", names)
+        self.assertIn("x_sf_0c_198_high", names)
         self.assertIn("x_ff_0c_198_high", names)
 
 

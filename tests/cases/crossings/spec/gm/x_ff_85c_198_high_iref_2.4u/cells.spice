@@ -1,3 +1,0 @@
-* The cells of bench gm
-.subckt cgm_core A B
-.ends
