@@ -25,13 +25,15 @@ xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
 * and stays open in the reference run
 * While open, its gates sit 0.3 V beyond the rails and its channels are 1 um long. A
 * 0.15 um switch with its PMOS gate at 2 V leaked 25 nA into VG0 at ff_hot with VF at VDD.
+* The gate drives rise with the supply, as a driver's would. Stepped to their levels at
+* t = 0, they kicked VG0 through the gates' capacitance and drew a 1 ps spike of IOUT1.
 .param gate_low=-0.3
 .param gate_high={vdd+0.3}
 .param gate_n={forced*gate_high+(1-forced)*gate_low}
 .param gate_p={forced*gate_low+(1-forced)*gate_high}
 vforce VF 0 pwl(0 0 {tramp} {rail*vdd})
-vgn GN 0 pwl(0 {gate_n} {tramp} {gate_n} {tramp+10n} {gate_low})
-vgp GP 0 pwl(0 {gate_p} {tramp} {gate_p} {tramp+10n} {gate_high})
+vgn GN 0 pwl(0 0 {tramp} {gate_n} {tramp+10n} {gate_low})
+vgp GP 0 pwl(0 0 {tramp} {gate_p} {tramp+10n} {gate_high})
 * vsw reads what the switch draws from VG0
 vsw xdut.VG0 SW 0
 xsn SW GN VF 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
