@@ -198,6 +198,11 @@ def unit(run):
             f"a side and an fT of {number(found['unit_ft_mhz'])} MHz")
 
 
+def load(run):
+    found = read_printed(run, "gm", "tt_iref_2u", "run.log")
+    return f"{number(found['load_kohm'])} kOhm/N to a separate supply at VDD ({number(found['load_drop_v'], 2)} V of drop at tt, 2 uA)"
+
+
 def ports(run):
     gm = read_printed(run, "gm", "tt_iref_2u", "run.log")
     fit = read_printed(run, "compliance", "tt_iref_2u", "run.log")
@@ -227,6 +232,7 @@ def main(argv):
             "run": label,
             "key": key(run, rows, width * height),
             "unit": unit(run),
+            "load": load(run),
             "ports": ports(run),
             "characteristics": characteristics(run, rows),
             "budget 2u": budget(run, "2u"),

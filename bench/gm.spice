@@ -50,6 +50,11 @@ let viref = v(IREF)
 let it_ua = 1e6 * (i(v.xfix.xc1.va) + i(v.xfix.xc1.vb))
 print r vdd_vcm fa fb tail slv vg0_margin vbpc vbnc viref it_ua
 
+* the x1 copy pair's load: its resistance and the drop across it at rest
+let load_drop_v = v(VDDB) - v(xfix.xc1.DA)
+let load_kohm = 1e-3 * load_drop_v / i(v.xfix.xc1.va)
+print load_drop_v load_kohm
+
 * headroom: VDS - VDSsat of the tightest device in each matched group, in V
 let pair_a = v(xdut.xsplit.xcore.FA) - v(xdut.xsplit.TAIL) - abs(@m.xhpa.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let pair_b = v(xdut.xsplit.xcore.FB) - v(xdut.xsplit.TAIL) - abs(@m.xhpb.xm.msky130_fd_pr__nfet_01v8[vdsat])

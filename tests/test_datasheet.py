@@ -22,6 +22,11 @@ model_x1_pct = -1.5e-2
 a note = not a figure
 diff_x1_pp = 3.79e-03
 """,
+    "run/spec/gm/tt_iref_2u/run.log": """load_drop_v = 2.488000e-01
+load_kohm = 4.795690e+01
+""",
+    "noload/spec/gm/tt_iref_2u/run.log": """load_drop_v = 2.488000e-01
+""",
     "garbled/spec/values.csv": """row,where,value,unit,netlist
 gm_x1,tt iref=2u,0.2S,%,schematic
 """,
@@ -87,6 +92,14 @@ class Tables(unittest.TestCase):
         self.assertEqual(found, {"term_loop_pct": 0.0307406, "model_x1_pct": -0.015, "diff_x1_pp": 0.00379})
         with self.assertRaisesRegex(datasheet.Missing, "No such file"):
             datasheet.model(CASES / "run", "ff_hot", "2u")
+
+    def test_load_from_the_gm_run(self):
+        self.assertEqual(datasheet.load(CASES / "run"),
+                         "48 kOhm/N to a separate supply at VDD (0.25 V of drop at tt, 2 uA)")
+        with self.assertRaises(KeyError):
+            datasheet.load(CASES / "noload")
+        with self.assertRaisesRegex(datasheet.Missing, "No such file"):
+            datasheet.load(CASES / "absent")
 
 
 if __name__ == "__main__":

@@ -41,9 +41,8 @@ replica, that is its own cgm_bias core.
 
 The gm figures in this datasheet are the copy pair's transconductance into
 its real load: d(iA - iB)/d(vA - vB) of its drain currents, with resistor
-loads of 67 kOhm/N to a separate supply at VDD (0.25 V of swing) and the
-gates of a next stage of N units on its drains, so the drains move with the
-signal. The short-circuit gm, with the drains held, is higher by the
+loads of <!-- load --> and the gates of a next stage of N units on its
+drains, so the drains move with the signal. The short-circuit gm, with the drains held, is higher by the
 magnitude of the "real load" term in the error budget, 0.6 to 0.75 %,
 because the output conductance no longer takes its share. A client with a
 lower load resistance sees a figure between the two.
