@@ -2,10 +2,10 @@
 
 * one replica unit a side, fingered as the replica is drawn
 .subckt pair_unit DA DB GA GB S VSS
-xa1 DA GA S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2 DA GA S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb1 DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb2 DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa1 DA GA S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xa2 DA GA S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xb1 DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xb2 DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
 .ends pair_unit
 
 * loads: 0.25 V of swing at N x 5.2 uA a side; the next stage is a pair of N units

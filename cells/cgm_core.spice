@@ -5,20 +5,20 @@
 
 * Iref input diode
 * 2 x 7/14 in series, the unit of every Iref sink; W/L 0.25 puts gm/ID near 10
-xi1 IREF IREF ni1 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xi2 ni1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xi1 IREF IREF ni1 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xi2 ni1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
 
 * R_ref sink
 * the unit; 196 um2 holds it to 0.25 % against the FB sink, whose ratio to it sets gm x R
-xr2 nr1 IREF nr2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xr3 nr2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xr2 nr1 IREF nr2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xr3 nr2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
 * 3/1 at about 0.6 uA/um, the density of the other Iref cascodes
-xr1 GB VBNC nr1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr1 GB VBNC nr1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 sa=0.29 sb=0.29
 
 * FB sink
-xf2 nf1 IREF nf2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xf3 nf2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xf1 FB VBNC nf1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xf2 nf1 IREF nf2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xf3 nf2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xf1 FB VBNC nf1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 sa=0.29 sb=0.29
 
 * R_ref between the pair's gates
 xrref VCM GB VSS rref
@@ -26,10 +26,10 @@ xrref VCM GB VSS rref
 * replica pair
 * 16/16 a side as two 8/16 fingers, the client unit: gm/ID 11.5 at ss_cold keeps curvature
 * under 2 % at Vd = 55 mV, and 256 um2 gives 0.9 % offset at Vd = 33 mV
-xpa1 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa2 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb1 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb2 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa1 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xpa2 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xpb1 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xpb2 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
 
 * folding sources and their diode
 * Five equal units: the diode sd, A as sa1 and sa2, B as sb1 and sb2, so each source gives
@@ -44,8 +44,8 @@ xrsd5 sd_4 sd_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsd6 sd_5 sd_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsd7 sd_6 sd_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsd8 sd_7 psd VDD sky130_fd_pr__res_high_po_1p41 l=27
-xsdm1 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsdm2 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsdm1 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
+xsdm2 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
 xrsa11 VDD sa1_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa12 sa1_1 sa1_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
@@ -55,8 +55,8 @@ xrsa15 sa1_4 sa1_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa16 sa1_5 sa1_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa17 sa1_6 sa1_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa18 sa1_7 psa1 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xsa1m1 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsa1m2 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsa1m1 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
+xsa1m2 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
 xrsa21 VDD sa2_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa22 sa2_1 sa2_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
@@ -66,8 +66,8 @@ xrsa25 sa2_4 sa2_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa26 sa2_5 sa2_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa27 sa2_6 sa2_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsa28 sa2_7 psa2 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xsa2m1 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsa2m2 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsa2m1 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
+xsa2m2 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
 xrsb11 VDD sb1_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb12 sb1_1 sb1_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
@@ -77,8 +77,8 @@ xrsb15 sb1_4 sb1_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb16 sb1_5 sb1_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb17 sb1_6 sb1_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb18 sb1_7 psb1 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xsb1m1 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsb1m2 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsb1m1 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
+xsb1m2 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
 xrsb21 VDD sb2_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb22 sb2_1 sb2_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
@@ -88,28 +88,28 @@ xrsb25 sb2_4 sb2_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb26 sb2_5 sb2_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb27 sb2_6 sb2_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
 xrsb28 sb2_7 psb2 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xsb2m1 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsb2m2 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsb2m1 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
+xsb2m2 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
 * diode's Iref share
 * 0.75 Iref from 2 x 5.25/14: the sources then carry k = 1.5 Iref each with no tail current,
 * so the zero state cannot hold and SLV sits near its working point before VG0 rises
-xq2 nq1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.25 l=14 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xq1 SLV IREF nq1 VSS sky130_fd_pr__nfet_01v8 w=5.25 l=14 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+xq2 nq1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.25 l=14 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 sa=0.29 sb=14.58
+xq1 SLV IREF nq1 VSS sky130_fd_pr__nfet_01v8 w=5.25 l=14 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 sa=0.29 sb=14.58
 
 * PMOS cascodes
 * 10/1 lvt, wells on their sources, in weak inversion at Iref: VSD margin 0.4 V at tt
-xca VG0 VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb MB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xca VG0 VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=0.29
+xcb MB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=0.29
 
 * summer mirror, input on B, output on VG0
 * the sink unit again: its mismatch of about 0.25 % of Iref adds straight to the error
-xm2 nm1 MB nm2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm3 nm2 MB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm1 MB VBNC nm1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm5 nm4 MB nm5 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm6 nm5 MB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm4 VG0 VBNC nm4 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2 nm1 MB nm2 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xm3 nm2 MB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xm1 MB VBNC nm1 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 sa=0.29 sb=0.29
+xm5 nm4 MB nm5 VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xm6 nm5 MB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 sa=0.29 sb=0.29
+xm4 VG0 VBNC nm4 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 sa=0.29 sb=0.29
 
 * collapse clamp
 * The latch CL is set only when both branches are dead, FA and FB well under their
@@ -119,14 +119,14 @@ xm4 VG0 VBNC nm4 VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=
 * dead sense: copies of four times a cascode's W/L, each held to Iref/10 by its sink, so a
 * branch reads dead only some 0.15 V under the cascode's turn-on; 6.5/0.65 fingers keep their
 * load on FA and FB to 0.42 of 10/1 ones, which is worth about 1 dB of gain margin
-xda1 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xda2 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xda3 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xda4 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xdb1 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xdb2 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xdb3 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
-xdb4 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58
+xda1 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=0.29 sb=3.11
+xda2 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=1.23 sb=2.17
+xda3 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=1.23 sb=2.17
+xda4 DA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=0.29 sb=3.11
+xdb1 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=0.29 sb=3.11
+xdb2 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=1.23 sb=2.17
+xdb3 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=1.23 sb=2.17
+xdb4 DB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.65 ad=1.885 as=1.885 pd=13.58 ps=13.58 sa=0.29 sb=3.11
 * 0.5/20: Iref/10; 0.42 um does not converge at ss, 0 C
 xna DA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnb DB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -135,8 +135,8 @@ xka CL DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42
 xkb CL DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * healthy sense: 2/1 copies, a fifth of a cascode, against Iref/10
-xra RA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb RB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra RA VBPC FA FA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.29 sb=0.29
+xrb RB VBPC FB FB sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.29 sb=0.29
 xma RA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb RB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * reset: both healthy

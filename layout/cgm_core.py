@@ -71,6 +71,11 @@ TRACK_PITCH = 700
 TRUNK = 500            # met3 vertical
 TAP_GAP = 500          # device box to a ring or a tap bar
 
+# Floorplan
+WELL_SPACE = 1270      # n-well to n-well
+SHELF = 1000           # height of the well strip under the NMOS rows
+PAIR_CLEAR = 12000     # well edge to the replica pair's channels
+
 
 def nm(um):
     return int(round(um * 1000))
@@ -192,7 +197,15 @@ def island(cell, x, y, w, l, heads, bare=(), split=False):
         for side in heads:
             g0, row, g1, m0, m1 = pads[side].pop(0)
             each.append(rect(cell, MET1, m0, row + CUT // 2 - 130, m1, row + CUT // 2 + 130))
-    return {"diffusion": diffusion, "sd": strips, "gate": bars, "pads": each}
+    return {"diffusion": diffusion, "sd": strips, "gate": bars, "pads": each, "gates": gates, "y": y, "w": w}
+
+
+def record(devices, found, names):
+    """Gate centres of an island's fingers by instance name, in nm; a name of None skips a finger."""
+    y = found["y"] + found["w"] // 2
+    for (g0, g1), name in zip(found["gates"], names):
+        if name:
+            devices[name] = ((g0 + g1) / 2, y)
 
 
 def implant(cell, box, kind):
@@ -355,6 +368,19 @@ def track_y(base, k):
     return base + 150 + k * TRACK_PITCH
 
 
+def reach(cell, sd, y):
+    """A strip's met1 carried up or down to the met2 track whose lower edge is at y, with a via1 there."""
+    rect(cell, MET1, sd[0], min(y, sd[1]), sd[2], max(y + TRACK, sd[3]))
+    return drop(cell, sd, y)
+
+
+def below(y, k):
+    return y - (k + 1) * TRACK_PITCH
+
+
+def above(y, k):
+    return y + 300 + k * TRACK_PITCH
+
 
 # Blocks
 
@@ -380,92 +406,159 @@ def rref_cell(library):
     return cell, pins, guard
 
 
-def sink_row(cell):
-    """Row A: the Iref input diode, the R_ref and FB sinks and the summer mirror's two halves, each
-    a series stack of two 7/14 fingers, with the cascodes at the left end."""
-    cascode, x = {}, 0
-    for name in ("xf1", "xm1", "xm4", "xr1"):                  # in the order of their trunks
-        cascode[name] = island(cell, x, 0, 3000, 1000, "b")    # 3/1 at about 0.6 uA/um
-        x += 2 * STRIP + 1000 + DIFF_SPACE
+def pair_row(cell, x, y, devices):
+    """The replica pair as two islands, A|B and B|A, whose fingers share their TAIL strip, so that
+    every finger has one diffusion end 0.29 um from its gate and the other 16.58 um. A's heads are
+    under the row on VCM, B's over it on GB, and a dummy on a diffusion of its own ends each side.
+    FA, TAIL and FB leave downward, none of them over a gate."""
+    w, l = 8000, 16000                                         # 16/16 a side as two 8/16 fingers
+    ends = [dummy(cell, x, y, w, l, "t")]
+    one = island(cell, ends[0]["diffusion"][2] + DIFF_SPACE, y, w, l, "bt")
+    two = island(cell, one["diffusion"][2] + DIFF_SPACE, y, w, l, "tb")
+    ends.append(dummy(cell, two["diffusion"][2] + DIFF_SPACE, y, w, l, "t"))
+    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
+    record(devices, one, ("xpa1", "xpb1"))
+    record(devices, two, ("xpb2", "xpa2"))
 
-    # one finger an island, mirrored about the middle
-    order = ("xm2", "xm5", "xr2", "xf2", "xi1", "xi2", "xf3", "xr3", "xm6", "xm3")
-    pitch = 2 * STRIP + 14000 + DIFF_SPACE
-    ends = [dummy(cell, x + k * pitch, 0, 7000, 14000, "b") for k in (0, 11)]
-    sink = {name: island(cell, x + (k + 1) * pitch, 0, 7000, 14000, "t" if name[1] == "m" else "b")
-            for k, name in enumerate(order)}                   # 7/14: W/L 0.25 puts gm/ID near 10
-    box = (0, -REACH, ends[1]["diffusion"][2], 7000 + REACH)
-    implant(cell, (0, 0, box[2], 7000), "n")
-    left = {name: found["sd"][0] for name, found in sink.items()}
-    right = {name: found["sd"][1] for name, found in sink.items()}
+    # VCM under the row, GB over it
+    low, high = one["gate"]["b"], one["gate"]["t"]
+    vcm = rect(cell, MET1, low[0], low[1], two["gate"]["b"][2], low[3])
+    gb = rect(cell, MET1, high[0], high[1], two["gate"]["t"][2], high[3])
 
-    # stack middles and drains
-    for k, (upper, lower, top) in enumerate((("xm2", "xm3", "xm1"), ("xm5", "xm6", "xm4"),
-                                             ("xr2", "xr3", "xr1"), ("xf2", "xf3", "xf1"))):
-        link(cell, track_y(0, k), cascode[top]["sd"][1], left[upper])
-        link(cell, track_y(0, k), right[upper], left[lower])
-    rect(cell, MET1, right["xi1"][0], 0, left["xi2"][2], 7000)
+    # FB on one plate over the two middle strips, with a via stack for its riser
+    plate = rect(cell, MET1, one["sd"][2][0], y, two["sd"][0][2], y + w)
+    stack = (plate[0], y + 300, plate[2], y + 1100)
+    via1(cell, stack)
+    via2(cell, stack)
 
-    # Iref gates and the diode's drain
-    bars = [sink[name]["gate"]["b"] for name in order if name[1] != "m"]
+    # TAIL and FA in met2
+    feet = {"TAIL": [], "FA": []}
+    for net, sd in (("FA", one["sd"][0]), ("TAIL", one["sd"][1]), ("TAIL", two["sd"][1]), ("FA", two["sd"][2])):
+        feet[net].append(via1(cell, (sd[0], y + 300, sd[2], y + 800)))
+    return {"vcm": vcm, "gb": gb, "fb": stack, "feet": feet, "plates": [end["plate"] for end in ends],
+            "box": (x, y - REACH, ends[1]["diffusion"][2], y + w + REACH)}
+
+
+def mirror_row(cell, x, y, devices):
+    """The summer mirror: its cascodes xm1 and xm4, then xm2 xm5 xm6 xm3 between two dummies, one 7/14
+    finger an island. Heads over the row; sources and drains leave downward to met2 tracks."""
+    w, l = 7000, 14000                                         # the sink unit again
+    xm1 = island(cell, x, y, 3000, 1000, "t")                  # 3/1 at about 0.6 uA/um
+    xm4 = island(cell, xm1["diffusion"][2] + DIFF_SPACE, y, 3000, 1000, "t")
+    start = xm4["diffusion"][2] + DIFF_SPACE
+    pitch = 2 * STRIP + l + DIFF_SPACE
+    ends = [dummy(cell, start, y, w, l, "t"), dummy(cell, start + 5 * pitch, y, w, l, "t")]
+    names = ("xm2", "xm5", "xm6", "xm3")
+    unit = {name: island(cell, start + (k + 1) * pitch, y, w, l, "t") for k, name in enumerate(names)}
+    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
+    record(devices, xm1, ("xm1",))
+    record(devices, xm4, ("xm4",))
+    for name, found in unit.items():
+        record(devices, found, (name,))
+
+    # stacks xm1 xm2 xm3 and xm4 xm5 xm6
+    left = {name: found["sd"][0] for name, found in unit.items()}
+    right = {name: found["sd"][1] for name, found in unit.items()}
+    for k, (first, last) in enumerate(((xm1["sd"][1], left["xm2"]), (xm4["sd"][1], left["xm5"]), (right["xm2"], left["xm3"]))):
+        reach(cell, first, below(y, k))
+        reach(cell, last, below(y, k))
+        hline(cell, MET2, first[0], last[2], below(y, k))
+    rect(cell, MET1, right["xm5"][0], y, left["xm6"][2], y + w)
+
+    # gates
+    bars = [unit[name]["gate"]["t"] for name in names]
+    mb = rect(cell, MET1, bars[0][0], bars[0][1], bars[-1][2], bars[0][3])
+    pads = xm1["gate"]["t"], xm4["gate"]["t"]
+    vbnc = rect(cell, MET1, pads[0][0], pads[0][1], pads[1][2], pads[0][3])
+    return {"drain": {"MB": xm1["sd"][0], "VG0": xm4["sd"][0]}, "vss": [right["xm6"], right["xm3"]],
+            "plates": [end["plate"] for end in ends], "mb": mb, "vbnc": vbnc, "first": left["xm2"],
+            "box": (x, below(y, 2), ends[1]["diffusion"][2], y + w + REACH)}
+
+
+def iref_row(cell, x, y, devices):
+    """The sink cascodes xr1 and xf1, then xr2 xf2 xi1 xi2 xf3 xr3 between two dummies, one 7/14 finger
+    an island, so that the R_ref sink, the FB sink and the input diode share the row's centre. Heads
+    under the row on IREF; sources and drains leave upward to met2 tracks."""
+    w, l = 7000, 14000                                         # 7/14: W/L 0.25 puts gm/ID near 10
+    xr1 = island(cell, x, y, 3000, 1000, "b")                  # 3/1 at about 0.6 uA/um
+    xf1 = island(cell, xr1["diffusion"][2] + DIFF_SPACE, y, 3000, 1000, "b")
+    start = xf1["diffusion"][2] + DIFF_SPACE
+    pitch = 2 * STRIP + l + DIFF_SPACE
+    ends = [dummy(cell, start, y, w, l, "b"), dummy(cell, start + 7 * pitch, y, w, l, "b")]
+    names = ("xr2", "xf2", "xi1", "xi2", "xf3", "xr3")
+    unit = {name: island(cell, start + (k + 1) * pitch, y, w, l, "b") for k, name in enumerate(names)}
+    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
+    record(devices, xr1, ("xr1",))
+    record(devices, xf1, ("xf1",))
+    for name, found in unit.items():
+        record(devices, found, (name,))
+
+    # stacks xr1 xr2 xr3 and xf1 xf2 xf3, the diode's middle
+    left = {name: found["sd"][0] for name, found in unit.items()}
+    right = {name: found["sd"][1] for name, found in unit.items()}
+    for k, (first, last) in enumerate(((xr1["sd"][1], left["xr2"]), (xf1["sd"][1], left["xf2"]),
+                                       (right["xr2"], left["xr3"]), (right["xf2"], left["xf3"]))):
+        reach(cell, first, above(y + w, k))
+        reach(cell, last, above(y + w, k))
+        hline(cell, MET2, first[0], last[2], above(y + w, k))
+    rect(cell, MET1, right["xi1"][0], y, left["xi2"][2], y + w)
+
+    # gates, and the diode's drain on them and on its own track
+    bars = [unit[name]["gate"]["b"] for name in names]
     iref = rect(cell, MET1, bars[0][0], bars[0][1], bars[-1][2], bars[0][3])
-    rect(cell, MET1, left["xi1"][0], iref[1], left["xi1"][2], 0)
-
-    # cascode drains up to met3
-    feet = {}
-    for name, net in (("xf1", "FB"), ("xm1", "MB"), ("xm4", "VG0"), ("xr1", "GB")):
-        sd = cascode[name]["sd"][0]
-        rect(cell, MET1, sd[0], sd[3], sd[2], 6500)
-        feet[net] = riser(cell, sd, 6000)
-    bar = cascode["xr1"]["gate"]["b"]
-    vbnc = rect(cell, MET1, cascode["xf1"]["gate"]["b"][0], bar[1], bar[2], bar[3])
-
-    # Mirror gates above. They reach MB in met2, because a met1 bar would pass too near the dummy's plate.
-    first, last = sink["xm2"]["gate"]["t"], sink["xm3"]["gate"]["t"]
-    rect(cell, MET1, first[0], first[1], last[2], first[3])
-    via1(cell, (first[0], first[1], first[0] + TRUNK, first[3]))
-    landing(cell, feet["MB"][0], hline(cell, MET2, feet["MB"][0], first[0] + TRUNK, first[1], TRUNK))
-    return {"box": box, "x": x, "ends": ends, "sources": [right[name] for name in order[5:]],
-            "iref": iref, "vbnc": vbnc, "feet": feet}
+    diode = left["xi1"]
+    rect(cell, MET1, diode[0], iref[1], diode[2], diode[1])
+    pads = xr1["gate"]["b"], xf1["gate"]["b"]
+    vbnc = rect(cell, MET1, pads[0][0], pads[0][1], pads[1][2], pads[0][3])
+    return {"drain": {"GB": xr1["sd"][0], "FB": xf1["sd"][0], "IREF": diode},
+            "vss": [right["xi2"], right["xf3"], right["xr3"]], "plates": [end["plate"] for end in ends],
+            "iref": iref, "vbnc": vbnc, "top": y + w,
+            "box": (x, y - REACH, ends[1]["diffusion"][2], above(y + w, 4) + TRACK)}
 
 
-def cascode_well(cell, x, y, source_x, drain_x):
-    """A PMOS cascode (10/1), its dead-sense copy (four 5/0.5 fingers) and its healthy-sense copy
-    (2/1), each on a diffusion of its own, in an n-well tied to their common source. The source
-    lands on the trunk at source_x, the cascode's drain on the one at drain_x, and the copies'
-    drains leave to the right."""
-    main = mos(cell, x, y, 10, 1, "t", kind="p")                                 # xca 10/1
-    copy = mos(cell, main["box"][2] + DIFF_SPACE, y, 6.5, 0.65, "tttt", kind="p") # xda: 4 x 6.5/0.65, 0.42 of 4 x 10/1 in gate area
-    side = mos(cell, copy["box"][2] + DIFF_SPACE, y, 2, 1, "t", kind="p")        # xra 2/1, a fifth of the cascode
-    implant(cell, (x, y, side["box"][2], y + 10000), "p")
-    guard = ring(cell, union(main["box"], side["box"]), "n")
-    m, c, exit_x = main["sd"], copy["sd"], guard["outer"][2]
+def cascode_well(cell, x, y, devices, names):
+    """A PMOS cascode (10/1), its dead-sense copy (four 6.5/0.65 fingers) and its healthy-sense copy
+    (2/1), each on a diffusion of its own, in an n-well tied to their common source. The heads sit
+    on one bar under the devices; sources and drains go up in met1 to four met2 tracks over them, so
+    that no metal crosses a gate. Both wells are drawn alike: source and drain leave by met3 risers
+    and through the right side, the copies' drains through the left side."""
+    main = island(cell, x, y, 10000, 1000, "b")                                    # 10/1 lvt, weak inversion at Iref
+    copy = island(cell, main["diffusion"][2] + DIFF_SPACE, y, 6500, 650, "bbbb")   # 0.42 of 4 x 10/1 in gate area
+    side = island(cell, copy["diffusion"][2] + DIFF_SPACE, y, 2000, 1000, "b")     # a fifth of the cascode
+    implant(cell, (x, y, side["diffusion"][2], y + 10000), "p")
+    record(devices, main, names[:1])
+    record(devices, copy, names[1:5])
+    record(devices, side, names[5:])
+    low = main["gate"]["b"]
+    gate = rect(cell, MET1, low[0], low[1], side["gate"]["b"][2], low[3])
+    m, c, s = main["sd"], copy["sd"], side["sd"]
+    tracks = [above(y + 10000, k) for k in range(4)]
+    guard = ring(cell, (x, y - REACH, side["diffusion"][2], tracks[3] + TRACK), "n")
+    outer = guard["outer"]
 
-    # source, well and trunk
-    y0 = track_y(y, 0)
-    for sd in (m[1], c[0], c[2], c[4], side["sd"][1], guard["right"]):
-        drop(cell, sd, y0)
-    source = landing(cell, source_x, hline(cell, MET2, min(source_x, m[1][0]), guard["right"][2], y0))
+    # source and the well's tie
+    for sd in (m[1], c[0], c[2], c[4], s[1]):
+        reach(cell, sd, tracks[0])
+    hline(cell, MET2, m[1][0], guard["right"][2], tracks[0])
+    drop(cell, guard["right"], tracks[0])
+    source = via2(cell, (c[2][0] - 120, tracks[0], c[2][0] + 380, tracks[0] + TRACK))
 
-    # drains
-    dead = hline(cell, MET2, c[1][0], exit_x, track_y(y, 1))
-    drop(cell, c[1], dead[1])
-    drop(cell, c[3], dead[1])
-    y2 = track_y(y, 2)
-    drop(cell, m[0], y2)
-    drain = landing(cell, drain_x, hline(cell, MET2, m[0][0], drain_x + TRUNK, y2))
-    drop(cell, side["sd"][0], y2)
-    healthy = hline(cell, MET2, side["sd"][0][0], exit_x, y2)
+    # drain, out on the right
+    reach(cell, m[0], tracks[1])
+    drain = hline(cell, MET2, m[0][0], outer[2], tracks[1])
+    riser = via2(cell, (m[0][0] - 120, tracks[1], m[0][0] + 380, tracks[1] + TRACK))
 
-    # copies' gates up to the cascode's bar
-    bar = main["gate"]["t"]
-    for little in (copy["gate"]["t"], side["gate"]["t"]):
-        rect(cell, MET1, little[0], little[1], little[0] + TRUNK, bar[3])
-    gate = rect(cell, MET1, bar[0], bar[1], side["gate"]["t"][0] + TRUNK, bar[3])
-    return {"ring": guard, "source": source, "drain": drain, "dead": dead, "healthy": healthy, "gate": gate}
+    # copies' drains, out on the left
+    for sd in (c[1], c[3]):
+        reach(cell, sd, tracks[2])
+    dead = hline(cell, MET2, outer[0], c[3][2], tracks[2])
+    reach(cell, s[0], tracks[3])
+    healthy = hline(cell, MET2, outer[0], s[0][2], tracks[3])
+    return {"source": source, "drain": drain, "riser": riser, "dead": dead, "healthy": healthy,
+            "gate": gate, "ring": guard}
 
 
-def folding_sources(cell, x0, yr):
+def folding_sources(cell, x0, yr, devices):
     """The folding sources and their diode, five equal units A B D B A from x0: each a
     pfet_01v8_lvt 32/8 as two 16/8 fingers, over a column of nine res_high_po_1p41 segments,
     eight in series for its 216 um and a dummy. Every unit has the same heads and straps. A dummy
@@ -475,9 +568,11 @@ def folding_sources(cell, x0, yr):
     pads, res_box = segments(cell, x0 - RES_PITCH, yr, 27, 46)
     y = res_box[3] + 2200
     vdd_y = res_box[3] - 1500
+    names = (("xsa1m1", "xsa1m2"), ("xsb1m1", "xsb1m2"), ("xsdm1", "xsdm2"), ("xsb2m1", "xsb2m2"), ("xsa2m1", "xsa2m2"))
     units = []
     for u in range(5):
         unit = island(cell, x0 + u * pitch, y, 16000, 8000, "tt")
+        record(devices, unit, names[u])
         s0, _, s2 = unit["sd"]
 
         # 8 x 27 um from VDD to the outer strips
@@ -515,12 +610,14 @@ def folding_sources(cell, x0, yr):
     return {"units": units, "ring": guard, "bar": bar, "y": y}
 
 
-def clamp(cell, cx, cy):
+def clamp(cell, cx, cy, devices):
     """The collapse clamp from (cx, cy): its sense sinks, latch and pull-down in a p+ ring, and its
     PMOS in an n+ ring above, joined by three met3 risers."""
 
     # sense sinks, drains to the left
     sinks = [island(cell, cx, cy + 1600 * i, 500, 20000, "b") for i in range(4)]   # 0.5/20 at Iref/10
+    for sink, name in zip(sinks, ("xnb", "xmb", "xna", "xma")):
+        record(devices, sink, (name,))
     arrive = {name: drop(cell, sink["sd"][0], sink["sd"][0][1] + 50) for name, sink in zip(("DB", "RB", "DA", "RA"), sinks)}
     bars = [sink["gate"]["b"] for sink in sinks]
     iref = rect(cell, MET1, bars[0][0], bars[0][1], bars[0][0] + TRUNK, bars[-1][3])
@@ -529,6 +626,7 @@ def clamp(cell, cx, cy):
     # gate capacitor over the sinks
     y = cy + 6000
     cap = island(cell, cx, y, 4000, 8000, "tt")                 # 8/8 as two 4/8 fingers
+    record(devices, cap, ("xcd1", "xcd2"))
     rect(cell, MET1, cap["sd"][0][0], y - 400, vss[2], y - 140)
     for sd in cap["sd"]:
         rect(cell, MET1, sd[0], y - 400, sd[2], sd[1])
@@ -542,6 +640,8 @@ def clamp(cell, cx, cy):
     pull = island(cell, invert["diffusion"][2] + 600, y, 1000, 1000, "t")                       # xk3 1/1
     fade = island(cell, pull["diffusion"][2] + DIFF_SPACE, y, 1250, 2500, "t")   # xk4 1.25/2.5, a sixteenth of the tail
     implant(cell, (cx, cy, fade["diffusion"][2], y + 4000), "n")
+    for found, names in ((kill, ("xka", "xkb")), (reset, ("xkr1", "xkr2")), (invert, ("xh4", "xh2")), (pull, ("xk3",)), (fade, ("xk4",))):
+        record(devices, found, names)
     rect(cell, MET1, pull["sd"][1][0], y, fade["sd"][0][2], y + 1000)
 
     # sense gates down to their nets
@@ -578,6 +678,8 @@ def clamp(cell, cx, cy):
     p_set = island(cell, p_keep["diffusion"][2] + 600, y, 4000, 1000, "b")  # xkp2 4/1, off on CMS in the zero state
     p_feed = island(cell, p_set["diffusion"][2] + DIFF_SPACE, y, 1000, 2500, "b")   # xkp1 1/2.5, Iref/20 from VBP
     implant(cell, (p_invert["diffusion"][0], y, p_feed["diffusion"][2], y + 4000), "p")
+    for found, names in ((p_invert, ("xh3", "xh1")), (p_keep, ("xkf",)), (p_set, ("xkp2",)), (p_feed, ("xkp1",))):
+        record(devices, found, names)
     rect(cell, MET1, p_set["sd"][1][0], y, p_feed["sd"][0][2], y + 1000)
     right = p_feed["diffusion"][2] + 1000
     for name, ty in upper.items():
@@ -597,8 +699,9 @@ def clamp(cell, cx, cy):
         via2(cell, (x, tracks[name], x + TRUNK, tracks[name] + TRACK))
         via2(cell, (x, upper[name], x + TRUNK, upper[name] + TRACK))
         trunk(cell, x, tracks[name], upper[name] + TRACK)
-    return {"arrive": arrive, "iref": iref, "vg0": tracks["VG0"], "ring": guard, "pring": pmos_ring,
+    return {"arrive": arrive, "iref": iref, "vg0": tracks["VG0"], "ring": guard, "pring": pmos_ring, "right": guard["inner"][2] - TAP_GAP,
             "cms": p_set["gate"]["b"], "vbp": p_feed["gate"]["b"]}
+
 
 
 # Floorplan
@@ -607,177 +710,235 @@ def build():
     library = gdstk.Library()
     rref, pins, rref_ring = rref_cell(library)
     cell = library.new_cell("cgm_core")
+    devices = {}
 
-    # NMOS group in one p+ ring
-    row_a = sink_row(cell)
-    feet = row_a["feet"]
-    y_b = row_a["box"][3] + TAP_GAP + STRIP + TAP_GAP + REACH
-    pair = mos(cell, row_a["x"], y_b, 8, 16, "bttb", dummies=True)   # ABBA, 16/16 a side as two 8/16
-    slave = mos(cell, pair["box"][2] + DIFF_SPACE, y_b, 5.25, 14, "bb", bare={1})   # 2 x 5.25/14 for 0.75 Iref
-    implant(cell, (pair["box"][0], y_b, slave["box"][2], y_b + 8000), "n")
-    nmos_ring = ring(cell, union(row_a["box"], pair["box"], slave["box"]), "p")
-    inner = nmos_ring["inner"]
-    tap_ab = tap(cell, (inner[0], row_a["box"][3] + TAP_GAP, inner[2], row_a["box"][3] + TAP_GAP + STRIP), "p")
-
-    # dummies and sources to VSS
-    for end in row_a["ends"]:
-        plate = end["plate"]
-        rect(cell, MET1, plate[0], inner[1], plate[2], plate[1])
-    for plate in pair["dummy"]:
-        rect(cell, MET1, plate[0], tap_ab[3], plate[2], plate[1])
-    y = track_y(0, 4)
-    for sd in row_a["sources"] + [row_a["ends"][1]["plate"], nmos_ring["right"]]:
-        drop(cell, sd, y)
-    hline(cell, MET2, row_a["sources"][0][0], nmos_ring["right"][2], y)
-    slv, vss = slave["sd"][0], slave["sd"][2]
-    drop(cell, vss, y_b + 150)
-    rect(cell, MET2, vss[0], tap_ab[1], vss[0] + TRUNK, y_b + 150 + TRACK)
-    via1(cell, (vss[0], tap_ab[1], vss[0] + TRUNK, tap_ab[3]))
-
-    # pair tracks, TAIL between FA and FB
-    pair_sd = pair["sd"]
-    fa = link(cell, track_y(y_b, 0), pair_sd[0], pair_sd[4])
-    link(cell, track_y(y_b, 1), pair_sd[1], pair_sd[3])
-    drop(cell, pair_sd[2], track_y(y_b, 2))
-
-    # Iref trunk, under both bars
-    x_iref = slave["gate"]["b"][0] + 2800
-    for bar in (row_a["iref"], slave["gate"]["b"]):
-        via1(cell, (x_iref, bar[1], x_iref + TRUNK, bar[3]))
-        via2(cell, (x_iref, bar[3] - TRUNK, x_iref + TRUNK, bar[3]))
-    feet["SLV"] = riser(cell, slv, y_b + 4500)
-
-    # cascode wells, FB below FA, and free trunk columns
-    x_fa, x_vbpc = feet["GB"][2] + 320, feet["MB"][2] + 430
-    y_t = nmos_ring["outer"][3] + 2000
-    x = nmos_ring["outer"][0] + WELL + STRIP + TAP_GAP
-    fb_well = cascode_well(cell, x, y_t + WELL + STRIP + TAP_GAP + ENDCAP, feet["FB"][0], feet["MB"][0])
-    y = fb_well["ring"]["outer"][3] + 1270 + WELL + STRIP + TAP_GAP + ENDCAP
-    fa_well = cascode_well(cell, x, y, x_fa, feet["VG0"][0])
-    for well in (fb_well, fa_well):
-        bar = well["gate"]
-        via1(cell, (x_vbpc, bar[1], x_vbpc + TRUNK, bar[3]))
-        via2(cell, (x_vbpc, bar[1], x_vbpc + TRUNK, bar[1] + TRUNK))
-    trunk(cell, x_vbpc, fb_well["gate"][1], fa_well["gate"][1] + TRUNK)
-    label(cell, MET3, "VBPC", x_vbpc + TRUNK // 2, fa_well["gate"][1] + TRUNK // 2)
-
-    # R_ref beside the wells
-    x_r = fb_well["ring"]["outer"][2] + 1270 - rref_ring["outer"][0]
-    y_r = y_t + 2500
-    cell.add(gdstk.Reference(rref, (x_r / 1000, y_r / 1000)))
-    rref_right = x_r + rref_ring["outer"][2]
-
-    # folding sources, right edges aligned
-    x0 = nmos_ring["outer"][2] - WELL - STRIP - TAP_GAP - (4 * 9 * RES_PITCH + 3 * STRIP + 16000 + DIFF_SPACE + 2 * STRIP + 8000)
-    fold = folding_sources(cell, x0, y_t + WELL + STRIP + RES_RING_GAP)
+    # folding sources; the top of their n-well is the edge that every NMOS row sees
+    fold = folding_sources(cell, 0, 0, devices)
     units, vdd_ring = fold["units"], fold["ring"]
+    well = vdd_ring["outer"]
+    top = well[3]
+    centre = (units[2]["diffusion"][0] + units[2]["diffusion"][2]) // 2
 
-    # FA and FB run over all five units, so that each unit sees the same metal, with VDD between them.
-    for k, drains, x_end in ((0, (0, 4), x_fa), (2, (1, 3), feet["FB"][0])):
-        y = track_y(fold["y"], k)
-        for u in drains:
-            drop(cell, units[u]["sd"][1], y)
-        landing(cell, x_end, hline(cell, MET2, x_end, units[-1]["sd"][2][2], y))
-    y = track_y(fold["y"], 1)
-    hline(cell, MET2, feet["FB"][0], vdd_ring["right"][2], y)
-    via1(cell, (vdd_ring["right"][0], y, vdd_ring["right"][2], y + TRACK))
+    # the wells and the trunk columns on the left, set by the cascode wells' drains
+    x_fa = well[0] - WELL_SPACE - 8730
+    x_fb = x_fa - 11700
+    t_vg0, t_mb = x_fa - 105, x_fb - 105
+    t_fb, t_gb = t_mb - 800, t_mb - 1600
+    x_row = t_mb + 900
+    x_r = t_gb - 300 - rref_ring["outer"][2]
 
-    # collapse clamp between R_ref and the folding sources
-    latch = clamp(cell, rref_right + 1300 + WELL + STRIP + TAP_GAP + IMPLANT, y_t + 1900)
+    # replica pair over the units' centre, 12 um above the well edge
+    y_p = top + PAIR_CLEAR
+    pair = pair_row(cell, snap(centre - 49860), y_p, devices)
+    lanes = {"TAIL": y_p - 1150, "FB": y_p - 1950, "FA": y_p - 2750}
 
-    # Sense nets to the clamp. DB and RB run in met3, under the met3 jogs of DA and RA.
-    entry = latch["ring"]["outer"][0] - 300
-    for k, (name, start) in enumerate((("DB", fb_well["dead"]), ("RB", fb_well["healthy"]),
-                                       ("DA", fa_well["dead"]), ("RA", fa_well["healthy"]))):
-        x, end = entry - (2 * k + 1) * TRUNK, latch["arrive"][name]
-        landing(cell, x, hline(cell, MET2, x, end[2], end[1]))
-        if name[1] == "B":
-            via2(cell, (start[2] - TRUNK, start[1], start[2], start[3]))
-            rect(cell, MET3, start[2] - TRUNK, start[1], x + TRUNK, start[3])
-            trunk(cell, x, start[1], end[3])
-        else:
-            landing(cell, x, hline(cell, MET2, start[2], x + TRUNK, start[1]))
-            trunk(cell, x, end[1], start[3])
+    # the diode's Iref share under the lanes
+    y_q = top + 3150
+    share = island(cell, snap(centre - 14435), y_q, 5250, 14000, "tt", bare={1})   # 2 x 5.25/14 for 0.75 Iref
+    implant(cell, share["diffusion"], "n")
+    record(devices, share, ("xq1", "xq2"))
 
-    # tracks above the NMOS ring
-    low, high = nmos_ring["outer"][3] + 275, nmos_ring["outer"][3] + 1075
-    x_vg0, x_slv = latch["arrive"]["DB"][0] + 2000, units[2]["sd"][1][0] - 105
-    for x, x_end, y in ((feet["VG0"][0], x_vg0, low), (feet["SLV"][0], x_slv, low), (latch["iref"][0], x_iref, high)):
-        wire = hline(cell, MET2, x, x_end + TRUNK, y)
-        landing(cell, x, wire)
-        landing(cell, x_end, wire)
-    landing(cell, x_vg0, (0, latch["vg0"], 0, latch["vg0"] + TRACK))
-    trunk(cell, x_vg0, low, latch["vg0"] + TRACK)
-    bar = latch["iref"]
-    via1(cell, (bar[0], bar[1], bar[2], bar[1] + 260))
-    via2(cell, (bar[0], bar[1] + 260 - TRUNK, bar[2], bar[1] + 260))
-    trunk(cell, bar[0], high, bar[1] + 260)
-    trunk(cell, x_iref, row_a["iref"][3] - TRUNK, high + TRACK)
-    trunk(cell, feet["SLV"][0], feet["SLV"][1], low + TRACK)
-    bar = fold["bar"]
-    via1(cell, (x_slv, bar[1], x_slv + TRUNK, bar[3]))
-    via2(cell, (x_slv, bar[3] - TRUNK, x_slv + TRUNK, bar[3]))
-    trunk(cell, x_slv, low, bar[3])
+    # summer mirror and sinks
+    y_m = y_p + 11695
+    y_i = y_m + 9300
+    mirror = mirror_row(cell, x_row, y_m, devices)
+    sinks = iref_row(cell, x_row, y_i, devices)
+
+    # R_ref left of the trunk columns, its pins under the pair's VCM bar
+    y_r = y_p - 700 - pins["P"][1]
+    cell.add(gdstk.Reference(rref, (x_r / 1000, y_r / 1000)))
+    pin = {name: (x_r + box[0], y_r + box[1], x_r + box[2], y_r + box[3]) for name, box in pins.items()}
+
+    # NMOS ring and its tap bars
+    right = max(pair["box"][2], sinks["box"][2], mirror["box"][2])
+    nmos_ring = ring(cell, (x_r + rref_ring["outer"][0] - 100, y_q - ENDCAP, right, sinks["box"][3]), "p")
+    inner = nmos_ring["inner"]
+    bar_low = tap(cell, (x_row - 100, y_p + 9005, inner[2], y_p + 9295), "p")
+    bar_high = tap(cell, (x_row - 100, y_m + 8005, inner[2], y_m + 8295), "p")
+    side = x_r + rref_ring["left"][0], x_r + rref_ring["left"][2]
+    rect(cell, MET1, nmos_ring["left"][0], y_r, side[1], y_r + 1500)
+    for plate in pair["plates"]:
+        rect(cell, MET1, plate[0], plate[3], plate[2], bar_low[1])
+    for box in mirror["plates"] + mirror["vss"]:
+        rect(cell, MET1, box[0], bar_low[3], box[2], box[1])
+    for box in sinks["plates"] + sinks["vss"]:
+        rect(cell, MET1, box[0], box[3], box[2], inner[3])
+
+    # well shelf: carries the well edge under every NMOS row, clear of the cascode wells below
+    rect(cell, NWELL, nmos_ring["outer"][0], top - SHELF, well[0], top)
+
+    # cascode wells under the trunk columns
+    y_w = top - SHELF - WELL_SPACE - 13770
+    wells = {"FB": cascode_well(cell, x_fb, y_w, devices, ("xcb", "xdb1", "xdb2", "xdb3", "xdb4", "xrb")),
+             "FA": cascode_well(cell, x_fa, y_w, devices, ("xca", "xda1", "xda2", "xda3", "xda4", "xra"))}
+
+    # fold drains up to their lanes
+    reach_x = {"FA": [], "FB": []}
+    y_u = fold["y"] + 16000
+    for u, net in ((0, "FA"), (1, "FB"), (3, "FB"), (4, "FA")):
+        sd = units[u]["sd"][1]
+        via1(cell, (sd[0], y_u - 500, sd[2], y_u))
+        rect(cell, MET2, sd[0], y_u - 500, sd[2], lanes[net] + 250)
+        via2(cell, (sd[0] - 120, lanes[net], sd[0] + 380, lanes[net] + TRUNK))
+        reach_x[net].append(sd[0] + 380)
+
+    # pair: FA down to its lane, TAIL on its own, FB's riser
+    for foot in pair["feet"]["FA"]:
+        rect(cell, MET2, foot[0], lanes["FA"], foot[2], foot[3])
+        via2(cell, (foot[0] - 120, lanes["FA"], foot[0] + 380, lanes["FA"] + TRUNK))
+        reach_x["FA"].append(foot[0] + 380)
+    feet = pair["feet"]["TAIL"]
+    for foot in feet:
+        rect(cell, MET2, foot[0], lanes["TAIL"], foot[2], foot[3])
+    tail = hline(cell, MET2, feet[0][0], feet[1][2], lanes["TAIL"])
+    stack = pair["fb"]
+    x = snap((stack[0] + stack[2]) // 2 - TRUNK // 2)
+    rect(cell, MET3, x, lanes["FB"], x + TRUNK, stack[3])
+
+    # cascode well sources up to the lanes
+    for net, found in wells.items():
+        source = found["source"]
+        rect(cell, MET3, source[0], source[1], source[2], lanes[net] + TRUNK)
+    hline(cell, MET3, wells["FA"]["source"][0], max(reach_x["FA"]), lanes["FA"], TRUNK)
+    hline(cell, MET3, t_fb, max(reach_x["FB"]), lanes["FB"], TRUNK)
+
+    # MB and VG0: met3 out of the wells, met2 across the lanes, met3 up the trunk columns
+    hop = top + 1000, y_p + 300
+    for net, found, x in (("MB", wells["FB"], t_mb), ("VG0", wells["FA"], t_vg0)):
+        riser = found["riser"]
+        rect(cell, MET3, x, riser[1], x + TRUNK, hop[0] + TRUNK)
+        via2(cell, (x, hop[0], x + TRUNK, hop[0] + TRUNK))
+        rect(cell, MET2, x, hop[0], x + TRUNK, hop[1] + TRUNK)
+        via2(cell, (x, hop[1], x + TRUNK, hop[1] + TRUNK))
+
+    # mirror: drains to their trunks, gates to MB
+    drain = mirror["drain"]
+    reach(cell, drain["MB"], below(y_m, 0))
+    landing(cell, t_mb, hline(cell, MET2, t_mb, drain["MB"][2], below(y_m, 0)))
+    reach(cell, drain["VG0"], below(y_m, 2))
+    landing(cell, t_vg0, hline(cell, MET2, drain["VG0"][0], t_vg0 + TRUNK, below(y_m, 2)))
+    mb = mirror["mb"]
+    via1(cell, (mb[0], mb[1], mb[0] + TRUNK, mb[3]))
+    landing(cell, t_mb, hline(cell, MET2, t_mb, mb[0] + TRUNK, mb[1]))
+    trunk(cell, t_mb, hop[1], mb[1] + TRACK)
+    trunk(cell, t_vg0, hop[1], below(y_m, 2) + TRACK)
+    label(cell, MET3, "VG0", t_vg0 + TRUNK // 2, y_p + 4000)
+
+    # sinks: cascode drains to GB and FB, the diode to IREF
+    drain = sinks["drain"]
+    reach(cell, drain["GB"], above(sinks["top"], 0))
+    landing(cell, t_gb, hline(cell, MET2, t_gb, drain["GB"][2], above(sinks["top"], 0)))
+    reach(cell, drain["FB"], above(sinks["top"], 1))
+    landing(cell, t_fb, hline(cell, MET2, t_fb, drain["FB"][2], above(sinks["top"], 1)))
+    trunk(cell, t_fb, lanes["FB"], above(sinks["top"], 1) + TRACK)
+
+    # VBNC between the two pairs of cascodes
+    low, high = mirror["vbnc"], sinks["vbnc"]
+    x = low[0] + 300
+    for box in ((x, low[3] - 100, x + TRUNK, low[3] + 300), (x, high[1] - 300, x + TRUNK, high[1] + 100)):
+        via1(cell, box)
+        via2(cell, box)
+    rect(cell, MET3, x, low[3] - 100, x + TRUNK, high[1] + 100)
+    label(cell, MET3, "VBNC", x + TRUNK // 2, (low[3] + high[1]) // 2)
 
     # R_ref to VCM and GB
-    bar = pair["gate"]["b"]
-    via1(cell, (bar[0], bar[1], bar[0] + TRUNK, bar[3]))
-    vcm = hline(cell, MET2, nmos_ring["outer"][0] - 1500, bar[0] + TRUNK, bar[3] - TRUNK, TRUNK)
-    bar = pair["gate"]["t"]
-    via1(cell, (bar[0], bar[1], bar[0] + TRUNK, bar[3]))
-    gb = hline(cell, MET2, feet["GB"][0], bar[0] + TRUNK, bar[1], TRUNK)
-    for pin, wire in ((pins["P"], vcm), (pins["N"], gb)):
-        x, y = x_r + pin[0], y_r + pin[1]
-        landing(cell, x, wire)
-        via2(cell, (x, y, x + TRUNK, y + TRUNK))
-        trunk(cell, x, wire[1], y + TRUNK)
-    landing(cell, feet["GB"][0], gb)
-    trunk(cell, feet["GB"][0], feet["GB"][1], gb[3])
+    # The line runs 100 nm under the bar, since the dummy's plate above it is wide metal.
+    vcm = pair["vcm"]
+    rect(cell, MET1, pin["P"][0], vcm[1] - 100, vcm[0] + 260, vcm[3] - 100)
+    via1(cell, (pin["P"][0], vcm[1] - 100, pin["P"][2], vcm[3] - 100))
+    label(cell, MET1, "VCM", (vcm[0] + vcm[2]) // 2, (vcm[1] + vcm[3]) // 2)
+    landing(cell, t_gb, hline(cell, MET2, pin["N"][0], t_gb + TRUNK, y_p - 100))
+    gb = pair["gb"]
+    via1(cell, (gb[0], gb[1], gb[0] + TRUNK, gb[3]))
+    landing(cell, t_gb, hline(cell, MET2, t_gb, gb[0] + TRUNK, gb[1]))
+    trunk(cell, t_gb, y_p - 100, above(sinks["top"], 0) + TRACK)
+    label(cell, MET2, "TAIL", (tail[0] + tail[2]) // 2, (tail[1] + tail[3]) // 2)
 
-    # FA, FB, MB and VG0 trunks
-    landing(cell, x_fa, hline(cell, MET2, x_fa, fa[2], fa[1]))
-    trunk(cell, x_fa, fa[1], track_y(fold["y"], 0) + TRACK)
-    landing(cell, feet["FB"][0], hline(cell, MET2, feet["FB"][0], pair_sd[4][2], track_y(y_b, 2)))
-    trunk(cell, feet["FB"][0], feet["FB"][1], track_y(fold["y"], 2) + TRACK)
-    trunk(cell, feet["MB"][0], feet["MB"][1], fb_well["drain"][3])
-    trunk(cell, feet["VG0"][0], feet["VG0"][1], fa_well["drain"][3])
+    # collapse clamp under the cascode wells, its inputs on its left
+    cy = y_w - 30010
+    cx = snap(x_fa + 8730 - 45125)
+    latch = clamp(cell, cx, cy, devices)
+    entry = latch["ring"]["outer"][0] - 300
+    column = {name: entry - (2 * k + 1) * TRUNK for k, name in enumerate(("DB", "RB", "DA", "RA", "IREF"))}
 
-    # ring ties
-    top = nmos_ring["top"]
-    side = rref_ring["left"]
-    rect(cell, MET1, x_r + side[0], top[1], x_r + side[2], y_r + side[1])
+    # sense lines: the FB well's straight to the left, the FA well's down between the wells first
+    gap = {"DA": x_fa - 1705, "RA": x_fa - 905}
+    lines = {"DA": y_w - 1475 - 1000 - 1400, "RA": y_w - 1475 - 1000 - 2100}
+    for name, track in (("DB", wells["FB"]["dead"]), ("RB", wells["FB"]["healthy"]),
+                        ("DA", wells["FA"]["dead"]), ("RA", wells["FA"]["healthy"])):
+        end = latch["arrive"][name]
+        x = column[name]
+        landing(cell, x, hline(cell, MET2, x, end[2], end[1]))
+        if name[1] == "B":
+            landing(cell, x, hline(cell, MET2, x, track[2], track[1]))
+            trunk(cell, x, end[1], track[3])
+        else:
+            g = gap[name]
+            landing(cell, g, hline(cell, MET2, g, track[2], track[1]))
+            landing(cell, g, hline(cell, MET2, g, g + TRUNK, lines[name]))
+            trunk(cell, g, lines[name], track[3])
+            landing(cell, x, hline(cell, MET2, x, g + TRUNK, lines[name]))
+            trunk(cell, x, end[1], lines[name] + TRACK)
+
+    # VBPC under the wells
+    y = y_w - 1475 - 300 - TRACK
+    for found in wells.values():
+        bar = found["gate"]
+        via1(cell, (bar[0], bar[1], bar[0] + TRUNK, bar[3]))
+        rect(cell, MET2, bar[0], y, bar[0] + TRUNK, bar[3])
+    vbpc = hline(cell, MET2, wells["FB"]["gate"][0], wells["FA"]["gate"][0] + TRUNK, y)
+    label(cell, MET2, "VBPC", (vbpc[0] + vbpc[2]) // 2, y + TRACK // 2)
+
+    # IREF: the diode's track, the share's bar, the clamp's sinks
+    x = column["IREF"]
+    landing(cell, x, hline(cell, MET2, x, drain["IREF"][2], above(sinks["top"], 4)))
+    reach(cell, drain["IREF"], above(sinks["top"], 4))
+    bar = share["gate"]["t"]
+    edge = nmos_ring["inner"][0] + 200
+    rect(cell, MET1, edge, bar[1], bar[0], bar[3])
+    via1(cell, (edge, bar[1], edge + TRUNK, bar[3]))
+    landing(cell, x, hline(cell, MET2, x, edge + TRUNK, bar[1]))
+    bar = latch["iref"]
+    via1(cell, (bar[0], bar[1] - 110, bar[0] + TRUNK, bar[1] + 250))
+    landing(cell, x, hline(cell, MET2, x, bar[0] + TRUNK, bar[1] - 150))
+    trunk(cell, x, bar[1] - 150, above(sinks["top"], 4) + TRACK)
+    label(cell, MET3, "IREF", x + TRUNK // 2, top)
+
+    # SLV: the share's drain down to the units' gate bar
+    sd, bar = share["sd"][0], fold["bar"]
+    via1(cell, (sd[0], y_q + 100, sd[2], y_q + 600))
+    rect(cell, MET2, sd[0], bar[1] - 70, sd[2], y_q + 600)
+    via1(cell, (sd[0] - 30, bar[1] - 70, sd[2] + 30, bar[3] + 70))
+    label(cell, MET1, "SLV", (bar[0] + bar[2]) // 2 + 3000, (bar[1] + bar[3]) // 2)
+    sd = share["sd"][2]
+    rect(cell, MET1, sd[0], nmos_ring["bottom"][1], sd[2], sd[1])
+
+    # clamp's VG0 up the gap right of the FA well into its drain track
+    x = well[0] - WELL_SPACE // 2 - TRUNK // 2
+    track = wells["FA"]["drain"]
+    landing(cell, x, hline(cell, MET2, latch["right"] - TRUNK, x + TRUNK, latch["vg0"]))
+    landing(cell, x, hline(cell, MET2, track[2] - 100, x + TRUNK, track[1]))
+    trunk(cell, x, latch["vg0"], track[3])
+
+    # ties: the clamp's rings to the NMOS ring and to the units' ring
     side = latch["ring"]["left"]
-    rect(cell, MET1, side[0], top[1], side[2], side[1])
+    x = side[0] - 800
+    rect(cell, MET1, x, side[1], x + 300, nmos_ring["bottom"][3])
+    rect(cell, MET1, x, side[1], side[2], side[1] + 1000)
+    rect(cell, MET1, x, nmos_ring["bottom"][1], nmos_ring["left"][2], nmos_ring["bottom"][3])
     side = latch["pring"]["right"]
     y = snap((side[1] + side[3]) // 2)
     hline(cell, MET2, side[0], vdd_ring["left"][2], y, 600)
-    for side in (side, vdd_ring["left"]):
-        via1(cell, (side[0], y, side[2], y + 600))
+    for found in (side, vdd_ring["left"]):
+        via1(cell, (found[0], y, found[2], y + 600))
 
     # ports
-    edge = nmos_ring["outer"][0] - 1500
-    y = track_y(y_b, 1)
-    hline(cell, MET2, edge, pair_sd[1][0], y)
-    label(cell, MET2, "TAIL", edge + 250, y + TRACK // 2)
-    label(cell, MET2, "VCM", edge + 250, (vcm[1] + vcm[3]) // 2)
-    bar = row_a["vbnc"]
-    via1(cell, (bar[0], bar[1], bar[0] + TRUNK, bar[3]))
-    hline(cell, MET2, edge, bar[0] + TRUNK, bar[3] - TRUNK, TRUNK)
-    label(cell, MET2, "VBNC", edge + 250, bar[3] - TRUNK // 2)
-    bar = row_a["iref"]
-    via1(cell, (x_iref, bar[1], x_iref + TRUNK, bar[3]))
-    rect(cell, MET2, x_iref, nmos_ring["outer"][1] - 1500, x_iref + TRUNK, bar[3])
-    label(cell, MET2, "IREF", x_iref + TRUNK // 2, nmos_ring["outer"][1] - 1250)
-    label(cell, MET2, "SLV", (feet["SLV"][0] + x_slv) // 2, low + TRACK // 2)
-    label(cell, MET2, "VG0", (feet["VG0"][2] + x_vg0) // 2, low + TRACK // 2)
     for name, pad in (("CMS", latch["cms"]), ("VBP", latch["vbp"])):
         via1(cell, (pad[0], pad[1], pad[0] + TRUNK, pad[3]))
-        y = latch["pring"]["outer"][3] + 1000
-        rect(cell, MET2, pad[0], pad[1], pad[0] + TRUNK, y)
-        label(cell, MET2, name, pad[0] + TRUNK // 2, y - 250)
+        label(cell, MET2, name, pad[0] + TRUNK // 2, (pad[1] + pad[3]) // 2)
     label(cell, MET1, "VDD", *middle(vdd_ring["right"]))
     label(cell, MET1, "VSS", *middle(nmos_ring["left"]))
-    return library, cell
+    return library, cell, devices
 
 
 RENDER = """
@@ -790,18 +951,25 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[2], 1400, 600)
+view.save_image(sys.argv[2], 1400, 900)
 """
 
 
 def main():
-    library, cell = build()
+    library, cell, devices = build()
     gds = ROOT / "build" / "gds"
     gds.mkdir(parents=True, exist_ok=True)
     library.write_gds(gds / "cgm_core.gds")
     alone = gdstk.Library()
     alone.add(library["rref"])
     alone.write_gds(gds / "rref.gds")
+
+    # gate centres by instance name, for the matching bench
+    with open(gds / "cgm_core.devices.csv", "w") as out:
+        out.write("name,x_um,y_um\n")
+        for name in sorted(devices):
+            x, y = devices[name]
+            out.write(f"{name},{x / 1000:.4f},{y / 1000:.4f}\n")
 
     # picture through KLayout's Python, only when asked, since the PNG is committed
     if "--png" in sys.argv[1:]:
