@@ -36,7 +36,7 @@ SIM := signoff sim signoff/cgm_bias.toml
 records: layout
 	@mkdir -p build/records; for netlist in extracted schematic; do \
 	  flag=$$([ $$netlist = schematic ] && echo --schematic); \
-	  $(SIM) gm --corner tt,ss_cold,ff_hot,ss_hot_low,tt_hot_low,ss_cold_low --at iref=1.6u,1.8u,2u,2.2u,2.4u \
+	  $(SIM) gm --corner tt,ss_cold,ff_hot,ss_hot_low,tt_hot_low,ss_cold_low,fs_hot_low,sf_hot_high --at iref=1.6u,1.8u,2u,2.2u,2.4u \
 	    --samples 0 $$flag --out build/records/gm_$$netlist > build/records/gm_$$netlist.log || exit 1; \
 	  $(SIM) loop --corner tt,ff_hot,ss_cold --at iref=1.6u,2u,2.4u --samples 0 $$flag \
 	    --out build/records/loop_$$netlist > build/records/loop_$$netlist.log || exit 1; \

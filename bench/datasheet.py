@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low", "tt_hot_low", "ss_cold_low")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low", "tt_hot_low", "ss_cold_low", "fs_hot_low", "sf_hot_high")
 IREFS = ("1.6u", "2u", "2.4u")
 TERMS = (("loop", "finite loop gain"), ("offset", "pair offset"), ("iref", "Iref mismatch (FB sink against R_ref sink)"),
          ("folding", "folding sources"), ("mirror", "summer mirror"), ("clamp", "collapse clamp's senses"),

@@ -79,15 +79,41 @@ let slave_fold = @m.xdut.xsplit.xbank.xs1.msky130_fd_pr__nfet_01v8[vds] - @m.xdu
 let slave_cm = @m.xdut.xsplit.xbank.xs2.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xs2.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let feed_slaved = abs(@m.xdut.xsplit.xcm.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcm.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let feed_iref = abs(@m.xdut.xsplit.xcm.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xsplit.xcm.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-compose h_pair values $&pair_a $&pair_b
-compose h_sources values $&source_a $&source_b
-compose h_cascodes values $&cascode_a $&cascode_b
-compose h_sinks values $&sink_r $&sink_f $&sink_q
-compose h_mirror values $&mirror_in $&mirror_out
-compose h_ncascodes values $&ncas_r $&ncas_f $&ncas_i $&ncas_o
-compose h_bank values $&bank_tail $&bank_tail_c $&bank_out $&bank_out_c
-compose h_slaves values $&slave_fold $&slave_cm
-compose h_feeds values $&feed_slaved $&feed_iref
+* one vector a group, filled by index: compose's value list would read a negative entry
+* as a subtraction from the one before it ('0.13 -0.011' gives 0.119). Each entry starts
+* at -1 V, so a member that fails to evaluate fails its row.
+let h_pair = vector(2) * 0 - 1
+let h_pair[0] = pair_a
+let h_pair[1] = pair_b
+let h_sources = vector(2) * 0 - 1
+let h_sources[0] = source_a
+let h_sources[1] = source_b
+let h_cascodes = vector(2) * 0 - 1
+let h_cascodes[0] = cascode_a
+let h_cascodes[1] = cascode_b
+let h_sinks = vector(3) * 0 - 1
+let h_sinks[0] = sink_r
+let h_sinks[1] = sink_f
+let h_sinks[2] = sink_q
+let h_mirror = vector(2) * 0 - 1
+let h_mirror[0] = mirror_in
+let h_mirror[1] = mirror_out
+let h_ncascodes = vector(4) * 0 - 1
+let h_ncascodes[0] = ncas_r
+let h_ncascodes[1] = ncas_f
+let h_ncascodes[2] = ncas_i
+let h_ncascodes[3] = ncas_o
+let h_bank = vector(4) * 0 - 1
+let h_bank[0] = bank_tail
+let h_bank[1] = bank_tail_c
+let h_bank[2] = bank_out
+let h_bank[3] = bank_out_c
+let h_slaves = vector(2) * 0 - 1
+let h_slaves[0] = slave_fold
+let h_slaves[1] = slave_cm
+let h_feeds = vector(2) * 0 - 1
+let h_feeds[0] = feed_slaved
+let h_feeds[1] = feed_iref
 let headroom_pair = vecmin(h_pair)
 let headroom_sources = vecmin(h_sources)
 let headroom_cascodes = vecmin(h_cascodes)

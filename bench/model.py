@@ -62,7 +62,11 @@ def group_of(device):
     if model.startswith("res_"):
         if nets[0] == nets[1]:
             return None
-        return "rref_segment" if params["l"] < 24 else "source_segment"
+        # R_ref sits in a p+ ring on VSS, the folding units' chains in an n+ ring on VDD
+        body = nets[2]
+        if body not in ("vss", "vdd"):
+            raise Failed(f"resistor {name} has its body on {body}, neither VSS nor VDD")
+        return "rref_segment" if body == "vss" else "source_segment"
     drain, gate, source, _ = nets
     ends = {drain, source}
     if len(ends | {gate}) == 1:

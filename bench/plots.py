@@ -19,7 +19,7 @@ import noise  # noqa: E402
 RECORDS = ROOT / "build" / "records"
 PLOTS = ROOT / "doc" / "plots"
 NETLISTS = ("schematic", "extracted")
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low", "tt_hot_low", "ss_cold_low")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low", "tt_hot_low", "ss_cold_low", "fs_hot_low", "sf_hot_high")
 
 
 class Missing(Exception):

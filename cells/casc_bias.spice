@@ -17,9 +17,11 @@ xm8 VBNT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xm7 VBNT VBNT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBPC, the PMOS cascodes' gate
-* 0.5/5 lvt diode at Iref/2 puts FA and FB 0.55 to 0.6 V under VDD, where the folding
-* sources and the cascodes both keep 0.06 V of margin at every corner
-xm5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5/4 lvt diode at Iref/2 puts FA 0.41 to 0.61 V under VDD (gm bench, extracted core, nine
+* corners with fs and sf at 85 C, 1.62 V, 1.6 to 2.4 uA). Its VSG grows 0.09 to 0.12 V from 1.6
+* to 2.4 uA, while I_T and the folding sources' need barely move, so the sources set the length
+* at 1.6 uA and the B cascode and the pair limit it at 2.4 uA.
+xm5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm6 VBPC NREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=14 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 
 * wire loads (estimated)

@@ -4,7 +4,7 @@
 .subckt cgm_bias_split IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 SUM VG0 VDD VSS
 xcore IREF VCM SUM TAIL SLV CMS VBNC VBPC VBP VDD VSS cgm_core
 xbias IREF VBNT VBNC VBPC VBP VDD VSS casc_bias
-xcm CMS VBP IREF VCM VDD VSS cm_bias
+xcm CMS IREF VCM VDD VSS cm_bias
 xbank VG0 VBNT TAIL IOUT1 IOUT2 IOUT4 IOUT8 SLV CMS VSS out_bank
 .ends cgm_bias_split
 

@@ -33,61 +33,61 @@ xpb2 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps
 
 * folding sources and their diode
 * Five equal units: the diode sd, A as sa1 and sa2, B as sb1 and sb2, so each source gives
-* 2 x (I_T/4 + 0.75 Iref). A unit is 32/8 lvt as two 16/8 fingers over 50 kOhm, drawn as
-* eight straight 27 um segments. 256 um2 a unit and 0.21 V of drop hold A against B to 0.2 %
+* 2 x (I_T/4 + 0.75 Iref). A unit is 32/8 lvt as two 16/8 fingers over 37 kOhm, drawn as
+* eight straight 20 um segments. 256 um2 a unit and 0.15 V of drop hold A against B to 0.2 %
 * of their current; gm/ID near 9 leaves 0.05 V of VSD margin at tt, 85 C, 1.62 V, res low.
-xrsd1 VDD sd_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsd2 sd_1 sd_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsd3 sd_2 sd_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsd4 sd_3 sd_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsd5 sd_4 sd_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsd6 sd_5 sd_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsd7 sd_6 sd_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsd8 sd_7 psd VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsd1 VDD sd_1 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsd2 sd_1 sd_2 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsd3 sd_2 sd_3 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsd4 sd_3 sd_4 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsd5 sd_4 sd_5 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsd6 sd_5 sd_6 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsd7 sd_6 sd_7 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsd8 sd_7 psd VDD sky130_fd_pr__res_high_po_1p41 l=20
 xsdm1 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 xsdm2 SLV SLV psd VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
-xrsa11 VDD sa1_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa12 sa1_1 sa1_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa13 sa1_2 sa1_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa14 sa1_3 sa1_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa15 sa1_4 sa1_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa16 sa1_5 sa1_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa17 sa1_6 sa1_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa18 sa1_7 psa1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa11 VDD sa1_1 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa12 sa1_1 sa1_2 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa13 sa1_2 sa1_3 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa14 sa1_3 sa1_4 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa15 sa1_4 sa1_5 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa16 sa1_5 sa1_6 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa17 sa1_6 sa1_7 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa18 sa1_7 psa1 VDD sky130_fd_pr__res_high_po_1p41 l=20
 xsa1m1 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 xsa1m2 FA SLV psa1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
-xrsa21 VDD sa2_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa22 sa2_1 sa2_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa23 sa2_2 sa2_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa24 sa2_3 sa2_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa25 sa2_4 sa2_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa26 sa2_5 sa2_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa27 sa2_6 sa2_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsa28 sa2_7 psa2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsa21 VDD sa2_1 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa22 sa2_1 sa2_2 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa23 sa2_2 sa2_3 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa24 sa2_3 sa2_4 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa25 sa2_4 sa2_5 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa26 sa2_5 sa2_6 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa27 sa2_6 sa2_7 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsa28 sa2_7 psa2 VDD sky130_fd_pr__res_high_po_1p41 l=20
 xsa2m1 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 xsa2m2 FA SLV psa2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
-xrsb11 VDD sb1_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb12 sb1_1 sb1_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb13 sb1_2 sb1_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb14 sb1_3 sb1_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb15 sb1_4 sb1_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb16 sb1_5 sb1_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb17 sb1_6 sb1_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb18 sb1_7 psb1 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb11 VDD sb1_1 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb12 sb1_1 sb1_2 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb13 sb1_2 sb1_3 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb14 sb1_3 sb1_4 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb15 sb1_4 sb1_5 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb16 sb1_5 sb1_6 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb17 sb1_6 sb1_7 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb18 sb1_7 psb1 VDD sky130_fd_pr__res_high_po_1p41 l=20
 xsb1m1 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 xsb1m2 FB SLV psb1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 
-xrsb21 VDD sb2_1 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb22 sb2_1 sb2_2 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb23 sb2_2 sb2_3 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb24 sb2_3 sb2_4 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb25 sb2_4 sb2_5 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb26 sb2_5 sb2_6 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb27 sb2_6 sb2_7 VDD sky130_fd_pr__res_high_po_1p41 l=27
-xrsb28 sb2_7 psb2 VDD sky130_fd_pr__res_high_po_1p41 l=27
+xrsb21 VDD sb2_1 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb22 sb2_1 sb2_2 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb23 sb2_2 sb2_3 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb24 sb2_3 sb2_4 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb25 sb2_4 sb2_5 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb26 sb2_5 sb2_6 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb27 sb2_6 sb2_7 VDD sky130_fd_pr__res_high_po_1p41 l=20
+xrsb28 sb2_7 psb2 VDD sky130_fd_pr__res_high_po_1p41 l=20
 xsb2m1 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 xsb2m2 FB SLV psb2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 sa=0.29 sb=8.58
 

@@ -1,14 +1,19 @@
 * cm_bias: VCM from a pair-unit diode over a headroom diode, with a keeper for power-up
-.subckt cm_bias CMS VBP IREF VCM VDD VSS
+.subckt cm_bias CMS IREF VCM VDD VSS
 
 * slaved feed
-* 16/1 lvt diode on the bank's I_T/4 slave, copied twice, so the stack runs at I_T/2;
-* wide and short for a low VDSsat, since only VCM's level depends on its ratio
-xm1 CMS CMS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2 VCM CMS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 32/1 lvt diode on the bank's I_T/4 slave, copied twice, so the stack runs at I_T/2;
+* wide and short for a low VDSsat (32/1 and 64/1 keep 0.04 V at fs, 85 C, 1.62 V, where
+* 16/1 and 32/1 kept 0.019 V), since only VCM's level depends on its ratio
+xm1 CMS CMS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2 VCM CMS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* Iref feed, replaces what the R_ref sink draws from VCM
-xm3 VCM VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Iref feed
+* replaces what the R_ref sink draws from VCM; a local 4/1 diode at Iref/4 gives the 16/1 feed
+* half the density of a VBP copy and 0.02 V more room under VCM at fs, 85 C, 1.62 V
+xm6 FP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.875 l=14 ad=0.25375 as=0.25375 pd=2.33 ps=2.33
+xm7 FP FP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 VCM FP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * stack
 * one pair unit at I_T/2, fingered as the pair, so VCM follows the pair's VGS

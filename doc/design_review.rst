@@ -277,3 +277,131 @@ the extracted core, mismatch on plain power-ups or dips, or the whole
        state, and the pull-down, one nfet in series with a sixteenth of the
        tail, draws nothing from VG0 there. The design notes describe it.
      - ``start_x*`` with 1 ms ramps at tt, ss_cold and ff_hot
+
+Review of the signed-off design
+-------------------------------
+
+The design that first ended ``SIGNOFF PASS`` on both configurations was
+read against its GDS, its benches and the kit's skewed process corners,
+which the configuration did not run. The model's finding (L13) belongs to
+the model's rework and is not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L9
+     - The pair's four fingers shared one diffusion, A at its ends (SA/SB
+       0.29/49.16 um) and B inside (16.58/32.87 um). With those SA/SB,
+       gm_x1 moves by +1.42 to +2.51 pp (gm bench, tt, ss_cold, ff_hot).
+       Magic's extraction writes no SA/SB, so no run saw it.
+     - high
+     - The pair is two islands, A|B and B|A, every finger at 0.29/16.58 um;
+       every matched group has equal ends on both sides, and cells/ carries
+       the drawn sa/sb. The extraction's missing SA/SB stays open as a
+       'tool:' row in signoff/pending.
+     - cgm_core rows ``pair_sa_sb``, ``groups_sa_sb``,
+       ``schematic_sa_sb`` (matching bench on the GDS); planted fault
+       ``pair_finger_at_end``
+   * - L10
+     - One A finger sat 3.4 um from the folding sources' n-well, the others
+       8.8 to 20.8 um. The models have no well-proximity terms.
+     - medium
+     - The pair sits 12 um from every well, and every matched group's sides
+       are equally far from each well edge. Metal crossings over the matched
+       gates and the IREF trunk's place were levelled in the same change.
+     - ``pair_well``, ``pair_well_min``, ``groups_well``, ``groups_metal``
+   * - L11
+     - supply_x1 read -1.48 % at fs, 85 C, 1.62 V, res and cap low, 2.4 uA
+       (limit 1 %), with 0.107 V of margin on the pair. A bench slip hid a
+       second miss there: the B cascode had -0.012 V of VDS - VDSsat, read
+       as +0.117 V.
+     - high
+     - Folding units' degeneration 37 instead of 50 kOhm and VBPC's diode
+       0.5/4 instead of 0.5/5; the headroom groups are vectors filled by
+       index. The supply row reads -0.58 % there, the B cascode 0.058 V
+       (extracted core). Three VBPC schemes that failed are in the notes.
+     - fs_hot_low and sf_hot_high as project corners with every row; the
+       Crossings table with fs, sf and the supply bench;
+       tests/test_gm_deck.py
+   * - L12
+     - headroom_feeds read 0.0187 V at fs, 85 C, 1.62 V, res low, 1.6 uA
+       against 0.02 V.
+     - medium
+     - Slaved feed 32/1 and 64/1, and the Iref feed from a local diode at
+       half the density; 0.046 V there.
+     - ``headroom_feeds`` at fs_hot_low
+   * - L14
+     - The core's sink bench held the core's neighbours' nets with ideal
+       sources.
+     - low
+     - bench/sinks.py builds the bench around the real casc_bias, cm_bias
+       and out_bank and reads each sink on its own cascode.
+     - cgm_core ``sink_ratio``; tests/test_sinks.py
+   * - L15
+     - The datasheet gave 67 kOhm/N client loads against the fixture's
+       48 kOhm; the VBPC comment gave FA 0.55 to 0.6 V under VDD against
+       0.463 to 0.655 V; the start-up plot showed IOUT1 near 18 uA at
+       t = 0; the layout script's docstrings had drifted (5/0.5 against
+       6.5/0.65).
+     - low
+     - The load comes from the gm run; the comment quotes the gm bench;
+       the forcing switch's gate drives ramp with the supply; the
+       docstrings follow the netlist.
+     - datasheet, plots, cells/casc_bias.spice
+
+Review of a tail share for VBPC
+-------------------------------
+
+Before it was built, a change that fed VBPC's diode from Iref/4 and about
+I_T/28 from a new slave of VG0 was reviewed in a copy. The review swept the
+loop's return current with VG0 forced and SUM tied to it, took operating
+points from six starting guesses, and ran the loop bench at nine corners.
+It ran no start-up transient and no mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - No second state in the sweeps at tt, ss_cold, ff_hot, ss_hot_low,
+       tt_hot_low and fs_hot_low (2.4 uA); the sweeps found the known second
+       state of VBPC tied to SLV, so they can see one. Sweeps at the sf
+       corners and at fs, 1.6 uA were not run.
+     - note
+     - The change was not built. Our own gm run at fs, 1.6 uA then landed at
+       I_T 42 uA, and with a third of the current from the tail VG0 released
+       from VDD at ff_hot settled 85.9 % off (start-up bench).
+     - doc/notes.md, "The supply row and the B cascode at fs"
+   * - V2
+     - Above the working point the current that pulls VG0 back falls to
+       -0.16 uA (about 11 % of Iref) at tt, 85 C, 1.62 V, 1.6 uA with I_T
+       near 40 uA, in the committed design too.
+     - should fix
+     - Open. The start-up rows from 0, 0.45, 0.55 and 1 of VDD hold at every
+       corner, but no row measures this margin.
+     - ``start_x*``, ``start_mid_x8``
+   * - V3
+     - Loop: gain margin 11.28 dB at worst (ff_hot, 2.4 uA), phase margin
+       99.2 degrees (sf, 85 C, 1.62 V, res low, 1.6 uA).
+     - note
+     - None needed; the built design is covered by the loop rows.
+     - ``loop_pm``, ``loop_gain_margin``
+   * - V4
+     - The folding sources' least margin fell to 0.0445 V, under the
+       design notes' 50 mV, and the bias table still described the old
+       diode.
+     - should fix
+     - The built fix keeps 0.051 V; the design notes and the bias table
+       were brought up to date.
+     - ``headroom_sources``

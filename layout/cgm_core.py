@@ -561,11 +561,11 @@ def cascode_well(cell, x, y, devices, names):
 def folding_sources(cell, x0, yr, devices):
     """The folding sources and their diode, five equal units A B D B A from x0: each a
     pfet_01v8_lvt 32/8 as two 16/8 fingers, over a column of nine res_high_po_1p41 segments,
-    eight in series for its 216 um and a dummy. Every unit has the same heads and straps. A dummy
+    eight in series for its 160 um and a dummy. Every unit has the same heads and straps. A dummy
     finger ends the row at each side, and a dummy segment the resistors' left end."""
     pitch = 9 * RES_PITCH
     unit_w, dummy_w = 3 * STRIP + 16000, 2 * STRIP + 8000
-    pads, res_box = segments(cell, x0 - RES_PITCH, yr, 27, 46)
+    pads, res_box = segments(cell, x0 - RES_PITCH, yr, 20, 46)
     y = res_box[3] + 2200
     vdd_y = res_box[3] - 1500
     names = (("xsa1m1", "xsa1m2"), ("xsb1m1", "xsb1m2"), ("xsdm1", "xsdm2"), ("xsb2m1", "xsb2m2"), ("xsa2m1", "xsa2m2"))
@@ -575,7 +575,7 @@ def folding_sources(cell, x0, yr, devices):
         record(devices, unit, names[u])
         s0, _, s2 = unit["sd"]
 
-        # 8 x 27 um from VDD to the outer strips
+        # 8 x 20 um from VDD to the outer strips
         start, end = series(cell, pads[1 + 9 * u:9 + 9 * u], start=1)
         rect(cell, MET1, s0[0], start[1], s0[2], y)
         rect(cell, MET1, s2[0], y - 540, s2[2], y)

@@ -97,6 +97,13 @@ class Netlist(unittest.TestCase):
         self.assertEqual(bench.other_end(self.core[0], "fa"), "tail")
         self.assertEqual(bench.other_end(self.core[5], "fa"), "net_1")
 
+    def test_segments_told_apart_by_their_body(self):
+        short = ("x9", ["vdd", "net_2", "vdd"], "res_high_po_1p41", {"l": 20.0})
+        rref = ("x10", ["net_3", "gb", "vss"], "res_high_po_1p41", {"l": 21.0})
+        self.assertEqual([bench.group_of(short), bench.group_of(rref)], ["source_segment", "rref_segment"])
+        with self.assertRaises(bench.Failed):
+            bench.group_of(("x11", ["net_3", "gb", "net_4"], "res_high_po_1p41", {"l": 21.0}))
+
     def test_rref_instance_is_opened(self):
         core = bench.read_subckt((CASES / "core_schematic.spice").read_text(), "cgm_core")
         self.assertEqual([(name, nets) for name, nets, _, _ in core],

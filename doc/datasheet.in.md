@@ -63,7 +63,8 @@ lower load resistance sees a figure between the two.
 The process corners run are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res
 and cap high), ff_hot (1.98 V, 85 C, res and cap low), and the crossings
 ss_hot_low (ss, 1.62 V, 85 C, res low), tt_hot_low (tt, 1.62 V, 85 C, res
-low) and ss_cold_low (ss, 1.62 V, 0 C, res low), each at 1.6, 2 and
+low), ss_cold_low (ss, 1.62 V, 0 C, res low), fs_hot_low (fs, 1.62 V, 85 C,
+res low) and sf_hot_high (sf, 1.62 V, 85 C, res high), each at 1.6, 2 and
 2.4 uA.
 
 ## Electrical characteristics

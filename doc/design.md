@@ -25,8 +25,8 @@ bank's gates, about 13 pF, are the loop's dominant pole.
 Each folding node needs the pair's common-mode current, I_T/2, plus a
 standing current that keeps its branch alive. Both come from one slaved
 source a side. The sources and their diode are five equal units, each a
-32/8 pfet_01v8_lvt (two 16/8 fingers) over its own 50 kOhm of res_high_po,
-drawn as eight straight 27 um segments. A is two units, B two, and the
+32/8 pfet_01v8_lvt (two 16/8 fingers) over its own 37 kOhm of res_high_po,
+drawn as eight straight 20 um segments, which drop about 0.15 V. A is two units, B two, and the
 diode SLV one. The diode is fed by a bank quarter (I_T/4) and by a 0.75 Iref
 sink, so each source gives I_T/2 + 1.5 Iref and both branches carry Iref at
 balance, less the clamp's two Iref/10 sense currents.
@@ -45,10 +45,10 @@ adds to both branches.
 
 | Net | Made by | Sets |
 |---|---|---|
-| VBP | 4/1 lvt diode at Iref/2 | the gates of every sourcing copy (VCM's Iref feed, the other bias branches, the clamp's set current) |
+| VBP | 4/1 lvt diode at Iref/2 | the gates of the other bias branches and the clamp's set current |
 | VBNC | 0.5/12 NMOS diode at Iref/2 | the Iref sinks' cascodes |
 | VBNT | 1/13 NMOS diode at Iref/2 | the bank's cascodes |
-| VBPC | 0.5/5 lvt diode at Iref/2 from VDD | the PMOS cascodes, and with them FA and FB at 0.55 to 0.6 V under VDD |
+| VBPC | 0.5/4 lvt diode at Iref/2 from VDD | the PMOS cascodes, and with them FA at 0.41 to 0.61 V under VDD |
 
 VBNT is kept apart from VBNC because the bank runs at I_T, which spreads
 2.5 to 1 over the corners, while the sinks run at Iref. A first VBNT taken
@@ -56,12 +56,25 @@ from a copy of the folding diode tracked I_T well, but it arrived with SLV,
 several us after VG0 had started to rise, and the start-up overshot into a
 collapse (see the notes).
 
+VBPC is the tightest of these levels. The diode's VSG grows by 0.09 to
+0.12 V from 1.6 to 2.4 uA, because it runs at Iref/2 in strong inversion,
+while the folding sources' need barely moves, because they carry mostly
+I_T. So the folding sources at 1.6 uA bound FA from above, and the B
+cascode, whose drain is the summer mirror's diode at 2 Iref, and the pair
+bound it from below at 2.4 uA. The range of FA quoted above is from the gm
+bench on the extracted core at nine corners, with fs and sf at 85 C and
+1.62 V among them. Taking part of the diode's current from the tail would
+flatten the slope, but it lowers VBPC as I_T rises and so feeds a state
+with the pair in triode (see the notes).
+
 ### VCM
 
 cm_bias builds VCM from a pair unit at I_T/2 (the pair's own density) over a
 40/1 headroom diode, so the tail node sits near 0.5 V at every corner. The
 stack is fed by a copy of the bank's second quarter and by an Iref source
-that replaces what the R_ref sink draws from VCM.
+that replaces what the R_ref sink draws from VCM. Both feeds are wide and
+short, and the Iref feed copies its own 4/1 diode at Iref/4 rather than VBP,
+because at fs, 85 C, 1.62 V VCM sits only 0.15 V under VDD.
 
 The clients' gates load VCM with about 40 pF. A keeper (xs1, xs2, xk1, xk2,
 xk3) senses the stack current through a 4/1 copy of the 40/1 diode and
@@ -119,7 +132,7 @@ reasons are next to each device in `cells/`. The main choices:
 | replica pair | 16/16 nfet_01v8 a side, two 8/16 fingers | gm/ID near 11.5 at ss_cold keeps curvature under 2 % at Vd = 55 mV; 256 um2 for 0.9 % offset |
 | R_ref | 4 x 21 x 1.41 res_high_po | 20.4 kOhm at tt, straight segments |
 | Iref sinks, summer mirror | 2 x 7/14 nfet_01v8 in series | W/L 0.25, 196 um2: 0.25 % matching |
-| folding units | 32/8 pfet_01v8_lvt over 50 kOhm | 0.21 V of drop and 256 um2 hold A against B to 0.2 %; gm/ID near 9 leaves VSD margin at hot, low supply |
+| folding units | 32/8 pfet_01v8_lvt over 37 kOhm | 0.15 V of drop and 256 um2 hold A against B to 0.2 %; gm/ID near 9 leaves VSD margin at hot, low supply |
 | PMOS cascodes | 10/1 pfet_01v8_lvt | weak inversion at Iref |
 | bank quarter | 7/3.5 under an 8/1 cascode | W/L 8 a unit keeps VDSsat near 0.1 V at 18 uA; 98 um2 a unit puts the VG0 load where the common-mode shelf stays under 0 dB |
 
@@ -202,15 +215,26 @@ commit dabbf06, extracted core).
 ## Layout
 
 The core is drawn by `layout/cgm_core.py` with gdstk and takes
-188.7 x 75.6 um (14 262 um2). The NMOS group sits in one p+ ring: a row of
-the four sink and mirror cascodes and ten 7/14 fingers interdigitated with a
-dummy at each end, in the order xm2 xm5 xr2 xf2 xi1 | xi2 xf3 xr3 xm6 xm3,
-so every stack and the R_ref and FB sinks share the row's centre; below it
-the pair as ABBA with a dummy each side. The folding units form one row,
-A B D B A, with a dummy finger at each end, over their resistor columns with
-the same heads and straps and a dummy segment at each side. R_ref is its own
-cell of four straight segments with dummy ends. The cascode wells sit on FA
-and FB.
+157.21 x 91.88 um (14 444 um2). The folding units form one row at the
+bottom, A B D B A with a dummy finger at each end, over their resistor
+columns with the same heads and straps and a dummy segment at each side.
+The top of their n-well is the edge that every NMOS row sees. The replica
+pair sits over the units' centre, 12 um above that edge, as two islands,
+A|B and B|A, so that every finger has one diffusion end 0.29 um from its
+gate and the other 16.58 um, with a dummy on its own diffusion at each side.
+The summer mirror and the Iref sinks are rows of 7/14 fingers, one finger an
+island, between dummies, so that the R_ref sink, the FB sink and the input
+diode share their row's centre. The cascode wells sit on FA and FB, with
+their sense copies, and R_ref is its own cell of four straight segments
+with dummy ends.
+
+Every matched group has the same diffusion ends, the same distance to each
+well edge and the same metal over its gates on both sides. The matching
+bench (bench/matching.py, in the core's configuration) reads these from
+the GDS and compares the drawn ends with the sa/sb that cells/cgm_core.spice
+gives each matched device, so that the schematic runs carry the kit's
+stress terms. Magic's extraction writes no SA/SB, so the extracted runs do
+not, and signoff/pending says so.
 
 ![cgm_core layout](cgm_core_layout.png)
 

@@ -383,3 +383,107 @@ extra gates and drains on VSS, so the wider diffusion had joined nets in
 the tightly packed row, and the fault would have been caught by LVS for
 the wrong reason. The fault now draws the two fingers 13.6 um long,
 which moves nothing outside their own islands, and LVS matches.
+
+## A negative headroom read as a margin
+
+The gm bench gathered each group's VDS - VDSsat with ngspice's
+`compose NAME values $&a $&b`. The value list is parsed as an expression, so
+a negative entry is subtracted from the one before it: cascodes of 0.130 and
+-0.012 V read 0.118 V. At fs, 85 C, 1.62 V, res low, 2.4 uA the B cascode
+had -0.012 V and the row printed 0.117 V (gm bench, extracted core). Each
+group is now a vector filled by index, whose entries start at -1 V so that a
+member that fails to evaluate fails its row, and tests/test_gm_deck.py runs
+the deck's own lines on values with a known least one.
+
+## The drawn pair's stress and well context
+
+The first layout put the pair's four fingers on one diffusion, A at its ends
+(SA/SB 0.29/49.16 um) and B inside (16.58/32.87 um). With those SA/SB on the
+schematic devices, the kit's stress terms move gm_x1 by +1.42 to +2.51 pp
+(gm bench, tt, ss_cold and ff_hot). One A finger also sat 3.4 um from the
+folding sources' n-well and the other fingers 8.8 to 20.8 um, which no model
+shows. The pair is now two islands, A|B and B|A, with every finger at
+0.29/16.58 um, 12 um from every well, and every other matched group has
+equal ends, well distances and metal on its two sides. The schematic carries
+the drawn sa/sb, and the matching bench reads both from the GDS. Magic's
+extraction writes no SA/SB, so the extracted runs still carry no stress;
+signoff/pending keeps that as a 'tool:' row.
+
+## The core's sink bench held its neighbours with ideal sources
+
+bench/cgm_core_sinks.spice held TAIL, VCM, SLV, VBPC, VBP, CMS, VG0 and the
+bias nets with voltage sources. The bench is now written by bench/sinks.py
+around the real casc_bias, cm_bias and out_bank, and reads each sink on its
+own cascode's drain current.
+
+## The start-up record at t = 0
+
+The start-up plot showed IOUT1 near 18 uA at t = 0, before the supply rose.
+The forcing switch's gate drives stepped to their levels at t = 0 and kicked
+VG0 through the gates' capacitance for about 1 ps. They now ramp with the
+supply, as a driver's would.
+
+## The supply row and the B cascode at fs, 85 C, 1.62 V
+
+At fs, 85 C, 1.62 V, res and cap low, 2.4 uA the supply row read -1.48 %
+(limit 1 %) and the B cascode -0.012 V of VDS - VDSsat (supply and gm
+benches, extracted core). The pair had 0.107 V of margin, so its gm moved
+with VDD. VBPC's lvt diode runs at Iref/2 in strong inversion, so FA fell
+0.1 V from 1.6 to 2.4 uA, while the folding sources, fed by I_T and a little
+Iref, needed only about 0.03 V more. The sources at 1.6 uA and the B cascode
+at 2.4 uA (drain on the summer mirror's diode at 2 Iref) left no level of
+VBPC that served both.
+
+Three changes to VBPC's diode were tried before the fix.
+
+- VBPC tied to SLV. The gm bench's operating point at tt, 85 C, 1.62 V,
+  1.6 uA then found a second state, I_T 42.8 uA with the pair in triode.
+- A standard-Vt pfet_01v8 diode (6/1) for a flatter Iref slope. Its
+  threshold does not track the lvt cascodes, and the folding sources fell
+  to -0.067 V at ss, 85 C, 1.62 V, 2.4 uA.
+- Part of the diode's current from a slave of the tail (VG0). With half
+  the current from the tail, fs read -0.79 % and the B cascode +0.045 V,
+  but at fs, 1.6 uA the operating point landed at I_T 42 uA. With a third
+  from the tail, VG0 released from VDD at ff_hot, 1.6 uA settled 85.9 %
+  off 20 us after the ramp (start-up bench, against 0.02 % before). The
+  share lowers VBPC as I_T rises, which feeds the high-current state.
+
+The fix takes room from the folding units' degeneration instead. Each
+unit's eight segments are 20 um instead of 27 um (37 instead of
+50 kOhm, 0.15 instead of 0.21 V), and VBPC's diode is 0.5/4 instead of
+0.5/5. At fs, 85 C, 1.62 V the supply row reads -0.58 % at 2.4 uA, the B
+cascode 0.058 V, the pair 0.182 V and the sources 0.051 V at 1.6 uA (gm
+and supply benches, extracted core). The x1 gm sigma at tt, 1.6 uA went
+from 1.17 to 1.24 % on the schematic (30 samples, same seeds) for the
+smaller degeneration.
+
+## The VCM feeds at fs
+
+headroom_feeds read 0.0187 V at fs, 85 C, 1.62 V, res low, 1.6 uA against
+its 0.02 V (gm bench, extracted core), with VDD - VCM at 0.157 V: the fs
+NMOS puts VCM highest and its PMOS the feeds' VDSsat too. The slaved feed is
+now 32/1 and 64/1 instead of 16/1 and 32/1, and the Iref feed, a 16/1
+copy of a local 4/1 diode at Iref/4 instead of an 8/1 copy of VBP, has half
+the density. The feeds keep 0.046 V there.
+
+## R_ref's segments told apart by length
+
+The model and sink benches sorted the core's resistors by length, R_ref's
+21 um segments under 24 um and the folding units' 27 um ones over it. The
+20 um folding segments then read as R_ref, and the sink bench stopped with
+"the core lacks source_segment". The benches now sort them by their body,
+R_ref's p+ ring on VSS and the folding units' n+ ring on VDD, and fail on
+any other.
+
+## Documents that drifted from the circuit
+
+The datasheet gave 67 kOhm/N for the client loads, where the fixture's are
+48 kOhm (0.2488 V at 5.188 uA a side); it now takes the value from the gm
+bench's run. The VBPC comment put FA 0.55 to 0.6 V under VDD, where the gm
+bench read 0.463 to 0.655 V (0.689 V at fs); it now quotes the gm bench.
+The layout script's docstrings gave the dead-sense fingers as 5/0.5, where
+the netlist has 6.5/0.65, and placed the IREF trunk at a fixed offset from
+the slave's gate, 1.06 um from xf3's gate; the trunk now takes the next
+column of the clamp's trunk pitch. Metal over the matched gates also
+differed between the sides (A 5 crossings against B 6, the R_ref sink 6
+against the FB sink 7); the matching bench now reads no difference.
