@@ -325,7 +325,8 @@ the model's rework and is not listed here.
      - Folding units' degeneration 37 instead of 50 kOhm and VBPC's diode
        0.5/4 instead of 0.5/5; the headroom groups are vectors filled by
        index. The supply row reads -0.58 % there, the B cascode 0.058 V
-       (extracted core). Three VBPC schemes that failed are in the notes.
+       (extracted core; -0.78 % and 0.044 V on the schematic with the
+       drawn SA/SB). Three VBPC schemes that failed are in the notes.
      - fs_hot_low and sf_hot_high as project corners with every row; the
        Crossings table with fs, sf and the supply bench;
        tests/test_gm_deck.py

@@ -42,47 +42,54 @@ the runs at every crossing of the ranges in `doc/crossings.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on commit dabbf06 (15 min 49 s
-on 8 cores, a clean clone with an empty HOME). The rows are judged on
-cgm_bias with its core and R_ref extracted from their layout by Magic and
-the bank, bias blocks and client pairs as schematic. signoff labels these
-rows "met on the schematic", because the top level has no layout of its
-own. The worst is taken over tt, ss_cold and ff_hot, the project corners
-ss_hot_low, tt_hot_low and ss_cold_low, and Iref of 1.6, 2 and 2.4 uA. Both
-configurations end `SIGNOFF PASS`.
+Every figure below comes from the `.ci/run` on commit e798945 (24 min 54 s
+on 8 cores, a clean clone with `../shared` beside it and an empty HOME).
+The rows are judged on cgm_bias with its core and R_ref extracted from their
+layout by Magic and the bank, bias blocks and client pairs as schematic.
+signoff labels these rows "met on the schematic", because the top level has
+no layout of its own. The worst is taken over tt, ss_cold and ff_hot, the
+project corners ss_hot_low, tt_hot_low, ss_cold_low, fs_hot_low (fs, 85 C,
+1.62 V, res low) and sf_hot_high (sf, 85 C, 1.62 V, res high), and Iref of
+1.6, 2 and 2.4 uA. Both configurations end `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | gm x R / N - 1, x1 .. x8 (gm bench) | ±5 % | +1.04 % | ss_cold, 2.4 uA |
 | total gm x R / 15 - 1 after power-up (function bench) | ±5 % | +1.02 % | ss_cold, 2.4 uA |
-| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.55 % (x1) | tt, 1.6 uA |
-| sigma of the x1 gm error, stretch | at most 1.5 % | 1.55 %, missed | tt, 1.6 uA |
-| supply change 1.62 to 1.98 V, x1 .. x8 | ±1 % | -0.68 % | ss_hot_low, 2.4 uA |
-| loop phase margin | at least 55 deg | 99.7 deg | ss_cold_low, 1.6 uA |
-| loop phase margin, 10 mismatch samples | at least 55 deg | 99.0 deg | ff_hot, 1.6 uA |
-| loop gain margin | at least 10 dB | 11.3 dB | ff_hot, 2.4 uA |
-| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.023 % | ff_hot, 1.6 uA, 1 us ramp |
-| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.024 % | ff_hot, 1.6 uA |
-| the same, 10 mismatch samples | at most 1 % | 0.00016 % | ff_hot, 1.6 uA |
-| ripple of each output at rest | at most 0.1 % | 3.4e-8 % | ss_cold, 1.6 uA |
-| step check (change at half the step over a tenth of the margin) | at most 1 | 0.001 | ff_hot, 1 ms ramp |
-| core supply current, typical | at most 40 uA | 37.0 uA | tt, 2.4 uA |
-| least VDS - VDSsat of any matched group | at least 0.02 V | 0.053 V (folding sources) | tt_hot_low, 1.6 uA |
-| output working voltage above its compliance, x1 and x8 | at least 0.02 V | 0.244 V | tt_hot_low, 2.4 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.68 % (x1) | tt, 1.6 uA |
+| sigma of the x1 gm error, stretch | at most 1.5 % | 1.68 %, missed | tt, 1.6 uA |
+| supply change 1.62 to 1.98 V, x1 .. x8 | ±1 % | -0.58 % | fs_hot_low, 2.4 uA |
+| loop phase margin | at least 55 deg | 96.8 deg | ss_cold, 2.4 uA |
+| loop phase margin, 10 mismatch samples | at least 55 deg | 100.0 deg | ff_hot, 1.6 uA |
+| loop gain margin | at least 10 dB | 12.0 dB | ff_hot, 2.4 uA |
+| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.028 % | ss_hot_low, 1.6 uA, 1 us ramp |
+| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.028 % | ss_hot_low, 1.6 uA |
+| the same, 10 mismatch samples | at most 1 % | 0.00011 % | ff_hot, 1.6 uA |
+| ripple of each output at rest | at most 0.1 % | 2.9e-8 % | sf_hot_high, 2 uA |
+| step check (change at half the step over a tenth of the margin) | at most 1 | 0.0026 | ss_hot_low, 1.6 uA |
+| core supply current, typical | at most 40 uA | 37.3 uA | tt, 2.4 uA |
+| least VDS - VDSsat of any matched group | at least 0.02 V | 0.041 V (bank) | sf_hot_high, 2.4 uA |
+| output working voltage above its compliance, x1 and x8 | at least 0.02 V | 0.202 V | sf_hot_high, 2.4 uA |
 | model against transistors, x1 gm error | ±1 pp | +0.010 pp | ss_cold, 2.4 uA |
-| model's current balance at the summer | ±0.05 % | -0.0002 % | ss_hot_low, 1.6 uA |
-| model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.011 % | tt_hot_low, 1.6 uA |
+| model's current balance at the summer | ±0.05 % | +0.0002 % | ff_hot, 1.6 uA |
+| model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.009 % | fs_hot_low, 1.6 uA |
 
 The core's own configuration checks its sink ratio, which sets gm x R, on
-the extracted core alone: 0.99955 at ff_hot (limit 0.995 to 1.005). It has
-no DRC error in the kit's KLayout deck or in Magic's full rules, and its
-LVS matches. cgm_bias catches both of its planted faults: a missing x8
-unit, on gm_x8, and an FB sink drawn 13.6 um long instead of 14 um, whose
-model Iref term read 2.87 to 2.90 % at every point. cgm_core catches both
-of its own by LVS (a shorted R_ref segment, and the replica pair's gates
-swapped in the core's schematic). The runs at every crossing of the ranges
-are recorded in `doc/crossings.md`. `signoff/pending` lists what is still
-open: the stretch row above, with two attempts recorded in `doc/notes.md`.
+the extracted core alone: 0.99995 at its worst corner (limit 0.995 to
+1.005). Its matching bench reads no difference of diffusion ends, well
+distance or metal between the sides of any matched group, the pair 12 um
+from the nearest well, and no difference between the drawn SA/SB and the
+schematic's. It has no DRC error in the kit's KLayout deck or in Magic's
+full rules, and its LVS matches. cgm_bias catches both of its planted
+faults: a missing x8 unit, on gm_x8 (-7.10 %), and an FB sink drawn 13.6 um
+long instead of 14 um, whose model Iref term read 2.87 to 2.90 % at every
+point. cgm_core catches its own three: a shorted R_ref segment and the
+replica pair's gates swapped in the core's schematic by LVS, and a pair
+finger moved to a diffusion end by the matching row. The runs at every
+crossing of the ranges, fs and sf among them, are recorded in
+`doc/crossings.md`. `signoff/pending` lists what is still open: the
+stretch row above, the extraction's missing SA/SB (a 'tool:' row), and a
+margin that the design review found and no row measures yet.
 
 The datasheet, `doc/datasheet.md`, gives the characteristics, the error
 budget term by term at each corner beside the transistors, the sigma
@@ -92,20 +99,23 @@ budget, the output noise by source and the curves, all from the same run.
 
 ![cgm_core layout](doc/cgm_core_layout.png)
 
-The core takes 188.7 x 75.6 um (14 262 um2, of which R_ref is 367 um2).
+The core takes 157.21 x 91.88 um (14 444 um2, of which R_ref is 367 um2).
 `layout/cgm_core.py` draws it and writes `build/gds/cgm_core.gds`, which is
-not committed.
+not committed. Every matched group is drawn with the same diffusion ends,
+well distances and metal on its two sides, and the replica pair 12 um from
+every well; the core's matching bench reads these from the GDS, and the
+schematic carries each matched device's drawn SA and SB.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | in | 2 uA ±20 %, sourced into the pin by the chip's reference; the pin sits at 0.74 to 0.83 V |
+| IREF | in | 2 uA ±20 %, sourced into the pin by the chip's reference; the pin sits at 0.72 to 0.84 V |
 | VCM | out | common-mode bias for the client pairs' gates, no DC load; up to 15 pair units (about 40 pF) |
 | IOUT1, IOUT2, IOUT4, IOUT8 | out | cascoded sinks of N x I_T into the client pairs' common sources |
 
-I_T is 10.4 uA at tt and spreads from 7.6 uA (ss_cold) to 18.3 uA (ss, 85 C,
+I_T is 10.4 uA at tt and spreads from 7.6 uA (ss_cold) to 18.2 uA (ss, 85 C,
 1.62 V, res low) in the gm bench of the same run, since gm, not current, is held. A client
 built from N replica units (16/16 um nfet_01v8 a side, as two 8/16 fingers)
 at N x I_T has gm = N/R_ref. A client that wants a short channel needs its
@@ -139,8 +149,6 @@ After `make test`, `make datasheet RUN="..."` writes `doc/datasheet.md`
 from its template and the run just made, named by RUN.
 
 `.ci/run` installs the Python packages, checks that the machine's tools
-are on PATH and runs `make test`. On a clean clone of commit dabbf06 with
-an empty HOME it took 15 min 49 s on 8 cores and gave every figure above.
-A second run on commit 42e04ee, after the model bench began to read the
-bank's gate area and the poly widths from the netlist, took 15 min 58 s
-and gave every figure of the first to the last digit.
+are on PATH and runs `make test`. On a clean clone of commit e798945, with
+`../shared` beside it and an empty HOME, it took 24 min 54 s on 8 cores and
+gave every figure above.

@@ -162,11 +162,16 @@ drawn yet.
 ## Curves
 
 The plots are made by `make plots` from the runs that `make records`
-leaves in `build/records`, last made on commit dabbf06, each with the core
+leaves in `build/records`, last made on commit e798945, each with the core
 schematic on the left and extracted on the right. The two sides agree to
 within the line width, except for the loop's phase above about 50 MHz,
-where the extracted wiring adds its capacitance to FA, FB and VG0. At DC
-the extraction adds nothing, since it extracts capacitance only.
+where the extracted wiring adds its capacitance to FA, FB and VG0, and for
+the hot, low-supply corners at 2 to 2.4 uA in the gm plot. There the
+extracted core, whose devices carry no SA/SB, puts FA 28 mV higher than the
+schematic at fs_hot_low, 2.4 uA (1.007 against 0.979 V), and the x1 error
+reads 0.20 pp lower. The sign-off judges the extracted core; the schematic
+with the drawn SA/SB holds the same rows there too (supply -0.78 %, least
+cascode margin 0.044 V, gm and supply benches at fs_hot_low).
 
 ![gm error against Iref](plots/gm_vs_iref.png)
 

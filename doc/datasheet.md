@@ -2,21 +2,21 @@
 
 *This file is written by `bench/datasheet.py` from `doc/datasheet.in.md` and
 the figures of one signoff run; edit the template, not this file. Figures
-come from the `.ci/run` on commit dabbf06 (a clean clone, empty HOME, 15 min 49 s on 8 cores). In that run the core and R_ref are extracted from
+come from the `.ci/run` on commit e798945 (a clean clone with ../shared beside it, empty HOME, 24 min 54 s on 8 cores). In that run the core and R_ref are extracted from
 their layout (capacitance only), and the bank, bias blocks and client pairs
 are schematic.*
 
 | Key parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| gm x R / N - 1, every output | −0.388 | 0.0086 | 1.04 | % |
-| sigma of gm x R under mismatch (tt) |  | 1.27 | 1.55 | % |
-| change of gm x R over the supply range | −0.682 | −0.0968 | −0.0293 | % |
-| loop phase margin | 99.7 | 104 |  | deg |
-| output error 20 us after a supply ramp |  |  | 0.0231 | % |
-| core supply current (tt) | 31.9 | 34.4 | 37 | uA |
-| I_T, the current of IOUT1 | 7.63 | 10.4 | 18.3 | uA |
-| output noise of IOUT1, 1 kHz to 10 MHz |  | 0.178 | 0.195 | % of I_T |
-| drawn area of the core |  | 14262 |  | um2 |
+| gm x R / N - 1, every output | −0.452 | 0.00636 | 1.04 | % |
+| sigma of gm x R under mismatch (tt) |  | 1.42 | 1.68 | % |
+| change of gm x R over the supply range | −0.584 | −0.0765 | −0.0193 | % |
+| loop phase margin | 96.8 | 101 |  | deg |
+| output error 20 us after a supply ramp |  |  | 0.0281 | % |
+| core supply current (tt) | 32.2 | 34.7 | 37.3 | uA |
+| I_T, the current of IOUT1 | 7.63 | 10.4 | 18.2 | uA |
+| output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I_T |
+| drawn area of the core |  | 14444 |  | um2 |
 
 cgm_bias is a constant-transconductance bias generator for SKY130 at 1.8 V.
 It sets the tail currents of the CML and TIA differential pairs that it
@@ -51,9 +51,8 @@ replica, that is its own cgm_bias core.
 
 The gm figures in this datasheet are the copy pair's transconductance into
 its real load: d(iA - iB)/d(vA - vB) of its drain currents, with resistor
-loads of 67 kOhm/N to a separate supply at VDD (0.25 V of swing) and the
-gates of a next stage of N units on its drains, so the drains move with the
-signal. The short-circuit gm, with the drains held, is higher by the
+loads of 48 kOhm/N to a separate supply at VDD (0.25 V of drop at tt, 2 uA) and the gates of a next stage of N units on its
+drains, so the drains move with the signal. The short-circuit gm, with the drains held, is higher by the
 magnitude of the "real load" term in the error budget, 0.6 to 0.75 %,
 because the output conductance no longer takes its share. A client with a
 lower load resistance sees a figure between the two.
@@ -64,10 +63,10 @@ lower load resistance sees a figure between the two.
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | the block's supply; the clients' loads may use their own |
 | IREF | in | 0.789 V | reference current, 1.6 to 2.4 uA into the pin, from a PMOS mirror |
-| VCM | out | 1.38 V | common-mode bias for the clients' gates; gates only, no DC load |
-| IOUT1 | out | 0.534 V (compliance 0.211 V) | cascoded sink of I_T into a one-unit client's common source |
+| VCM | out | 1.37 V | common-mode bias for the clients' gates; gates only, no DC load |
+| IOUT1 | out | 0.531 V (compliance 0.211 V) | cascoded sink of I_T into a one-unit client's common source |
 | IOUT2, IOUT4 | out | as IOUT1 | 2 I_T and 4 I_T into clients of two and four units |
-| IOUT8 | out | 0.534 V (compliance 0.211 V) | 8 I_T into a client of eight units |
+| IOUT8 | out | 0.531 V (compliance 0.211 V) | 8 I_T into a client of eight units |
 
 ## Operating conditions
 
@@ -81,7 +80,8 @@ lower load resistance sees a figure between the two.
 The process corners run are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res
 and cap high), ff_hot (1.98 V, 85 C, res and cap low), and the crossings
 ss_hot_low (ss, 1.62 V, 85 C, res low), tt_hot_low (tt, 1.62 V, 85 C, res
-low) and ss_cold_low (ss, 1.62 V, 0 C, res low), each at 1.6, 2 and
+low), ss_cold_low (ss, 1.62 V, 0 C, res low), fs_hot_low (fs, 1.62 V, 85 C,
+res low) and sf_hot_high (sf, 1.62 V, 85 C, res high), each at 1.6, 2 and
 2.4 uA.
 
 ## Electrical characteristics
@@ -92,21 +92,21 @@ tt at 2 uA.
 
 | Parameter | Min | Typ | Max | Unit | Over |
 |---|---|---|---|---|---|
-| gm x R / N - 1, outputs x1 to x8 (gm bench) | −0.388 | 0.0086 | 1.04 | % | every corner, 1.6 to 2.4 uA |
-| sigma of that error under mismatch, 30 samples |  | 1.27 | 1.55 | % | tt, 1.6 to 2.4 uA |
-| change of gm x R from 1.62 to 1.98 V | −0.682 | −0.0968 | −0.0293 | % | every corner, 1.6 to 2.4 uA |
-| loop phase margin | 99.7 | 104 |  | deg | every corner, 1.6 to 2.4 uA |
-| loop gain margin | 11.3 | 12.4 |  | dB | every corner, 1.6 to 2.4 uA |
-| loop DC gain (model bench) | 49.6 | 68 |  | dB | every corner, 1.6 to 2.4 uA |
-| error 20 us after a 1 us or 1 ms supply ramp |  |  | 0.0235 | % | every corner and start |
-| core supply current | 31.9 | 34.4 | 37 | uA | tt, 1.6 to 2.4 uA |
-| output current of IOUT1, I_T | 7.63 | 10.4 | 18.3 | uA | every corner, 1.6 to 2.4 uA |
-| VCM | 1.37 | 1.38 | 1.46 | V | every corner, 1.6 to 2.4 uA |
-| integrated output noise of IOUT1, 1 kHz to 10 MHz |  | 0.178 | 0.195 | % of I | every corner, 1.6 to 2.4 uA |
-| resulting gm noise, 1 kHz to 10 MHz |  | 0.0897 | 0.103 | % | every corner, 1.6 to 2.4 uA |
-| model minus transistors, x1 gm error | 0.00149 | 0.00379 | 0.0101 | pp | every corner, 1.6 to 2.4 uA |
-| IOUT1 working voltage above its compliance | 0.244 | 0.323 |  | V | every corner, 1.6 to 2.4 uA |
-| IOUT8 working voltage above its compliance | 0.244 | 0.323 |  | V | every corner, 1.6 to 2.4 uA |
+| gm x R / N - 1, outputs x1 to x8 (gm bench) | −0.452 | 0.00636 | 1.04 | % | every corner, 1.6 to 2.4 uA |
+| sigma of that error under mismatch, 30 samples |  | 1.42 | 1.68 | % | tt, 1.6 to 2.4 uA |
+| change of gm x R from 1.62 to 1.98 V | −0.584 | −0.0765 | −0.0193 | % | every corner, 1.6 to 2.4 uA |
+| loop phase margin | 96.8 | 101 |  | deg | every corner, 1.6 to 2.4 uA |
+| loop gain margin | 12 | 13.1 |  | dB | every corner, 1.6 to 2.4 uA |
+| loop DC gain (model bench) | 49.1 | 66.8 |  | dB | every corner, 1.6 to 2.4 uA |
+| error 20 us after a 1 us or 1 ms supply ramp |  |  | 0.0283 | % | every corner and start |
+| core supply current | 32.2 | 34.7 | 37.3 | uA | tt, 1.6 to 2.4 uA |
+| output current of IOUT1, I_T | 7.63 | 10.4 | 18.2 | uA | every corner, 1.6 to 2.4 uA |
+| VCM | 1.22 | 1.37 | 1.47 | V | every corner, 1.6 to 2.4 uA |
+| integrated output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I | every corner, 1.6 to 2.4 uA |
+| resulting gm noise, 1 kHz to 10 MHz |  | 0.091 | 0.105 | % | every corner, 1.6 to 2.4 uA |
+| model minus transistors, x1 gm error | 0.00149 | 0.00377 | 0.0102 | pp | every corner, 1.6 to 2.4 uA |
+| IOUT1 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
+| IOUT8 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
 
 The start-up figure is the largest error of any output from 20 us after
 the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
@@ -130,41 +130,41 @@ at every corner.
 
 At 2 uA:
 
-| Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low |
-|---|---|---|---|---|---|---|
-| finite loop gain | +0.031 | +0.026 | +0.061 | +0.098 | +0.099 | +0.043 |
-| pair offset | 0 | 0 | 0 | 0 | 0 | 0 |
-| Iref mismatch (FB sink against R_ref sink) | −0.002 | −0.007 | 0 | −0.010 | −0.011 | −0.010 |
-| folding sources | 0 | 0 | +0.002 | +0.004 | +0.004 | +0.001 |
-| summer mirror | 0 | 0 | 0 | 0 | 0 | 0 |
-| collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 |
-| large-Vd curvature | +0.559 | +1.138 | +0.182 | +0.189 | +0.197 | +0.338 |
-| copy pair against replica (common mode, drain voltage) | +0.057 | +0.051 | +0.060 | +0.285 | +0.268 | +0.082 |
-| real load against short circuit | −0.633 | −0.647 | −0.638 | −0.739 | −0.719 | −0.670 |
-| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 |
-| R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 |
-| **model, sum of the terms** | **+0.012** | **+0.562** | **−0.333** | **−0.172** | **−0.161** | **−0.216** |
-| transistors (same run) | +0.009 | +0.555 | −0.334 | −0.175 | −0.164 | −0.219 |
-| model minus transistors (pp) | +0.004 | +0.007 | +0.002 | +0.003 | +0.003 | +0.003 |
+| Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low | fs_hot_low | sf_hot_high |
+|---|---|---|---|---|---|---|---|---|
+| finite loop gain | +0.039 | +0.032 | +0.076 | +0.097 | +0.099 | +0.053 | +0.127 | +0.038 |
+| pair offset | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Iref mismatch (FB sink against R_ref sink) | −0.001 | −0.005 | +0.001 | −0.008 | −0.008 | −0.008 | −0.009 | −0.003 |
+| folding sources | +0.001 | 0 | +0.002 | +0.004 | +0.004 | +0.001 | +0.005 | 0 |
+| summer mirror | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| large-Vd curvature | +0.559 | +1.138 | +0.182 | +0.168 | +0.179 | +0.336 | +0.192 | +0.693 |
+| copy pair against replica (common mode, drain voltage) | +0.044 | +0.040 | +0.040 | +0.121 | +0.123 | +0.056 | +0.215 | +0.064 |
+| real load against short circuit | −0.633 | −0.646 | −0.638 | −0.734 | −0.716 | −0.669 | −0.742 | −0.613 |
+| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.002 |
+| R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| **model, sum of the terms** | **+0.010** | **+0.560** | **−0.336** | **−0.351** | **−0.318** | **−0.229** | **−0.210** | **+0.181** |
+| transistors (same run) | +0.006 | +0.553 | −0.338 | −0.353 | −0.321 | −0.232 | −0.213 | +0.176 |
+| model minus transistors (pp) | +0.004 | +0.007 | +0.002 | +0.002 | +0.002 | +0.003 | +0.003 | +0.004 |
 
 At 2.4 uA, where Vd and with it the curvature is largest:
 
-| Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low |
-|---|---|---|---|---|---|---|
-| finite loop gain | +0.026 | +0.024 | +0.044 | +0.108 | +0.106 | +0.036 |
-| pair offset | 0 | 0 | 0 | 0 | 0 | 0 |
-| Iref mismatch (FB sink against R_ref sink) | −0.003 | −0.007 | −0.001 | −0.009 | −0.010 | −0.009 |
-| folding sources | 0 | 0 | +0.001 | +0.003 | +0.003 | 0 |
-| summer mirror | 0 | 0 | 0 | 0 | 0 | 0 |
-| collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 |
-| large-Vd curvature | +0.797 | +1.624 | +0.255 | +0.305 | +0.306 | +0.479 |
-| copy pair against replica (common mode, drain voltage) | +0.067 | +0.062 | +0.073 | +0.456 | +0.415 | +0.102 |
-| real load against short circuit | −0.635 | −0.650 | −0.638 | −0.742 | −0.722 | −0.671 |
-| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 |
-| R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 |
-| **model, sum of the terms** | **+0.253** | **+1.054** | **−0.266** | **+0.122** | **+0.100** | **−0.062** |
-| transistors (same run) | +0.247 | +1.044 | −0.268 | +0.117 | +0.096 | −0.066 |
-| model minus transistors (pp) | +0.005 | +0.010 | +0.002 | +0.004 | +0.004 | +0.004 |
+| Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low | fs_hot_low | sf_hot_high |
+|---|---|---|---|---|---|---|---|---|
+| finite loop gain | +0.032 | +0.028 | +0.054 | +0.082 | +0.084 | +0.042 | +0.137 | +0.035 |
+| pair offset | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Iref mismatch (FB sink against R_ref sink) | −0.001 | −0.005 | +0.001 | −0.007 | −0.008 | −0.007 | −0.008 | −0.003 |
+| folding sources | 0 | 0 | +0.001 | +0.002 | +0.002 | +0.001 | +0.004 | 0 |
+| summer mirror | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| large-Vd curvature | +0.797 | +1.623 | +0.254 | +0.240 | +0.254 | +0.475 | +0.297 | +0.988 |
+| copy pair against replica (common mode, drain voltage) | +0.051 | +0.047 | +0.049 | +0.181 | +0.178 | +0.069 | +0.329 | +0.077 |
+| real load against short circuit | −0.635 | −0.649 | −0.638 | −0.734 | −0.716 | −0.669 | −0.744 | −0.615 |
+| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.004 |
+| R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| **model, sum of the terms** | **+0.246** | **+1.047** | **−0.279** | **−0.235** | **−0.204** | **−0.089** | **+0.015** | **+0.486** |
+| transistors (same run) | +0.241 | +1.036 | −0.281 | −0.238 | −0.207 | −0.092 | +0.011 | +0.481 |
+| model minus transistors (pp) | +0.005 | +0.010 | +0.002 | +0.003 | +0.003 | +0.004 | +0.004 | +0.006 |
 
 The large-Vd curvature and the real load are the two terms that matter,
 and they nearly cancel at tt. The curvature grows with Iref and is largest
@@ -188,13 +188,13 @@ transistors' sigma from 30 mismatch samples:
 |---|---|---|---|
 | pair offset | 0.92 | 0.73 | 0.61 |
 | Iref mismatch (FB sink against R_ref sink) | 0.28 | 0.26 | 0.23 |
-| folding sources | 1.2 | 0.95 | 0.81 |
-| summer mirror | 0.28 | 0.24 | 0.22 |
+| folding sources | 1.3 | 1.1 | 0.95 |
+| summer mirror | 0.28 | 0.25 | 0.22 |
 | collapse clamp's senses | 0.15 | 0.13 | 0.12 |
 | output unit against tail unit | 0.4 | 0.4 | 0.4 |
 | R_ref against the client's resistor | 0.3 | 0.3 | 0.3 |
-| **model, root sum of squares** | **1.61** | **1.35** | **1.18** |
-| transistors, 30 samples (gm_sigma_x1) | 1.55 | 1.27 | 1.09 |
+| **model, root sum of squares** | **1.76** | **1.47** | **1.28** |
+| transistors, 30 samples (gm_sigma_x1) | 1.68 | 1.42 | 1.24 |
 
 The folding sources lead the sigma budget, then the pair's offset against
 Vd, and both fall as Iref grows. Thirty samples give the transistors' sigma
@@ -211,17 +211,17 @@ and summed by source:
 |---|---|---|
 | replica pair | 0.11 | 0.11 |
 | R_ref | 0.049 | 0.049 |
-| Iref mirror and sinks | 0.048 | 0.048 |
-| folding sources and their resistors | 0.053 | 0.053 |
+| Iref mirror and sinks | 0.049 | 0.049 |
+| folding sources and their resistors | 0.058 | 0.058 |
 | PMOS cascodes and summer mirror | 0.048 | 0.048 |
 | collapse clamp | 0.025 | 0.025 |
-| output bank | 0.094 | 0.062 |
-| cascode and VCM bias | 0.016 | 0.016 |
-| reference current (bench) | 0.0076 | 0.0076 |
+| output bank | 0.095 | 0.063 |
+| cascode and VCM bias | 0.015 | 0.015 |
+| reference current (bench) | 0.0079 | 0.0079 |
 | copy pairs and loads (bench) | 0.0016 | 0.0015 |
-| **total** | **0.178** | **0.163** |
-| spot noise at 1 kHz (pA/rtHz) | 60.1 | 468 |
-| spot noise at 1 MHz (pA/rtHz) | 5.11 | 36.2 |
+| **total** | **0.18** | **0.166** |
+| spot noise at 1 kHz (pA/rtHz) | 60.4 | 470 |
+| spot noise at 1 MHz (pA/rtHz) | 5.29 | 37.8 |
 
 The core's noise moves VG0 and so every output by the same fraction, while
 each output's own bank units add noise of their own, which is why IOUT8
@@ -238,7 +238,7 @@ thermal noise in this run and no flicker noise, as the kit models them.
 
 The core (replica pair, R_ref, Iref mirror and sinks, folding sources,
 cascodes, summer mirror and collapse clamp) is drawn by
-`layout/cgm_core.py`. It measures 188.7 x 75.6 um (14 262 um2), from the bounding box of
+`layout/cgm_core.py`. It measures 157.2 x 91.9 um (14 444 um2), from the bounding box of
 its GDS. The pair is a common-centroid ABBA array with dummies, the Iref
 sinks share one row with the input diode in the middle, and R_ref is
 straight segments joined in metal. The output bank and bias blocks are not
@@ -249,11 +249,16 @@ drawn yet.
 ## Curves
 
 The plots are made by `make plots` from the runs that `make records`
-leaves in `build/records`, last made on commit dabbf06, each with the core
+leaves in `build/records`, last made on commit e798945, each with the core
 schematic on the left and extracted on the right. The two sides agree to
 within the line width, except for the loop's phase above about 50 MHz,
-where the extracted wiring adds its capacitance to FA, FB and VG0. At DC
-the extraction adds nothing, since it extracts capacitance only.
+where the extracted wiring adds its capacitance to FA, FB and VG0, and for
+the hot, low-supply corners at 2 to 2.4 uA in the gm plot. There the
+extracted core, whose devices carry no SA/SB, puts FA 28 mV higher than the
+schematic at fs_hot_low, 2.4 uA (1.007 against 0.979 V), and the x1 error
+reads 0.20 pp lower. The sign-off judges the extracted core; the schematic
+with the drawn SA/SB holds the same rows there too (supply -0.78 %, least
+cascode margin 0.044 V, gm and supply benches at fs_hot_low).
 
 ![gm error against Iref](plots/gm_vs_iref.png)
 

@@ -136,9 +136,10 @@ reasons are next to each device in `cells/`. The main choices:
 | PMOS cascodes | 10/1 pfet_01v8_lvt | weak inversion at Iref |
 | bank quarter | 7/3.5 under an 8/1 cascode | W/L 8 a unit keeps VDSsat near 0.1 V at 18 uA; 98 um2 a unit puts the VG0 load where the common-mode shelf stays under 0 dB |
 
-Every signal-path device keeps at least 50 mV of VDS over the model's VDSsat
-at the six corners of the configuration (0.053 V for the folding sources at
-tt_hot_low, 1.6 uA, in the `.ci/run` on commit 7f0ab55, extracted core).
+Every signal-path device keeps at least 41 mV of VDS over the model's VDSsat
+at the eight corners of the configuration (0.041 V for the bank at
+sf_hot_high, 2.4 uA, and 0.051 V for the folding sources at fs_hot_low,
+1.6 uA, in the `.ci/run` on commit e798945, extracted core).
 The gm bench prints the least margin of each matched group as headroom_pair ..
 headroom_feeds.
 
@@ -146,13 +147,14 @@ Curvature is the largest systematic term. In weak inversion the error is
 about (Vd gm/ID)^2/12, so it grows with Iref and with cold. The gm bench
 reads +1.04 % at ss_cold, 2.4 uA in the same run.
 
-The mismatch budget at tt and 1.6 uA, from VT and resistor sensitivities
-of the schematic (1 mV or 1 % on one device at a time) and the kit's
-matching constants, is about 0.9 % for the pair, 0.9 % for the folding
-units' VT and 0.36 % for their resistors, 0.4 % for the sinks and the
-mirror, and 0.55 % for the bank's tail against an output unit. The gm bench
-reads a sigma of 1.56 % for x1 over 30 samples (`.ci/run` on commit
-7f0ab55, extracted core).
+The mismatch budget at tt and 1.6 uA, as the model bench predicts it from
+each group's gm/ID and the kit's matching constants, is 1.35 % for the
+folding units and their resistors, 0.92 % for the pair's offset, 0.40 % for
+the bank's tail against an output unit, 0.30 % for R_ref, and under 0.3 %
+for each of the sinks, the mirror and the clamp's senses. The folding units
+lead because their degeneration was cut to 37 kOhm for headroom at fs. The
+gm bench reads a sigma of 1.68 % for x1 over 30 samples (`.ci/run` on
+commit e798945, extracted core).
 
 ## Loop
 
@@ -164,12 +166,12 @@ it only below SLV's pole. The loop gain therefore shows a shelf near
 that shelf near 0 dB, where the phase is benign, and the dead-sense copies
 were drawn short (6.5/0.65) to keep their load off FA and FB.
 
-In the `.ci/run` on commit 7f0ab55 (extracted core), the loop bench puts
+In the `.ci/run` on commit e798945 (extracted core), the loop bench puts
 the last 0 dB crossing at 0.10 to 0.37 MHz where the shelf stays under
-0 dB, with a phase margin of 99.7 to 104.7 degrees. At ff_hot, and at the
-hot, low-supply corners with 2 and 2.4 uA, the shelf rises just above
-0 dB and the last crossing moves to 0.9 to 1.2 MHz, with 130 to 142
-degrees. The gain margin is at least 11.3 dB (ff_hot, 2.4 uA).
+0 dB, with a phase margin of 96.8 to 105.5 degrees. At fs_hot_low with 2
+and 2.4 uA the shelf rises just above 0 dB and the last crossing moves to
+1.06 to 1.16 MHz, with 135 to 138 degrees. The gain margin is at least
+12.0 dB (ff_hot, 2.4 uA).
 
 ## Error model
 
@@ -200,7 +202,7 @@ lands within 0.02 pp of the transistors. The agreement therefore checks
 that the budget is complete, and the terms show where the error comes
 from. A slip in one block moves its own term: the planted FB sink fault
 (tests/faults) moves the Iref term to between +2.87 and +2.90 % at every
-corner and Iref (`.ci/run` on commit dabbf06), while the sum still follows
+corner and Iref (`.ci/run` on commit e798945), while the sum still follows
 the transistors.
 
 The sigma side is a prediction. Each matched group's current sigma is its
@@ -208,9 +210,9 @@ gm/ID at the working point times the kit's VT matching constant over the
 root of its gate area (a series stack counts as one long device, with the
 stack's gm), and the poly resistors add their body and head terms from the
 kit. Each is weighted by its group's share of the loop current and summed
-as squares. At tt it reads 1.61, 1.35 and 1.18 % at 1.6, 2 and 2.4 uA
-against 1.55, 1.27 and 1.08 % from 30 mismatch samples (`.ci/run` on
-commit dabbf06, extracted core).
+as squares. At tt it reads 1.76, 1.47 and 1.28 % at 1.6, 2 and 2.4 uA
+against 1.68, 1.42 and 1.24 % from 30 mismatch samples (`.ci/run` on
+commit e798945, extracted core).
 
 ## Layout
 
@@ -291,10 +293,10 @@ working voltage to lie at least 20 mV above the compliance.
 
 Each point is a separate operating point, because a DC sweep of the forced
 output needed gmin stepping at every point and took 9 minutes a run. At tt
-and 2 uA the outputs work at 0.534 V and hold their current down to 0.211 V,
-a margin of 0.323 V. The least margin over the six corners and three
-currents is 0.244 V, at tt_hot_low and 2.4 uA (compliance bench, extracted
-core, `.ci/run` on commit dabbf06). IOUT1 and IOUT8 agree to 0.1 mV, since their units are the same
+and 2 uA the outputs work at 0.531 V and hold their current down to 0.211 V,
+a margin of 0.320 V. The least margin over the eight corners and three
+currents is 0.202 V, at sf_hot_high and 2.4 uA (compliance bench, extracted
+core, `.ci/run` on commit e798945). IOUT1 and IOUT8 agree to 0.1 mV, since their units are the same
 devices at the same current a unit.
 
 ### Copy pair unit
@@ -309,12 +311,12 @@ finger). An AC run of a single finger at the same bias (tt, 2 uA) gave
 | Corner, Iref | unit_cgg_ff | unit_gm_us | unit_ft_mhz |
 |---|---|---|---|
 | tt, 2 uA | 1369 | 49.2 | 5.72 |
-| ss_cold, 1.6 uA | 1362 | 44.2 | 5.16 |
-| ss_cold_low, 2.4 uA | 1394 | 58.8 | 6.72 |
+| sf_hot_high, 1.6 uA | 1348 | 41.9 | 4.94 |
+| ss_cold_low, 2.4 uA | 1394 | 58.8 | 6.71 |
 
 The first line is typical and the others are the two ends of the range over
-the six corners and three currents (gm bench, extracted core, `.ci/run` on
-commit dabbf06). As a check,
+the eight corners and three currents (gm bench, extracted core, `.ci/run` on
+commit e798945). As a check,
 the kit's nfet_01v8 has toxe = 4.148 nm, so Cox = 3.9 x 8.854e-3 fF/um
 over 4.148e-3 um = 8.33 fF/um2, and Cox W L = 2131 fF for the 256 um2 of a
 side. The unit reads 0.64 of that, a little under the 2/3 of strong

@@ -430,7 +430,7 @@ At fs, 85 C, 1.62 V, res and cap low, 2.4 uA the supply row read -1.48 %
 benches, extracted core). The pair had 0.107 V of margin, so its gm moved
 with VDD. VBPC's lvt diode runs at Iref/2 in strong inversion, so FA fell
 0.1 V from 1.6 to 2.4 uA, while the folding sources, fed by I_T and a little
-Iref, needed only about 0.03 V more. The sources at 1.6 uA and the B cascode
+Iref, needed only about 0.05 V more. The sources at 1.6 uA and the B cascode
 at 2.4 uA (drain on the summer mirror's diode at 2 Iref) left no level of
 VBPC that served both.
 
@@ -453,7 +453,8 @@ unit's eight segments are 20 um instead of 27 um (37 instead of
 50 kOhm, 0.15 instead of 0.21 V), and VBPC's diode is 0.5/4 instead of
 0.5/5. At fs, 85 C, 1.62 V the supply row reads -0.58 % at 2.4 uA, the B
 cascode 0.058 V, the pair 0.182 V and the sources 0.051 V at 1.6 uA (gm
-and supply benches, extracted core). The x1 gm sigma at tt, 1.6 uA went
+and supply benches, extracted core); the schematic, which carries the drawn
+SA/SB, reads -0.78 %, 0.044 V, 0.153 V and 0.078 V. The x1 gm sigma at tt, 1.6 uA went
 from 1.17 to 1.24 % on the schematic (30 samples, same seeds) for the
 smaller degeneration.
 
