@@ -10,10 +10,14 @@ from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model import Failed, read_subckt  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "cgm_core.gds"
 DEVICES = ROOT / "build" / "gds" / "cgm_core.devices.csv"
 NETLIST = ROOT / "cells" / "cgm_core.spice"
+RREF = ROOT / "cells" / "rref.spice"
 TOP = "cgm_core"
 
 DIFF, POLY, NWELL = (65, 20), (66, 20), (64, 20)
@@ -42,46 +46,27 @@ class MatchingError(Exception):
 # Schematic
 
 def read_netlist(path, subckt=TOP):
-    """MOS instances of one subcircuit as {name: (model, {parameter: value in um})}."""
+    """MOS instances of one subcircuit as {name: (model, {parameter: value in um})}, read as the
+    model bench reads the core."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise MatchingError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-
-    devices, inside = {}, False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == subckt
-        elif keyword == ".ends":
-            if inside:
-                return devices
-        elif inside and keyword.startswith("x"):
-            model = next((word for word in reversed(words) if "=" not in word), "")
-            if "fet" not in model:
-                continue
-            parameters = {}
-            for word in words:
-                if "=" in word:
-                    key, _, value = word.partition("=")
-                    try:
-                        parameters[key.lower()] = float(value)
-                    except ValueError:
-                        raise MatchingError(f"{path}: {words[0]} has {word}, which is not a number") from None
-            if "w" not in parameters or "l" not in parameters:
-                raise MatchingError(f"{path}: {words[0]} has no w or l")
-            if keyword in devices:
-                raise MatchingError(f"{path}: {words[0]} appears twice")
-            devices[keyword] = (model.lower(), parameters)
-    raise MatchingError(f"{path} has no complete subcircuit {subckt}")
+    # the schematic core places R_ref, whose cell is a file of its own
+    try:
+        found = read_subckt(text + RREF.read_text(), subckt)
+    except Failed as error:
+        raise MatchingError(f"{path}: {error}") from None
+    devices = {}
+    for name, _, model, parameters in found:
+        if "fet" not in model:
+            continue
+        if "w" not in parameters or "l" not in parameters:
+            raise MatchingError(f"{path}: {name} has no w or l")
+        if name in devices:
+            raise MatchingError(f"{path}: {name} appears twice")
+        devices[name] = (model, parameters)
+    return devices
 
 
 def read_devices(path):

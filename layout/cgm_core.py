@@ -439,22 +439,30 @@ def pair_row(cell, x, y, devices):
             "box": (x, y - REACH, ends[1]["diffusion"][2], y + w + REACH)}
 
 
+def unit_row(cell, x, y, cascodes, names, heads, devices):
+    """Two 3/1 cascodes, then one 7/14 finger an island for each of names between two dummies,
+    heads on the side given. Returns the cascodes, the fingers by name and the dummies."""
+    w, l = 7000, 14000                                         # 7/14: W/L 0.25 puts gm/ID near 10
+    first = island(cell, x, y, 3000, 1000, heads)              # 3/1 at about 0.6 uA/um
+    second = island(cell, first["diffusion"][2] + DIFF_SPACE, y, 3000, 1000, heads)
+    start = second["diffusion"][2] + DIFF_SPACE
+    pitch = 2 * STRIP + l + DIFF_SPACE
+    ends = [dummy(cell, start, y, w, l, heads), dummy(cell, start + (len(names) + 1) * pitch, y, w, l, heads)]
+    unit = {name: island(cell, start + (k + 1) * pitch, y, w, l, heads) for k, name in enumerate(names)}
+    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
+    record(devices, first, (cascodes[0],))
+    record(devices, second, (cascodes[1],))
+    for name, found in unit.items():
+        record(devices, found, (name,))
+    return first, second, unit, ends
+
+
 def mirror_row(cell, x, y, devices):
     """The summer mirror: its cascodes xm1 and xm4, then xm2 xm5 xm6 xm3 between two dummies, one 7/14
     finger an island. Heads over the row; sources and drains leave downward to met2 tracks."""
-    w, l = 7000, 14000                                         # the sink unit again
-    xm1 = island(cell, x, y, 3000, 1000, "t")                  # 3/1 at about 0.6 uA/um
-    xm4 = island(cell, xm1["diffusion"][2] + DIFF_SPACE, y, 3000, 1000, "t")
-    start = xm4["diffusion"][2] + DIFF_SPACE
-    pitch = 2 * STRIP + l + DIFF_SPACE
-    ends = [dummy(cell, start, y, w, l, "t"), dummy(cell, start + 5 * pitch, y, w, l, "t")]
+    w = 7000                                                   # the sink unit again
     names = ("xm2", "xm5", "xm6", "xm3")
-    unit = {name: island(cell, start + (k + 1) * pitch, y, w, l, "t") for k, name in enumerate(names)}
-    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
-    record(devices, xm1, ("xm1",))
-    record(devices, xm4, ("xm4",))
-    for name, found in unit.items():
-        record(devices, found, (name,))
+    xm1, xm4, unit, ends = unit_row(cell, x, y, ("xm1", "xm4"), names, "t", devices)
 
     # stacks xm1 xm2 xm3 and xm4 xm5 xm6
     left = {name: found["sd"][0] for name, found in unit.items()}
@@ -479,19 +487,9 @@ def iref_row(cell, x, y, devices):
     """The sink cascodes xr1 and xf1, then xr2 xf2 xi1 xi2 xf3 xr3 between two dummies, one 7/14 finger
     an island, so that the R_ref sink, the FB sink and the input diode share the row's centre. Heads
     under the row on IREF; sources and drains leave upward to met2 tracks."""
-    w, l = 7000, 14000                                         # 7/14: W/L 0.25 puts gm/ID near 10
-    xr1 = island(cell, x, y, 3000, 1000, "b")                  # 3/1 at about 0.6 uA/um
-    xf1 = island(cell, xr1["diffusion"][2] + DIFF_SPACE, y, 3000, 1000, "b")
-    start = xf1["diffusion"][2] + DIFF_SPACE
-    pitch = 2 * STRIP + l + DIFF_SPACE
-    ends = [dummy(cell, start, y, w, l, "b"), dummy(cell, start + 7 * pitch, y, w, l, "b")]
+    w = 7000
     names = ("xr2", "xf2", "xi1", "xi2", "xf3", "xr3")
-    unit = {name: island(cell, start + (k + 1) * pitch, y, w, l, "b") for k, name in enumerate(names)}
-    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
-    record(devices, xr1, ("xr1",))
-    record(devices, xf1, ("xf1",))
-    for name, found in unit.items():
-        record(devices, found, (name,))
+    xr1, xf1, unit, ends = unit_row(cell, x, y, ("xr1", "xf1"), names, "b", devices)
 
     # stacks xr1 xr2 xr3 and xf1 xf2 xf3, the diode's middle
     left = {name: found["sd"][0] for name, found in unit.items()}
