@@ -258,7 +258,8 @@ extracted core, whose devices carry no SA/SB, puts FA 28 mV higher than the
 schematic at fs_hot_low, 2.4 uA (1.007 against 0.979 V), and the x1 error
 reads 0.20 pp lower. The sign-off judges the extracted core; the schematic
 with the drawn SA/SB holds the same rows there too (supply -0.78 %, least
-cascode margin 0.044 V, gm and supply benches at fs_hot_low).
+cascode margin 0.044 V, gm and supply benches at fs_hot_low on commit
+e798945).
 
 ![gm error against Iref](plots/gm_vs_iref.png)
 

@@ -454,7 +454,7 @@ unit's eight segments are 20 um instead of 27 um (37 instead of
 0.5/5. At fs, 85 C, 1.62 V the supply row reads -0.58 % at 2.4 uA, the B
 cascode 0.058 V, the pair 0.182 V and the sources 0.051 V at 1.6 uA (gm
 and supply benches, extracted core); the schematic, which carries the drawn
-SA/SB, reads -0.78 %, 0.044 V, 0.153 V and 0.078 V. The x1 gm sigma at tt, 1.6 uA went
+SA/SB, reads -0.78 %, 0.044 V, 0.153 V and 0.078 V (commit e798945). The x1 gm sigma at tt, 1.6 uA went
 from 1.17 to 1.24 % on the schematic (30 samples, same seeds) for the
 smaller degeneration.
 
