@@ -151,4 +151,7 @@ from its template and the run just made, named by RUN.
 `.ci/run` installs the Python packages, checks that the machine's tools
 are on PATH and runs `make test`. On a clean clone of commit e798945, with
 `../shared` beside it and an empty HOME, it took 24 min 54 s on 8 cores and
-gave every figure above.
+gave every figure above. A second run on commit a6a59cf, after the matching
+bench began to read the schematic with the model bench's reader and the
+mirror and sink rows were drawn by one helper (the same geometry), took
+24 min 54 s and gave the same values file, byte for byte.
