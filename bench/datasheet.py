@@ -145,17 +145,22 @@ def budget(run, iref):
     lines.append(["**model, sum of the terms**"] + [f"**{signed(figures[corner]['model_x1_pct'])}**" for corner in CORNERS])
     lines.append(["transistors (same run)"] + [signed(figures[corner]["transistors_x1_pct"]) for corner in CORNERS])
     lines.append(["model minus transistors (pp)"] + [signed(figures[corner]["diff_x1_pp"], 3) for corner in CORNERS])
+    lines.append(["tail current, model against transistors (%)"]
+                 + [signed(figures[corner]["tail_diff_pct"], 3) for corner in CORNERS])
     return table(["Term (%)", *CORNERS], lines)
 
 
 def mismatch(run, rows):
-    figures = {iref: model(run, "tt", iref) for iref in IREFS}
-    lines = [[label] + [number(figures[iref][f"sigma_{name}_pct"], 2) for iref in IREFS]
-             for name, label in TERMS if any(figures[iref][f"sigma_{name}_pct"] for iref in IREFS)]
-    lines.append(["**model, root sum of squares**"] + [f"**{number(figures[iref]['sigma_x1_pct'], 3)}**" for iref in IREFS])
-    lines.append(["transistors, 30 samples (gm_sigma_x1)"]
-                 + [number(at(rows, "gm_sigma_x1", f"tt iref={iref}, sigma of 30 samples"), 3) for iref in IREFS])
-    return table(["Sigma (%) at tt", *(f"{iref[:-1]} uA" for iref in IREFS)], lines)
+    """The model's sigma budget at tt beside the transistors' 30 samples, and at ss_cold_low, the
+    skewed crossing with its own 30-sample row."""
+    places = [("tt", iref, "gm_sigma_x1", f"tt iref={iref}, sigma of 30 samples") for iref in IREFS]
+    places.append(("ss_cold_low", "1.6u", "gm_sigma_x1_ss_cold_low", "ss_cold_low iref=1.6u, sigma of 30 samples"))
+    figures = [model(run, corner, iref) for corner, iref, _, _ in places]
+    lines = [[label] + [number(found[f"sigma_{name}_pct"], 2) for found in figures]
+             for name, label in TERMS if any(found[f"sigma_{name}_pct"] for found in figures)]
+    lines.append(["**model, root sum of squares**"] + [f"**{number(found['sigma_x1_pct'], 3)}**" for found in figures])
+    lines.append(["transistors, 30 samples"] + [number(at(rows, row, where), 3) for _, _, row, where in places])
+    return table(["Sigma (%)", *(f"{corner}, {iref[:-1]} uA" for corner, iref, _, _ in places)], lines)
 
 
 def noise(run):

@@ -11,7 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import cgm_model  # noqa: E402
+import measure  # noqa: E402
 import noise  # noqa: E402
+import numpy as np  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 KIT = "sky130_fd_pr__"
@@ -144,11 +146,6 @@ def source_of(path, core):
     return found
 
 
-def instance(prefix, device):
-    name, _, model, _ = device
-    return f"@m.{prefix}{name}.m{KIT}{model}"
-
-
 def other_end(device, net):
     drain, _, source, _ = device[1]
     return source if drain == net else drain
@@ -188,9 +185,9 @@ def read_values(text):
     return values
 
 
-def deck(title, body, header, netlist, params, probes):
+def deck(title, body, header, netlist, params, probes, cells=""):
     cards = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/cells/cgm_bias.spice"',
-             f'.include "{ROOT}/bench/fixtures.spice"']
+             f'.include "{ROOT}/bench/fixtures.spice"', cells]
     cards += [f".param {key}={value:.10g}" for key, value in params.items()]
     # VG0 sits on a loop with a gain of 2000: at reltol 1e-4 its operating point could stand
     # some 0.1 mV off balance, which is worth nA at the summer and 0.3 % in the model's books.
@@ -209,77 +206,234 @@ def total_current(prefix, devices, quantity="id"):
     return " + ".join(f"abs({instance(prefix, device)}[{quantity}])" for device in devices)
 
 
-# the two runs
+# blocks cut from the core
 
-def closed_loop(header, netlist, folder):
-    prefix = "xdut.xsplit.xcore."
-    tail = " + ".join(f"@m.xdut.xsplit.xbank.xt.xq{k}.xm1.m{KIT}nfet_01v8[id]" for k in range(1, 5))
-    out = " + ".join(f"@m.xdut.xsplit.xbank.xo1.xq{k}.xm1.m{KIT}nfet_01v8[id]" for k in range(1, 5))
-    probes = []
-    for name, node in (("v_vcm", "VCM"), ("v_gb", "gb"), ("v_fa", "fa"), ("v_fb", "fb"), ("v_mb", "mb")):
-        probes += let(name, f"v({node if node == 'VCM' else prefix + node})")
-    probes += let("v_vg0", "v(xdut.VG0)")
-    probes += let("v_copy_da", "v(xfix.xc1.DA)") + let("v_copy_db", "v(xfix.xc1.DB)")
-    probes += let("i_tail", tail) + let("i_out", out)
-    values = simulate(deck("model: closed loop", "op.cir", header, netlist, {}, probes), folder, "closed")
-    return values
+PAIR = ("pair_a", "pair_b")
+RREF_SINK = ("sink_r_bottom", "sink_r_top", "sink_r_cascode")
+OUTSIDE_SUMMER = PAIR + RREF_SINK + ("rref_segment", "input_diode")
 
 
-def opened_loop(core, header, netlist, folder, op):
-    prefix = "xdut.xcore."
+def element(device):
+    return device[0].replace(".", "_")
+
+
+def instance(prefix, device):
+    return f"@m.{prefix}{element(device)}.m{KIT}{device[2]}"
+
+
+def card(device):
+    name, nets, model, params = device
+    return f"{element(device)} {' '.join(nets)} {KIT}{model} " + " ".join(f"{key}={value:.10g}" for key, value in params.items())
+
+
+def subckt(name, ports, devices, foreign=()):
+    """One block as a subcircuit of the core's own device lines. Its ports must all be reached,
+    and no device may touch a net that belongs to a block left out (foreign)."""
+    used = {net for _, nets, _, _ in devices for net in nets}
+    if missing := [port for port in ports if port not in used]:
+        raise Failed(f"the block {name} does not reach {', '.join(missing)}")
+    if touched := sorted(used & set(foreign)):
+        raise Failed(f"the block {name} touches {', '.join(touched)}, which belong to another block")
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *map(card, devices), f".ends {name}"])
+
+
+def chain(start, resistors):
+    """The resistors reached from one net without passing through VDD."""
+    found, nets = [], {start}
+    while more := [device for device in resistors if device not in found and nets & set(device[1][:2])]:
+        found += more
+        nets |= {net for device in more for net in device[1][:2]} - {"vdd"}
+    return found
+
+
+def blocks(core):
+    """The core cut into the blocks that the model runs alone."""
     g = groups(core)
+    summer = [device for device in core if group_of(device) not in OUTSIDE_SUMMER and len(set(device[1])) > 1]
+    diode = g["source_diode"]
+    sources = {other_end(device, "slv") for device in diode}
+    if len(sources) != 1:
+        raise Failed("the folding sources' diode has more than one source net")
+    slave = diode + chain(sources.pop(), g["source_segment"]) + g["share"]
+    pair = [device for name in PAIR for device in g[name]]
+    return "\n\n".join([
+        subckt("iref_diode", ("iref", "vss"), g["input_diode"]),
+        subckt("rref_block", ("vcm", "gb", "vss"), g["rref_segment"]),
+        subckt("rref_sink", ("gb", "iref", "vbnc", "vss"), [device for name in RREF_SINK for device in g[name]]),
+        subckt("slave_diode", ("slv", "iref", "vdd", "vss"), slave),
+        subckt("summer", ("iref", "fa", "fb", "vg0", "mb", "slv", "cms", "vbnc", "vbpc", "vbp", "vdd", "vss"), summer,
+               foreign=("vcm", "gb", "tail")),
+        subckt("replica_pair", ("fa", "fb", "vcm", "gb", "tail", "vss"), pair),
+    ]), g
+
+
+def first_unit(g):
+    """The fingers of the first folding unit on FA."""
     unit = {}
     for device in g["source_a"]:
         unit.setdefault(other_end(device, "fa"), []).append(device)
-    first_unit, fingers = sorted(unit.items())[0]
-    currents = ("sink_r_cascode", "sink_f_cascode", "mirror_in_cascode", "mirror_out_cascode", "pull_down",
-                "sense_da", "sense_ra", "sense_db", "sense_rb", "source_a", "source_b", "pair_a", "pair_b")
+    return sorted(unit.items())[0][1]
 
-    # balanced: the summer output held at the mirror's input voltage
-    probes = ["op"]
-    for name in currents:
-        probes += let(f"i_{name}_m", total_current(prefix, g[name]))
 
-    # working point: the summer output held where the closed loop put it
-    probes += ["alter vsum dc = {:.10g}".format(op["v_vg0"]), "op"]
-    for name in currents:
-        probes += let(f"i_{name}", total_current(prefix, g[name]))
-    probes += let("i_sum_0", "i(vsum)")
+# the closed loop, for the transistors' figure
+
+def closed_loop(header, netlist, folder):
+    tail = " + ".join(f"@m.xdut.xsplit.xbank.xt.xq{k}.xm1.m{KIT}nfet_01v8[id]" for k in range(1, 5))
+    out = " + ".join(f"@m.xdut.xsplit.xbank.xo1.xq{k}.xm1.m{KIT}nfet_01v8[id]" for k in range(1, 5))
+    probes = let("v_vcm", "v(VCM)") + let("i_tail", tail) + let("i_out", out)
+    return simulate(deck("model: closed loop", "op.cir", header, netlist, {}, probes), folder, "closed")
+
+
+# block runs
+
+BANK_COLUMNS = ("i_tail", "i_out1", "v_vcm", "vd", "i_r", "i_slave", "v_cms", "r_meter", "bank_gm_id")
+VG0_SWEEP = (0.3, 1.3, 10e-3)
+
+
+def read_sweep(path, columns):
+    """A DC sweep from wrdata: its scale and one array a column, named as the deck named them."""
+    try:
+        names, data = measure.read_wrdata(path, "v-sweep", len(columns) + 1)
+    except measure.MeasureError as error:
+        raise Failed(str(error)) from None
+    if tuple(names[1:]) != tuple(columns):
+        raise Failed(f"{path}: columns {' '.join(names[1:])} where {' '.join(columns)} were expected")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+class Bank:
+    """The bank and the blocks it feeds, swept in V_VG0, read as functions of the tail current
+    over the part of the sweep where that current rises. The x1 output and the slave are read as
+    their ratios to the tail current, which vary slowly and keep their accuracy between points."""
+
+    def __init__(self, sweep):
+        rising = np.diff(sweep["i_tail"]) > 0
+        if not rising[0]:
+            raise Failed("the tail current does not rise with V_VG0 at the start of the sweep")
+        end = len(rising) + 1 if rising.all() else int(np.argmin(rising)) + 1
+        self.sweep = {name: values[:end] for name, values in sweep.items()}
+        if end < 10:
+            raise Failed("the tail current rises over fewer than ten points of the sweep")
+        for name in ("i_out1", "i_slave"):
+            self.sweep[f"{name}_ratio"] = self.sweep[name] / self.sweep["i_tail"]
+        self.sweep["di_dv"] = np.gradient(self.sweep["i_tail"], self.sweep["v-sweep"])
+        self.low, self.high = self.sweep["i_tail"][0], self.sweep["i_tail"][-1]
+
+    def __call__(self, name, i_tail):
+        if not self.low <= i_tail <= self.high:
+            raise Failed(f"a tail current of {i_tail:.4g} A is outside the bank's sweep")
+        at = lambda values: float(np.interp(i_tail, self.sweep["i_tail"], values))
+        if name in ("i_out1", "i_slave"):
+            return i_tail * at(self.sweep[f"{name}_ratio"])
+        return at(self.sweep["v-sweep" if name == "v_vg0" else name])
+
+
+def bank_run(header, netlist, folder, cells):
+    probe = f"@m.xbank.xt.xq1.xm1.m{KIT}nfet_01v8"
+    probes = [f"save all {probe}[gm] {probe}[id]", "dc vg0 {} {} {}".format(*VG0_SWEEP),
+              "let i_tail = -i(vtl)", "let i_out1 = i(vo1)", "let v_vcm = v(VCM)", "let vd = v(VCM) - v(GB)",
+              "let i_r = i(vrs)", "let i_slave = i(vslv)", "let v_cms = v(CMS)",
+              "let r_meter = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)",
+              f"let bank_gm_id = {probe}[gm] / {probe}[id]",
+              "set wr_singlescale", "set wr_vecnames", "wrdata bank.txt " + " ".join(BANK_COLUMNS)]
+    simulate(deck("model: bank and the blocks it feeds", "bank.cir", header, netlist, {}, probes, cells), folder, "bank")
+    return Bank(read_sweep(Path(folder, "bank.txt"), BANK_COLUMNS))
+
+
+SUMMERS = {"v": "xsv.", "m": "xsm.", "u": "xsu."}
+SUMMER_GROUPS = ("sink_f_cascode", "mirror_in_cascode", "mirror_out_cascode", "pull_down", "sense_da", "sense_ra",
+                 "sense_db", "sense_rb", "source_a", "source_b")
+V_UP = 10e-3
+
+
+def point_inputs(bank, i_tail):
+    """What the neighbours' runs give the pair, the summer and the copy pair at one tail current.
+    The summer's inputs take iA - iB as I_R, the model's first-order balance."""
+    get = lambda name: bank(name, i_tail)
+    return {"i_tail": i_tail, "v_vcm": get("v_vcm"), "vd": get("vd"), "i_r": get("i_r"), "i_slave": get("i_slave"),
+            "v_cms": get("v_cms"), "v_vg0": get("v_vg0"), "i_out1": get("i_out1"), "d_in": get("i_r")}
+
+
+def point_probes(k, x, g, fingers):
+    """Control lines for one step: the sources set, the operating point and the slopes read."""
+    lines = [f"alter vcms dc = {x['v_cms']:.10g}"]
+    for state in SUMMERS:
+        lines += [f"alter ia{state} dc = {(x['i_tail'] + x['d_in']) / 2:.10g}",
+                  f"alter ib{state} dc = {(x['i_tail'] - x['d_in']) / 2:.10g}",
+                  f"alter is{state} dc = {x['i_slave']:.10g}"]
+    lines += [f"alter vgv dc = {x['v_vg0']:.10g}", f"alter vgu dc = {x['v_vg0'] + V_UP:.10g}",
+              f"alter vrg dc = {x['v_vcm']:.10g}", f"alter vrd dc = {x['v_vcm'] - x['vd']:.10g}",
+              f"alter irt dc = {x['i_tail']:.10g}", f"alter iut dc = {x['i_tail']:.10g}",
+              f"alter imt dc = {x['i_tail']:.10g}", f"alter vsc dc = {x['v_vcm'] - x['vd'] / 2:.10g}",
+              f"alter ist dc = {x['i_tail']:.10g}", f"alter vcc dc = {x['v_vcm']:.10g}",
+              f"alter ict dc = {x['i_tail']:.10g}", f"alter ikt dc = {x['i_tail']:.10g}",
+              f"alter ico dc = {x['i_out1']:.10g}", f"alter icu dc = {1.05 * x['i_out1']:.10g}", "op"]
+    lines += let(f"i_sum_v_{k}", "i(vgv)") + let(f"i_sum_m_{k}", "i(vgm)") + let(f"i_sum_u_{k}", "i(vgu)")
+    lines += let(f"d_{k}", "i(vra) - i(vrb)") + let(f"d_u_{k}", "i(vua) - i(vub)")
+    lines += let(f"d_m_{k}", "i(vma) - i(vmb)") + let(f"v_mb_{k}", "v(MBM)")
+    for state in "vm":
+        for name in SUMMER_GROUPS:
+            lines += let(f"i_{name}_{state}_{k}", total_current(SUMMERS[state], g[name]))
+    prefix = SUMMERS["v"]
     for name in ("sink_f_bottom", "sink_f_top", "mirror_in_bottom", "mirror_in_top"):
-        device = g[name][0]
         for quantity in ("gm", "gds", "gmbs", "id"):
-            probes += let(f"{name}_{quantity}", f"abs({instance(prefix, device)}[{quantity}])")
-    probes += let("sense_gm", f"abs({instance(prefix, g['sense_da'][0])}[gm])")
-    probes += let("unit_gm", total_current(prefix, fingers, "gm")) + let("unit_i", total_current(prefix, fingers))
-    probes += let("unit_vs", f"v({prefix}{first_unit})")
-    bank = f"@m.xdut.xbank.xt.xq1.xm1.m{KIT}nfet_01v8"
-    probes += let("bank_gm_id", f"abs({bank}[gm] / {bank}[id])")
-    probes += let("v_vcm_0", "v(VCM)") + let("v_gb_0", f"v({prefix}gb)") + let("v_vdd", "v(VDD)")
-    probes += let("i_pair_large", "i(vrb) - i(vra)")
+            lines += let(f"{name}_{quantity}_{k}", f"abs({instance(prefix, g[name][0])}[{quantity}])")
+    lines += let(f"sense_gm_{k}", f"abs({instance(prefix, g['sense_da'][0])}[gm])")
+    lines += let(f"unit_gm_{k}", total_current(prefix, fingers, "gm")) + let(f"unit_i_{k}", total_current(prefix, fingers))
+    lines += let(f"unit_vs_{k}", f"v({prefix}{other_end(fingers[0], 'fa')})") + let(f"v_vdd_{k}", "v(VDD)")
 
-    # output conductance and loop transconductance at the working point
-    probes += ["alter vsum dc = {:.10g}".format(op["v_vg0"] + 10e-3), "op"] + let("i_sum_up", "i(vsum)")
-    probes += ["alter vsum dc = {:.10g}".format(op["v_vg0"]), "alter vg0 dc = {:.10g}".format(op["v_vg0"] + 1e-3), "op"]
-    probes += let("i_sum_gate", "i(vsum)")
-    probes += ["alter vg0 dc = {:.10g}".format(op["v_vg0"])]
+    # slopes, the short-circuit copy's drains held where the loaded copy put them
+    lines += ["let kda = v(xct.da)", "let kdb = v(xct.db)", "alter vka dc = $&kda", "alter vkb dc = $&kdb",
+              "dc vsx -0.5m 0.5m 1m"]
+    slope = lambda plus, minus: f"((i({plus}) - i({minus}))[1] - (i({plus}) - i({minus}))[0]) / 1m"
+    lines += let(f"g_small_{k}", slope("vsa", "vsb")) + let(f"gm_short_{k}", slope("vkb", "vka"))
+    for name, pair in (("gm_tail", "xct"), ("gm_out", "xco"), ("gm_up", "xcu")):
+        lines += let(f"{name}_{k}", slope(f"v.{pair}.va", f"v.{pair}.vb"))
+    return lines
 
-    # pair slopes
-    probes += ["dc vsx -0.5m 0.5m 1m"] + let("g_small", "((i(vsb) - i(vsa))[1] - (i(vsb) - i(vsa))[0]) / 1m")
-    probes += ["dc vcx -0.5m 0.5m 1m"] + let("gm_copy_tail", "((i(v.xcp.va) - i(v.xcp.vb))[1] - (i(v.xcp.va) - i(v.xcp.vb))[0]) / 1m")
-    probes += let("gm_short", "((i(vkb) - i(vka))[1] - (i(vkb) - i(vka))[0]) / 1m")
-    probes += ["alter ict dc = {:.10g}".format(1.05 * op["i_tail"]), "dc vcx -0.5m 0.5m 1m"]
-    probes += let("gm_copy_up", "((i(v.xcp.va) - i(v.xcp.vb))[1] - (i(v.xcp.va) - i(v.xcp.vb))[0]) / 1m")
 
-    params = {"v_mb": op["v_mb"], "v_vg0": op["v_vg0"], "v_fa": op["v_fa"], "v_fb": op["v_fb"], "v_vcm": op["v_vcm"],
-              "vd": op["v_vcm"] - op["v_gb"], "i_tail": op["i_tail"],
-              "v_copy_da": op["v_copy_da"], "v_copy_db": op["v_copy_db"]}
-    pair = [f"{name} {' '.join(nets)} {KIT}{model} " + " ".join(f"{key}={value:g}" for key, value in p.items())
-            for name, nets, model, p in g["pair_a"] + g["pair_b"]]
-    ports = {"fa": "DA", "fb": "DB", "vcm": "GA", "gb": "GB", "tail": "S", "vss": "0"}
-    pair = [re.sub(r"\S+", lambda word: ports.get(word[0], word[0]), line, count=5) for line in pair]
-    text = deck("model: opened loop and pair blocks", "blocks.cir", header, netlist, params, probes)
-    text = text.replace(".control", ".subckt replica_pair DA DB GA GB S\n" + "\n".join(pair) + "\n.ends replica_pair\n\n.control", 1)
-    return simulate(text, folder, "opened"), g, fingers
+def core_run(header, netlist, folder, cells, g, fingers, bank, currents, name):
+    """The pair, the summer and the copy pair at each tail current; one dict a current."""
+    inputs = [point_inputs(bank, i_tail) for i_tail in currents]
+    probes = [line for k, x in enumerate(inputs) for line in point_probes(k, x, g, fingers)]
+    values = simulate(deck("model: pair, summer and copy pair alone", "core.cir", header, netlist, {}, probes, cells),
+                      folder, name)
+    points = []
+    for k, x in enumerate(inputs):
+        suffix = f"_{k}"
+        point = dict(x)
+        for key in [key for key in values if key.endswith(suffix)]:
+            point[key[:-len(suffix)]] = values[key]
+        point["residual"] = cgm_model.balance(point["d"], point["d_in"], point["i_sum_v"])
+        points.append(point)
+    return points
+
+
+BALANCE_TOLERANCE = 1e-6
+BALANCE_STEPS = 8
+STEP = 1e-3
+
+
+def solve(run, bank, i_r):
+    """The tail current at which the pair's iA - iB meets what the summer needs, by Newton steps
+    from a bracket on a coarse grid; a step runs the blocks at I_T and at I_T (1 + STEP)."""
+    grid = [current for current in i_r * np.geomspace(1.5, 40, 9) if bank.low <= current <= bank.high]
+    points = run(grid, "grid")
+    signs = [point["residual"] > 0 for point in points]
+    if True not in signs or False not in signs or signs.index(True) == 0:
+        raise Failed("the balance is not bracketed between {:.3g} and {:.3g} A of tail current".format(grid[0], grid[-1]))
+    low, high = points[signs.index(True) - 1], points[signs.index(True)]
+    i_tail = low["i_tail"] + (high["i_tail"] - low["i_tail"]) * low["residual"] / (low["residual"] - high["residual"])
+    for step in range(BALANCE_STEPS):
+        here, up = run([i_tail, i_tail * (1 + STEP)], f"step{step}")
+        if abs(here["residual"]) < BALANCE_TOLERANCE * here["d_in"]:
+            here["dd_di"] = (up["d"] - here["d"]) / (up["i_tail"] - here["i_tail"])
+            return here
+        slope = (up["residual"] - here["residual"]) / (up["i_tail"] - here["i_tail"])
+        if slope <= 0:
+            raise Failed(f"the balance does not rise with the tail current near {i_tail:.4g} A")
+        i_tail -= here["residual"] / slope
+    raise Failed(f"the balance did not settle in {BALANCE_STEPS} steps")
 
 
 def output_noise(core, header, netlist, folder):
@@ -329,85 +483,91 @@ def bank_area(netlist):
     return quarter * count
 
 
-def parameters(op, blocks, g, fingers, netlist):
-    """The model's parameters, named as in cgm_model.budget."""
-    b = blocks
+def parameters(point, bank, g, fingers, netlist):
+    """The model's parameters at its own balance, named as in cgm_model.budget."""
+    x = point
     stack = {}
     for name in ("sink_f", "mirror_in"):
-        bottom = [b[f"{name}_bottom_{q}"] for q in ("gm", "gds")]
-        top = [b[f"{name}_top_{q}"] for q in ("gm", "gmbs", "gds")]
-        stack[name] = cgm_model.stack_gm(*bottom, *top) / b[f"{name}_bottom_id"]
+        bottom = [x[f"{name}_bottom_{q}"] for q in ("gm", "gds")]
+        top = [x[f"{name}_top_{q}"] for q in ("gm", "gmbs", "gds")]
+        stack[name] = cgm_model.stack_gm(*bottom, *top) / x[f"{name}_bottom_id"]
     area = lambda devices: sum(p["w"] * p["l"] for _, _, _, p in devices)
-    vd = b["v_vcm_0"] - b["v_gb_0"]
-    i_fb, i_r = b["i_sink_f_cascode"], b["i_sink_r_cascode"]
+    i_fb = x["i_sink_f_cascode_v"]
 
-    # what the summer adds to iA - iB beside the FB sink, balanced and at the working point
-    def summer(state):
-        i = lambda name: b[f"i_{name}{state}"]
-        return (i("source_a") - i("source_b") - (i("mirror_out_cascode") - i("mirror_in_cascode"))
-                - (i("sense_da") + i("sense_ra") - i("sense_db") - i("sense_rb")) - i("pull_down"))
+    # The summer's error current beside the FB sink, at the tail's gate voltage and balanced.
+    # The pair's drains move with VG0 too, and the current that this moves in the pair is the
+    # pair's share of the output conductance: it joins the working error, and the pair's
+    # chord is read at the balanced drains.
+    error = {state: x[f"i_sum_{state}"] + x["d_in"] - x[f"i_sink_f_cascode_{state}"] for state in "vm"}
+    error["v"] -= x["d"] - x["d_m"]
+    i = lambda name: x[f"i_{name}_m"]
+
     # resistor chains: the folding units' segments shared among the units, and R_ref's
     segments = g["source_segment"]
     units = {other_end(device, net) for name, net in (("source_a", "fa"), ("source_b", "fb"), ("source_diode", "slv"))
              for device in g[name]}
     per_unit = len(segments) / len(units)
-    unit_r = (b["v_vdd"] - b["unit_vs"]) / b["unit_i"]
+    unit_r = (x["v_vdd"] - x["unit_vs"]) / x["unit_i"]
     width = poly_width(segments[0])
     head = cgm_model.poly_head(width)
     unit_r_sigma = cgm_model.poly_sigma(per_unit, width, segments[0][3]["l"], head, unit_r / per_unit - head)
     rref = g["rref_segment"]
-    r_core = vd / i_r
+    r_core = x["vd"] / x["i_r"]
     width = poly_width(rref[0])
     head = cgm_model.poly_head(width)
     rref_sigma = cgm_model.poly_sigma(len(rref), width, rref[0][3]["l"], head, r_core / len(rref) - head)
-    # The loop term takes the summer's conductance with the pair's currents held, over the whole
-    # span from V_MB to V_VG0, because at hot, low-supply corners it bends within that span.
-    # The DC gain takes the slope at V_VG0.
-    g_out = -(summer("") - summer("_m")) / (op["v_vg0"] - op["v_mb"])
-    g_out_small = -(b["i_sum_up"] - b["i_sum_0"]) / 10e-3
     return {
-        "i_fb": i_fb, "i_r": i_r, "g_out": g_out, "g_out_small": g_out_small, "v_vg0": op["v_vg0"], "v_mb": op["v_mb"],
-        "loop_gm": -(b["i_sum_gate"] - b["i_sum_0"]) / 1e-3, "i_sum": b["i_sum_0"],
-        "pair_area": area(g["pair_a"]), "vd": vd,
+        "i_fb": i_fb, "i_r": x["i_r"], "e_working": error["v"], "e_balanced": error["m"],
+        "g_out_small": -(x["i_sum_u"] - x["i_sum_v"] - (x["d_u"] - x["d"])) / V_UP, "loop_gm": x["dd_di"] * bank("di_dv", x["i_tail"]),
+        "pair_area": area(g["pair_a"]), "vd": x["vd"],
         "sink_gm_id": stack["sink_f"], "sink_area": area(g["sink_f_bottom"] + g["sink_f_top"]),
-        "i_sa": b["i_source_a_m"], "i_sb": b["i_source_b_m"],
-        "unit_gm": b["unit_gm"], "unit_i": b["unit_i"], "unit_r": unit_r, "unit_area": area(fingers),
+        "i_sa": i("source_a"), "i_sb": i("source_b"),
+        "unit_gm": x["unit_gm"], "unit_i": x["unit_i"], "unit_r": unit_r, "unit_area": area(fingers),
         "unit_r_sigma": unit_r_sigma,
-        "i_min": b["i_mirror_in_cascode_m"], "i_mout": b["i_mirror_out_cascode_m"],
+        "i_min": i("mirror_in_cascode"), "i_mout": i("mirror_out_cascode"),
         "mirror_gm_id": stack["mirror_in"], "mirror_area": area(g["mirror_in_bottom"] + g["mirror_in_top"]),
-        "sense_a": b["i_sense_da_m"] + b["i_sense_ra_m"], "sense_b": b["i_sense_db_m"] + b["i_sense_rb_m"],
-        "pull_down": b["i_pull_down_m"], "sense_gm_id": b["sense_gm"] / b["i_sense_da"],
-        "sense_area": area(g["sense_da"]), "sense_i": b["i_sense_da"],
-        "g_small": b["g_small"], "g_large": b["i_pair_large"] / vd,
-        "gm_copy": b["gm_copy_tail"], "gm_short": b["gm_short"], "i_out": op["i_out"], "i_tail": op["i_tail"],
-        "gm_slope": math.log(b["gm_copy_up"] / b["gm_copy_tail"]) / math.log(1.05),
-        "bank_gm_id": b["bank_gm_id"], "bank_area": bank_area(netlist),
-        "r_meter": op["r_meter"], "r_core": r_core, "rref_sigma": rref_sigma,
-        "pair_difference": b["i_pair_a"] - b["i_pair_b"], "summer": summer(""),
+        "sense_a": i("sense_da") + i("sense_ra"), "sense_b": i("sense_db") + i("sense_rb"),
+        "pull_down": i("pull_down"), "sense_gm_id": x["sense_gm"] / x["i_sense_da_v"],
+        "sense_area": area(g["sense_da"]), "sense_i": x["i_sense_da_v"],
+        "g_small": x["g_small"], "g_large": x["d_m"] / x["vd"],
+        "gm_short": x["gm_short"], "gm_tail": x["gm_tail"], "gm_out": x["gm_out"],
+        "gm_slope": math.log(x["gm_up"] / x["gm_out"]) / math.log(1.05),
+        "bank_gm_id": bank("bank_gm_id", x["i_tail"]), "bank_area": bank_area(netlist),
+        "r_meter": bank("r_meter", x["i_tail"]), "r_core": r_core, "rref_sigma": rref_sigma,
+        "i_tail": x["i_tail"], "i_out": x["i_out1"],
     }
 
 
 def main():
     header, netlist, folder = (os.environ[f"SIGNOFF_{key}"] for key in ("HEADER", "NETLIST", "DIR"))
     core = read_subckt(Path(netlist).read_text(), "cgm_core")
-    op = closed_loop(header, netlist, folder)
-    blocks, g, fingers = opened_loop(core, header, netlist, folder, op)
-    p = parameters(op, blocks, g, fingers, netlist)
+    cells, g = blocks(core)
+    fingers = first_unit(g)
+
+    bank = bank_run(header, netlist, folder, cells)
+    run = lambda currents, name: core_run(header, netlist, folder, cells, g, fingers, bank, currents, name)
+    point = solve(run, bank, bank.sweep["i_r"][-1])
+    p = parameters(point, bank, g, fingers, netlist)
     terms = cgm_model.budget(p)
     error, sigma = cgm_model.total(terms)
+    op = closed_loop(header, netlist, folder)
+
     for name, (value, spread) in terms.items():
         print(f"term_{name}_pct = {100 * value:.6g}")
         print(f"sigma_{name}_pct = {100 * spread:.6g}")
-    # iA - iB by the loop's equation at the working point, where the summer gives VG0 no current
-    loop_sum = p["i_fb"] * (1 + sum(terms[name][0] for name in ("folding", "mirror", "clamp", "loop"))) - p["i_sum"]
-    print(f"kcl_residual_pct = {100 * (p['pair_difference'] / loop_sum - 1):.6g}")
+    summed = p["i_sa"] - p["i_sb"] - (p["i_mout"] - p["i_min"]) - (p["sense_a"] - p["sense_b"] + p["pull_down"])
+    print(f"kcl_residual_pct = {100 * (p['e_balanced'] - summed) / p['i_fb']:.6g}")
     print(f"loop_dc_gain_db = {20 * math.log10(p['loop_gm'] / p['g_out_small']):.6g}")
     print(f"model_x1_pct = {100 * error:.6g}")
     print(f"sigma_x1_pct = {100 * sigma:.6g}")
     print(f"transistors_x1_pct = {op['err_x1_pct']:.6g}")
+    print(f"diff_x1_pp = {100 * error - op['err_x1_pct']:.6g}")
+    print(f"tail_model_ua = {1e6 * p['i_tail']:.6g}")
+    print(f"tail_transistors_ua = {1e6 * op['i_tail']:.6g}")
+    print(f"tail_diff_pct = {100 * (p['i_tail'] / op['i_tail'] - 1):.6g}")
     print(f"iout1_ua = {1e6 * op['i_out']:.6g}")
     print(f"vcm_v = {op['v_vcm']:.6g}")
-    print(f"diff_x1_pp = {100 * error - op['err_x1_pct']:.6g}")
+    print(f"vcm_model_v = {point['v_vcm']:.6g}")
 
     spectra = output_noise(core, header, netlist, folder)
     for output in ("x1", "x8"):

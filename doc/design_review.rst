@@ -283,8 +283,7 @@ Review of the signed-off design
 
 The design that first ended ``SIGNOFF PASS`` on both configurations was
 read against its GDS, its benches and the kit's skewed process corners,
-which the configuration did not run. The model's finding (L13) belongs to
-the model's rework and is not listed here.
+which the configuration did not run.
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +336,21 @@ the model's rework and is not listed here.
      - Slaved feed 32/1 and 64/1, and the Iref feed from a local diode at
        half the density; 0.046 V there.
      - ``headroom_feeds`` at fs_hot_low
+   * - L13
+     - model_agreement checked only the summer's current accounting. Its
+       curvature, copy and load terms came from pairs at the closed loop's
+       operating point and telescoped to the measured gm, so g_small taken
+       10 % high moved curvature to +10.4 % and copy to -9.05 % and the
+       agreement only to +0.94 pp (tt, 1.6 uA).
+     - high
+     - The model solves its own balance, D(I_T) = D_in + i_sum(I_T), from
+       the replica pair, the summer, the bank and its loads, and the copy
+       pair run alone, none of them biased from the closed loop, and reads
+       the copy pair's gm at the bank's current for that I_T. The planted
+       chord slip reads -50.2 pp. A slip in g_small alone still moves only
+       the split between curvature and copy (recorded in the notes).
+     - ``model_agreement``, ``model_tail``, ``model_accounting``; faults
+       ``model_chord_half_vd`` and ``fb_sink_short``
    * - L14
      - The core's sink bench held the core's neighbours' nets with ideal
        sources.

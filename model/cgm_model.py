@@ -23,11 +23,21 @@ POLY_HEAD_WIDEN = 0.1558
 TERMS = ("loop", "offset", "iref", "folding", "mirror", "clamp", "curvature", "copy", "load", "bank", "rref")
 
 
+# balance
+# The summer's output carries no current when its input difference iA - iB is
+# d_in + i_sum, where i_sum is its output current at the input difference d_in:
+# one more unit of iA - iB takes one unit from VG0. The loop settles where the
+# replica pair's iA - iB at Vd meets that.
+def balance(d, d_in, i_sum):
+    return d - d_in - i_sum
+
+
 # finite loop gain
-# The summer's output conductance g_out makes VG0 sit away from the mirror's
-# balanced point V_MB only by an input imbalance of g_out (V_VG0 - V_MB).
-def loop_error(g_out, v_vg0, v_mb, i_fb):
-    return -g_out * (v_vg0 - v_mb) / i_fb
+# The summer's error current e beside the FB sink (e = i_sum + d_in - I_FB) is
+# read with VG0 held at the bank's gate voltage and at the mirror's balanced
+# point V_MB; what the output conductance adds between the two is the loop term.
+def loop_error(e_working, e_balanced, i_fb):
+    return (e_working - e_balanced) / i_fb
 
 
 # pair offset
@@ -94,6 +104,7 @@ def curvature_error(g_small, g_large):
 
 
 # copy pair against replica: common mode and drain voltage, short-circuit gm
+# at the replica's tail current
 def copy_error(gm_short, gm_replica):
     return gm_short / gm_replica - 1
 
@@ -103,9 +114,9 @@ def load_error(gm_loaded, gm_short):
     return gm_loaded / gm_short - 1
 
 
-# output bank: the copy's tail against the replica's, through the gm slope
-def bank_error(i_out, i_tail, slope):
-    return slope * (i_out / i_tail - 1)
+# output bank: the loaded copy at the x1 output's current against the replica's tail current
+def bank_error(gm_out, gm_tail):
+    return gm_out / gm_tail - 1
 
 
 # R_ref against the client's own resistor, here the bench meter
@@ -119,7 +130,7 @@ def budget(p):
     # two pairs of sense sinks, dead and healthy, each against its twin
     sense = math.sqrt(2) * current_sigma(p["sense_gm_id"], p["sense_area"])
     return {
-        "loop": (loop_error(p["g_out"], p["v_vg0"], p["v_mb"], i_fb), 0.0),
+        "loop": (loop_error(p["e_working"], p["e_balanced"], i_fb), 0.0),
         "offset": (0.0, offset_sigma(p["pair_area"], p["vd"])),
         "iref": (iref_error(i_fb, p["i_r"]), current_sigma(p["sink_gm_id"], p["sink_area"])),
         "folding": (folding_error(p["i_sa"], p["i_sb"], i_fb),
@@ -130,8 +141,8 @@ def budget(p):
         "clamp": (clamp_error(p["sense_a"], p["sense_b"], p["pull_down"], i_fb), sense * p["sense_i"] / i_fb),
         "curvature": (curvature_error(p["g_small"], p["g_large"]), 0.0),
         "copy": (copy_error(p["gm_short"], p["g_small"]), 0.0),
-        "load": (load_error(p["gm_copy"], p["gm_short"]), 0.0),
-        "bank": (bank_error(p["i_out"], p["i_tail"], p["gm_slope"]),
+        "load": (load_error(p["gm_tail"], p["gm_short"]), 0.0),
+        "bank": (bank_error(p["gm_out"], p["gm_tail"]),
                  p["gm_slope"] * current_sigma(p["bank_gm_id"], p["bank_area"])),
         "rref": (rref_error(p["r_meter"], p["r_core"]), math.sqrt(2) * p["rref_sigma"]),
     }

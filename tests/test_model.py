@@ -9,14 +9,20 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import cgm_model  # noqa: E402
 import model as bench  # noqa: E402
+import numpy as np  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 
 
 class Terms(unittest.TestCase):
     def test_loop(self):
-        self.assertAlmostEqual(cgm_model.loop_error(2e-9, 0.8, 0.7, 2e-6), -1e-4, delta=1e-9)
-        self.assertAlmostEqual(cgm_model.loop_error(2e-9, 0.7, 0.8, 2e-6), 1e-4, delta=1e-9)
+        self.assertAlmostEqual(cgm_model.loop_error(1.2e-9, 1e-9, 2e-6), 1e-4, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.loop_error(1e-9, 1.2e-9, 2e-6), -1e-4, delta=1e-12)
+
+    def test_balance(self):
+        # the pair gives 2.1 uA; the summer wants 2 uA plus the 0.05 uA it puts out at 2 uA
+        self.assertAlmostEqual(cgm_model.balance(2.1e-6, 2e-6, 0.05e-6), 0.05e-6, delta=1e-15)
+        self.assertAlmostEqual(cgm_model.balance(2e-6, 2e-6, 0.05e-6), -0.05e-6, delta=1e-15)
 
     def test_offset(self):
         self.assertAlmostEqual(cgm_model.offset_sigma(256, 0.04), 7.41578e-3, delta=1e-7)
@@ -52,7 +58,8 @@ class Terms(unittest.TestCase):
         self.assertAlmostEqual(cgm_model.curvature_error(1.02, 1.0), 0.02, delta=1e-12)
         self.assertAlmostEqual(cgm_model.copy_error(1.01, 1.0), 0.01, delta=1e-12)
         self.assertAlmostEqual(cgm_model.load_error(0.99, 1.0), -0.01, delta=1e-12)
-        self.assertAlmostEqual(cgm_model.bank_error(1.02, 1.0, 0.5), 0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.bank_error(1.01, 1.0), 0.01, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.bank_error(1.0, 1.01), -0.00990099, delta=1e-8)
         self.assertAlmostEqual(cgm_model.rref_error(1.01, 1.0), 0.01, delta=1e-12)
 
     def test_total(self):
@@ -61,12 +68,12 @@ class Terms(unittest.TestCase):
         self.assertAlmostEqual(sigma, 0.005, delta=1e-12)
 
     def test_budget_sums_the_terms(self):
-        p = {"i_fb": 2e-6, "i_r": 2e-6, "g_out": 0.0, "v_vg0": 0.7, "v_mb": 0.8, "pair_area": 256, "vd": 0.04,
+        p = {"i_fb": 2e-6, "i_r": 2e-6, "e_working": 1e-9, "e_balanced": 1e-9, "pair_area": 256, "vd": 0.04,
              "sink_gm_id": 10, "sink_area": 196, "i_sa": 8e-6, "i_sb": 8e-6, "unit_gm": 40e-6, "unit_i": 4e-6,
              "unit_r": 50e3, "unit_area": 256, "unit_r_sigma": 0.001, "i_min": 2e-6, "i_mout": 2e-6,
              "mirror_gm_id": 10, "mirror_area": 196, "sense_a": 0.4e-6, "sense_b": 0.4e-6, "pull_down": 0.0,
              "sense_gm_id": 20, "sense_area": 10, "sense_i": 0.2e-6, "g_small": 1e-4, "g_large": 1e-4,
-             "gm_short": 1e-4, "gm_copy": 1e-4, "i_out": 1e-5, "i_tail": 1e-5, "gm_slope": 0.6,
+             "gm_short": 1e-4, "gm_tail": 1e-4, "gm_out": 1e-4, "gm_slope": 0.6,
              "bank_gm_id": 16, "bank_area": 98, "r_meter": 2e4, "r_core": 2e4, "rref_sigma": 0.002}
         self.assertEqual(cgm_model.total(cgm_model.budget(p))[0], 0)
         p |= {"i_fb": 2.06e-6, "r_meter": 2.02e4}
@@ -134,6 +141,102 @@ class Netlist(unittest.TestCase):
             bench.read_subckt((CASES / "core_garbled.spice").read_text(), "cgm_core")
         with self.assertRaisesRegex(bench.Failed, "no subcircuit"):
             bench.read_subckt((CASES / "core_small.spice").read_text(), "cgm_bias")
+
+
+class Blocks(unittest.TestCase):
+    RESISTORS = [("r1", ["vdd", "n1", "vdd"], "res_high_po_1p41", {"l": 20.0}),
+                 ("r2", ["n1", "ps", "vdd"], "res_high_po_1p41", {"l": 20.0}),
+                 ("r3", ["vdd", "n2", "vdd"], "res_high_po_1p41", {"l": 20.0}),
+                 ("r4", ["n2", "pa", "vdd"], "res_high_po_1p41", {"l": 20.0})]
+
+    def test_chain_stops_at_vdd(self):
+        self.assertEqual([name for name, *_ in bench.chain("ps", self.RESISTORS)], ["r2", "r1"])
+        self.assertEqual([name for name, *_ in bench.chain("pa", self.RESISTORS)], ["r4", "r3"])
+
+    def test_subckt(self):
+        device = ("xrref.xr1", ["vcm", "xrref.n1", "vss"], "res_high_po_1p41", {"l": 21.0})
+        text = bench.subckt("part", ("vcm", "vss"), [device])
+        self.assertEqual(text.split("\n"), [".subckt part vcm vss",
+                                              "xrref_xr1 vcm xrref.n1 vss sky130_fd_pr__res_high_po_1p41 l=21",
+                                              ".ends part"])
+        with self.assertRaisesRegex(bench.Failed, "does not reach gb"):
+            bench.subckt("part", ("vcm", "gb"), [device])
+        with self.assertRaisesRegex(bench.Failed, "touches vcm"):
+            bench.subckt("part", ("vss",), [device], foreign=("vcm", "tail"))
+
+    def test_incomplete_core_has_no_blocks(self):
+        core = bench.read_subckt((CASES / "core_small.spice").read_text(), "cgm_core")
+        with self.assertRaisesRegex(bench.Failed, "the core lacks"):
+            bench.blocks(core)
+
+
+class Sweep(unittest.TestCase):
+    COLUMNS = ("i_tail", "i_out1", "v_vcm")
+
+    def setUp(self):
+        self.sweep = bench.read_sweep(CASES / "sweep.txt", self.COLUMNS)
+
+    def test_read(self):
+        self.assertEqual(list(self.sweep["v_vcm"]), [1.1, 1.2, 1.3])
+        with self.assertRaisesRegex(bench.Failed, "where i_tail i_out1 vd were expected"):
+            bench.read_sweep(CASES / "sweep.txt", ("i_tail", "i_out1", "vd"))
+        with self.assertRaisesRegex(bench.Failed, "3 fields where 4"):
+            bench.read_sweep(CASES / "sweep_short_row.txt", self.COLUMNS)
+        with self.assertRaisesRegex(bench.Failed, "No such file"):
+            bench.read_sweep(CASES / "absent.txt", self.COLUMNS)
+
+    def bank(self, currents):
+        sweep = {"v-sweep": np.linspace(0.5, 0.5 + 0.01 * (len(currents) - 1), len(currents)),
+                 "i_tail": np.array(currents), "v_vcm": np.linspace(1.0, 2.0, len(currents))}
+        sweep["i_out1"] = 1.01 * sweep["i_tail"]
+        sweep["i_slave"] = 0.25 * sweep["i_tail"]
+        return bench.Bank(sweep)
+
+    def test_bank_reads_between_points(self):
+        bank = self.bank([1e-6 * k for k in range(1, 13)])
+        self.assertAlmostEqual(bank("v_vcm", 1.5e-6), 1.0 + 0.5 / 11, delta=1e-12)
+        self.assertAlmostEqual(bank("i_out1", 2.5e-6), 2.525e-6, delta=1e-18)
+        self.assertAlmostEqual(bank("v_vg0", 3.5e-6), 0.525, delta=1e-12)
+        self.assertAlmostEqual(bank("di_dv", 5e-6), 1e-4, delta=1e-12)
+        with self.assertRaisesRegex(bench.Failed, "outside the bank's sweep"):
+            bank("v_vcm", 13e-6)
+
+    def test_bank_stops_where_the_tail_falls(self):
+        bank = self.bank([1e-6 * k for k in range(1, 13)] + [11e-6, 10e-6])
+        self.assertEqual(bank.high, 12e-6)
+        with self.assertRaisesRegex(bench.Failed, "fewer than ten"):
+            self.bank([1e-6, 2e-6, 3e-6, 2e-6] + [1e-6] * 10)
+        with self.assertRaisesRegex(bench.Failed, "does not rise"):
+            self.bank([2e-6, 1e-6] + [1e-6 * k for k in range(2, 14)])
+
+
+class Balance(unittest.TestCase):
+    """A pair whose iA - iB goes as the square root of its tail current, against a summer that
+    wants 2 uA: the balance is at (2 uA / k)^2."""
+
+    K = 2e-6 / math.sqrt(10e-6)
+
+    class Bank:
+        low, high = 1e-7, 1e-3
+
+    def blocks_run(self, currents, name):
+        self.runs.append(name)
+        return [{"i_tail": i, "d": self.K * math.sqrt(i), "d_in": 2e-6,
+                 "residual": cgm_model.balance(self.K * math.sqrt(i), 2e-6, self.offset)} for i in currents]
+
+    def test_solves(self):
+        self.runs, self.offset = [], 0.0
+        point = bench.solve(self.blocks_run, self.Bank, 1.6e-6)
+        self.assertAlmostEqual(point["i_tail"], 10e-6, delta=1e-11)
+        self.assertAlmostEqual(point["dd_di"], self.K / 2 / math.sqrt(10e-6), delta=1e-3 * self.K / math.sqrt(10e-6))
+        self.assertLess(len(self.runs), 6)
+        self.runs, self.offset = [], 0.2e-6
+        self.assertAlmostEqual(bench.solve(self.blocks_run, self.Bank, 1.6e-6)["i_tail"], 10e-6 * 1.1 ** 2, delta=5e-11)
+
+    def test_unbracketed_fails(self):
+        self.runs, self.offset = [], 10e-6
+        with self.assertRaisesRegex(bench.Failed, "not bracketed"):
+            bench.solve(self.blocks_run, self.Bank, 1.6e-6)
 
 
 class Printed(unittest.TestCase):

@@ -85,15 +85,16 @@ reference current.
 
 ## Error budget
 
-The model (`model/cgm_model.py`) writes the error of the x1 copy pair's
-gm x R as the sum of the terms below. The model bench
-(`bench/model.py`) takes each term's parameters from block simulations at
-the same corner and Iref, on the extracted core: the replica's own pair
-devices in a DC sweep for the curvature, the loop opened between the
-summer output and VG0 for the summer's currents and its output conductance,
-and the copy pair with and without its load. It runs the transistors'
-figure in the same run, and a row holds the two within 1 percentage point
-at every corner.
+The budget below is a prediction from block runs, set beside the
+closed-loop figure. The model (`model/cgm_model.py`) and its bench
+(`bench/model.py`) run the replica pair, the summer, the bank with the
+blocks it feeds, and the copy pair each alone, at the same corner and Iref
+on the extracted core, and solve the tail current at which the pair's
+iA - iB meets what the summer needs. The copy pair's gm is then read from
+its own run at the bank's current for that tail current, and the terms
+below split the error by cause. The transistors' figure comes from a
+separate closed-loop run, and rows hold the two within 1 percentage point
+and the two tail currents within 0.5 % at every corner.
 
 At 2 uA:
 
@@ -116,10 +117,11 @@ are zero to the third decimal, because their two sides are drawn alike and
 the loop holds their drains together.
 
 Under mismatch the model's sigma is the root sum of squares of each matched
-group's current sigma, from its gm/ID at the working point and the kit's
-matching constants (SKY130 device models, global matching parameters),
-times the group's share of the loop current. It sits beside the
-transistors' sigma from 30 mismatch samples:
+group's current sigma, from its gm/ID at the model's working point and the
+kit's matching constants (SKY130 device models, global matching
+parameters), times the group's share of the loop current. It sits beside
+the transistors' sigma from 30 mismatch samples at tt and at ss_cold_low,
+the skewed crossing that has its own 30-sample rows:
 
 <!-- mismatch -->
 

@@ -175,35 +175,73 @@ and 2.4 uA the shelf rises just above 0 dB and the last crossing moves to
 
 ## Error model
 
-`model/cgm_model.py` writes the x1 copy pair's gm x R error as a sum of
-terms, and `bench/model.py` finds each term's parameters on the extracted
-core at the corner and Iref in question. It reads the core's devices from
-the netlist that signoff hands it and sorts them into matched groups by
-their nets, because extraction renames them. Then it runs three decks.
+`model/cgm_model.py` predicts the x1 copy pair's gm x R error from the
+blocks, each run alone, and `bench/model.py` makes those runs on the
+extracted core at the corner and Iref in question. It reads the core's
+devices from the netlist that signoff hands it, sorts them into matched
+groups by their nets (extraction renames them), and cuts the core into
+blocks from its own device lines: the replica pair, R_ref, the R_ref sink,
+the input diode, the folding sources' diode with its share, and the summer
+(everything else, the FB sink and the clamp included). No block run takes
+a node voltage or a current from the closed loop.
 
-The first is the block closed, as the gm bench runs it: the transistors'
-figure, and the voltages of VCM, GB, FA, FB, MB and VG0. The second opens
-the loop between the summer output SUM and the bank's gate net VG0, holds
-VG0 where the closed loop put it, and reads every group's current twice,
-with SUM at MB's voltage and at VG0's. With SUM at MB the summer's two
-sides see the same drain voltages, so what the sources, the mirror and the
-clamp's senses still add to iA - iB is their own systematic error. Moving
-SUM up to VG0 adds the finite-gain term. At that second point the summer
-gives VG0 no current, so iA - iB must equal the FB sink's current plus
-these terms. The model bench prints that balance as kcl_residual_pct, and
-a row holds it within 0.05 %, which would show a current path that the
-model had left out. The same deck also sweeps the replica's own devices
-(copied from the netlist) at the core's drain voltages and tail current,
-for the curvature, and runs a copy pair at the replica's current with and
-without its load. The third deck is the noise analysis.
+| Parameter | Block run | Biased from |
+|---|---|---|
+| V_VG0, VCM, Vd, I_R, R_meter, I_out1 and the slaves' currents, each against I_T | the bank with casc_bias, cm_bias on its CMS slave, the folding diode on its SLV slave, R_ref and its sink hung from VCM, and the client fixture; VG0 swept from 0.3 to 1.3 V | IREF from the bench reference through the core's input diode; TAIL held at the x1 client's common source less Vd/2 |
+| D = iA - iB, at Vd and at the summer's drain voltages | the replica pair alone | tail I_T, gates at VCM and VCM - Vd, drains copied from the summer runs |
+| g_small | the replica pair at +-0.5 mV about VCM - Vd/2 | the same |
+| i_sum, I_FB, the group currents, V_MB, g_out | the summer, three copies | inputs (I_T +- I_R)/2, slave current and CMS voltage from the bank run, VG0 at V_VG0, at V_MB and 10 mV above V_VG0 |
+| gm_short, gm_copy | the fixture's x1 copy pair with its load | gates at VCM, tail at I_T, I_out1 and 1.05 I_out1 |
 
-Because every term comes from the same circuit at the same point, the sum
-lands within 0.02 pp of the transistors. The agreement therefore checks
-that the budget is complete, and the terms show where the error comes
-from. A slip in one block moves its own term: the planted FB sink fault
-(tests/faults) moves the Iref term to between +2.87 and +2.90 % at every
-corner and Iref (`.ci/run` on commit e798945), while the sum still follows
-the transistors.
+The summer puts no current into VG0 when its input difference is
+D_in + i_sum, where i_sum is its output current at the input difference
+D_in = I_R that its run is given. The model therefore solves
+
+    D(I_T) = D_in + i_sum(I_T)
+
+for I_T, on a grid of nine tail currents from 1.5 to 40 times I_R and then
+by Newton steps of two points each, until the two sides agree to 1 ppm of
+D_in. At that I_T, with e = i_sum + D_in - I_FB the summer's error current
+beside the FB sink, read with VG0 at V_VG0 (e_V) and at V_MB (e_M):
+
+| Term | Equation |
+|---|---|
+| finite loop gain | (e_V - e_M - (D_V - D_M)) / I_FB |
+| Iref mismatch | I_FB / I_R - 1 |
+| folding sources | (I_SA - I_SB) / I_FB, at V_MB |
+| summer mirror | -(I_mout - I_min) / I_FB, at V_MB |
+| collapse clamp | -(s_A - s_B + i_pd) / I_FB, at V_MB |
+| large-Vd curvature | g_small / G - 1, with G = D_M / Vd |
+| copy pair against replica | gm_short(I_T) / g_small - 1 |
+| real load | gm_copy(I_T) / gm_short(I_T) - 1 |
+| output unit against tail | gm_copy(I_out1) / gm_copy(I_T) - 1 |
+| R_ref against the client's resistor | R_meter / (Vd / I_R) - 1 |
+
+D_V and D_M are the pair's difference with its drains where the summer holds
+them at V_VG0 and at V_MB, so the pair's own output conductance counts in
+the loop term. The product of one plus each term is exactly
+gm_copy(I_out1) x R_meter, so the sum misses the prediction only by the
+cross terms, which stay under 0.02 pp. The loop's DC gain follows from the
+same runs: dD/dI_T from the Newton step times dI_T/dV_VG0 from the bank
+run, over g_out with the pair's share. It reads 63.2 dB at tt, 1.6 uA,
+where the Tian probe of the loop bench reads 63.1 dB.
+
+Only the transistors' figure comes from a closed-loop run, with the same
+fixture as the gm bench. model_agreement holds the predicted sum against it
+within 1 pp, model_tail holds the predicted I_T within 0.5 %, and
+model_accounting holds e_M against the group currents that make it up
+within 0.05 % of I_FB, which would show a current into FA, FB or VG0 that
+the summer's terms leave out. In the extracted-core run of all eight corners
+(`signoff sim` of the model bench on the tree of this change) the sum lies
+within 0.011 pp of the transistors and I_T within 0.03 %.
+
+Two planted faults check that the model predicts. The FB sink fault moves
+the Iref term, and the model slip (the replica's chord taken over half of
+Vd) moves the curvature term by about -50 %, which model_agreement catches.
+One slip stays out of sight. g_small is the boundary between the curvature
+and copy terms and enters the prediction nowhere else, so taking it 10 %
+high moves curvature to +10.4 % and copy to -9.06 %, and the sum by only
+their cross term (+0.94 pp at tt, 1.6 uA).
 
 The sigma side is a prediction. Each matched group's current sigma is its
 gm/ID at the working point times the kit's VT matching constant over the
@@ -260,7 +298,7 @@ with its Tian probe.
 | startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, step_ratio, ref_gm_err_pct, ripple_x1_pct .. ripple_x8_pct, switch_leak_pa, hold_error_mv |
 | idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua, step_ratio |
 | compliance | operating points with IOUT1, then IOUT8, forced below the working voltage | work_x1_v, work_x8_v, compliance_x1_v, compliance_x8_v, margin_x1_v, margin_x8_v |
-| model | command bench: the closed loop, the loop opened between SUM and VG0, the replica and copy pairs alone, and .noise | diff_x1_pp, term_*_pct, sigma_*_pct, kcl_residual_pct, loop_dc_gain_db, noise_x1_*, noise_x8_* |
+| model | command bench: the bank and the blocks it feeds swept in VG0, the replica pair, the summer and the copy pair alone at the model's own balance, the closed loop for the transistors' figure, and .noise | diff_x1_pp, tail_diff_pct, term_*_pct, sigma_*_pct, kcl_residual_pct, loop_dc_gain_db, noise_x1_*, noise_x8_* |
 | sinks (cgm_core) | operating point of the core alone | sink_ratio |
 
 R_ref is read on a bench copy of `rref` at VCM's common mode and Iref, with

@@ -488,3 +488,39 @@ the slave's gate, 1.06 um from xf3's gate; the trunk now takes the next
 column of the clamp's trunk pitch. Metal over the matched gates also
 differed between the sides (A 5 crossings against B 6, the R_ref sink 6
 against the FB sink 7); the matching bench now reads no difference.
+
+## The model restated the closed loop
+
+The first model bench took its curvature, copy and load terms from pairs
+biased at the closed loop's own operating point, so the three telescoped to
+the copy pair's gm as the closed loop measured it. No slip in them could
+show in model_agreement: with g_small taken 10 % high, curvature read
++10.4 %, copy -9.05 %, and the agreement still +0.94 pp (tt, 1.6 uA). The
+model now solves its own balance from block runs that take nothing from the
+closed loop (see the error model in the design notes), and a planted slip
+in the chord (taken over Vd/2) reads -50.2 pp at tt, 1.6 uA. The same
+g_small-high case on the new model reads curvature +10.38 %, copy -9.06 %
+and an agreement of +0.94 pp (`signoff sim` of the model bench at tt,
+1.6 uA, extracted core, in a copy with the slip): g_small still only
+divides the curvature term from the copy term, and no agreement row can
+see it.
+
+## The model's loop gain without the pair's drains
+
+The first block version drove the summer's inputs from ideal current sinks
+and took its output conductance from them alone. It put the loop's DC gain
+at 65.6 dB at tt, 1.6 uA, where the Tian probe reads 63.1 dB. The
+folding sources are degenerated, so the pair's own drain conductance is
+most of what loads FA, and with ideal sinks in its place FA followed VG0
+more than it does in the loop. A copy of the pair with its drains where the
+summer holds them 10 mV up now adds its share, and the model reads 63.2 dB.
+The same share joins the loop term, which grew from 0.174 to 0.206 % at
+fs_hot_low, 1.6 uA, while curvature fell by as much.
+
+## A model slip that the balance cannot solve
+
+The first planted slip drove the model's replica at half of Vd. Its pair
+then cannot give I_FB anywhere in the bank's sweep (up to about 40 uA of
+tail current at tt), so the bench stopped with an unbracketed balance. That
+fails the row too, but by a crash rather than a figure, so the planted
+slip is the chord taken over half of Vd instead, which gives a number.
