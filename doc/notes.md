@@ -334,8 +334,8 @@ tree with this change) moved only from 1.557 % (the `.ci/run` on 7f0ab55) to
 The model bench at tt, 1.6 uA gives a sigma of 1.61 % for the x1 gm error,
 led by the folding sources (1.15 %), then the pair's offset (0.92 %), the
 bank (0.40 %) and R_ref against the client's resistor (0.30 %). The folding
-sources are therefore the place to try. Both attempts below were run on the
-schematic core only, in a copy of the tree, and neither was built.
+sources are therefore the place to try. The attempts below were run on the
+schematic core only, in a copy of the tree, and none was built.
 
 1. Each folding unit as four 16/8 fingers instead of two, twice the area at
    twice the W/L. The model gave 1.46 %. The transistors gave 3.74 % over
@@ -350,9 +350,42 @@ schematic core only, in a copy of the tree, and neither was built.
    The wider fingers also do not fit the 17.1 um pitch of the resistor
    columns under them.
 
-The row stays a missed stretch row, at 1.55 % in the `.ci/run` on commit
-dabbf06. A third attempt would need the loop's gain margin back first, for
-example from a larger share of the bank's capacitance on VG0.
+3. A larger Vd from scaled sinks, taken from the model's budget after the
+   folding units' degeneration was cut: at tt, 1.6 uA the folding units
+   (1.36 %) and the pair's offset (0.92 %) both fall as 1/Vd. The R_ref
+   sink and the FB sink each became three 7/14 units in parallel over one
+   (1.5 Iref, Vd 32.3 to 48.0 mV at tt), their cascodes 4.5/1, and
+   cm_bias's Iref feed 24/1 to replace the larger current that the R_ref
+   sink draws from VCM. On the schematic core (`signoff sim` of each bench
+   in a copy of the tree on commit d7879e7) the model's sigma fell from
+   1.76 to 1.23 %, and the transistors' from 1.53 to 1.12 % over 100
+   samples (1.25 to 0.75 % over 30 on the same draws, 1.11 % over 30 in
+   the row's own netlist order). gm_x1 at ss_cold, 2.4 uA rose from +1.03
+   to +2.86 %, the cascodes' currents fell from 0.86 to 1.04 Iref to 0.62
+   to 0.81 Iref (the clamp's reset margin from about 2x to 1.5x), the core
+   current at tt, 2.4 uA rose from 37.4 to 38.5 uA against 40, and the gain
+   margin at ff_hot, 2.4 uA fell from 13.0 to 12.6 dB. The headroom and
+   supply rows at fs_hot_low held (least 0.052 V, -0.69 %). The start-up,
+   function and compliance benches and three project corners were not run.
+   1.5 Iref with 2 Iref sinks (k = 2) read +5.56 % at ss_cold, 2.4 uA and
+   fails gm_x1.
+
+The third attempt meets the stretch row on the schematic, but it was not
+built. It buys sigma at tt with the margin of the systematic error where
+that is largest: at ss_cold, 2.4 uA the model's sigma of about 1.24 %
+would become about 0.93 %, and the share of parts beyond +5 % there would
+grow from about 3.2 sigma (under 0.1 %) to about 2.3 sigma (about 1 %).
+The sinks will be reworked anyway for the programmable R_ref, where Vd
+follows the code, and the right Vd is chosen there. The row stays a missed
+stretch row. Two more findings from these runs:
+
+- Adding devices moves every later device's mismatch draw, because ngspice
+  draws in netlist order, so "the same seeds" gave uncorrelated samples
+  (correlation 0.002) until the new units were put at the end of the
+  subcircuit (0.85 to 0.89). Compare designs with the added devices last.
+- 30 samples read the present design's sigma as 1.25 % where 100 read
+  1.53 % (schematic core, tt, 1.6 uA); a 30-sample sigma is known to about
+  13 %, so the stretch row is decided by its draw as much as by the design.
 
 ## The model's current balance at the hot, low-supply corners
 
