@@ -287,7 +287,7 @@ def closed_loop(header, netlist, folder):
 # block runs
 
 BANK_COLUMNS = ("i_tail", "i_out1", "v_vcm", "vd", "i_r", "i_slave", "v_cms", "r_meter", "bank_gm_id")
-VG0_SWEEP = (0.3, 1.3, 10e-3)
+VG0_SWEEP = (0.3, 1.2, 20e-3)
 
 
 def read_sweep(path, columns):
@@ -302,9 +302,10 @@ def read_sweep(path, columns):
 
 
 class Bank:
-    """The bank and the blocks it feeds, swept in V_VG0, read as functions of the tail current
-    over the part of the sweep where that current rises. The x1 output and the slave are read as
-    their ratios to the tail current, which vary slowly and keep their accuracy between points."""
+    """The bank and the blocks it feeds, swept in V_VG0, read as functions of the logarithm of the
+    tail current over the part of the sweep where that current rises. The x1 output and the slave
+    are read as their ratios to the tail current, which vary slowly and keep their accuracy
+    between points."""
 
     def __init__(self, sweep):
         rising = np.diff(sweep["i_tail"]) > 0
@@ -322,7 +323,7 @@ class Bank:
     def __call__(self, name, i_tail):
         if not self.low <= i_tail <= self.high:
             raise Failed(f"a tail current of {i_tail:.4g} A is outside the bank's sweep")
-        at = lambda values: float(np.interp(i_tail, self.sweep["i_tail"], values))
+        at = lambda values: float(np.interp(math.log(i_tail), np.log(self.sweep["i_tail"]), values))
         if name in ("i_out1", "i_slave"):
             return i_tail * at(self.sweep[f"{name}_ratio"])
         return at(self.sweep["v-sweep" if name == "v_vg0" else name])
@@ -415,24 +416,28 @@ STEP = 1e-3
 
 
 def solve(run, bank, i_r):
-    """The tail current at which the pair's iA - iB meets what the summer needs, by Newton steps
-    from a bracket on a coarse grid; a step runs the blocks at I_T and at I_T (1 + STEP)."""
-    grid = [current for current in i_r * np.geomspace(1.5, 40, 9) if bank.low <= current <= bank.high]
+    """The tail current at which the pair's iA - iB meets what the summer needs: a bracket on a
+    coarse grid, then a Newton step from the blocks run at I_T and at I_T (1 + STEP), then secant
+    steps of one run each."""
+    grid = [current for current in i_r * np.geomspace(1.5, 40, 6) if bank.low <= current <= bank.high]
     points = run(grid, "grid")
     signs = [point["residual"] > 0 for point in points]
     if True not in signs or False not in signs or signs.index(True) == 0:
         raise Failed("the balance is not bracketed between {:.3g} and {:.3g} A of tail current".format(grid[0], grid[-1]))
     low, high = points[signs.index(True) - 1], points[signs.index(True)]
-    i_tail = low["i_tail"] + (high["i_tail"] - low["i_tail"]) * low["residual"] / (low["residual"] - high["residual"])
-    for step in range(BALANCE_STEPS):
-        here, up = run([i_tail, i_tail * (1 + STEP)], f"step{step}")
+    share = low["residual"] / (low["residual"] - high["residual"])
+    i_tail = low["i_tail"] * (high["i_tail"] / low["i_tail"]) ** share
+    here, up = run([i_tail, i_tail * (1 + STEP)], "step0")
+    dd_di = (up["d"] - here["d"]) / (up["i_tail"] - here["i_tail"])
+    last = up
+    for step in range(1, BALANCE_STEPS + 1):
         if abs(here["residual"]) < BALANCE_TOLERANCE * here["d_in"]:
-            here["dd_di"] = (up["d"] - here["d"]) / (up["i_tail"] - here["i_tail"])
+            here["dd_di"] = dd_di
             return here
-        slope = (up["residual"] - here["residual"]) / (up["i_tail"] - here["i_tail"])
+        slope = (last["residual"] - here["residual"]) / (last["i_tail"] - here["i_tail"])
         if slope <= 0:
-            raise Failed(f"the balance does not rise with the tail current near {i_tail:.4g} A")
-        i_tail -= here["residual"] / slope
+            raise Failed(f"the balance does not rise with the tail current near {here['i_tail']:.4g} A")
+        last, (here,) = here, run([here["i_tail"] - here["residual"] / slope], f"step{step}")
     raise Failed(f"the balance did not settle in {BALANCE_STEPS} steps")
 
 
