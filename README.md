@@ -42,7 +42,7 @@ the runs at every crossing of the ranges in `doc/crossings.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on commit e798945 (24 min 54 s
+Every figure below comes from the `.ci/run` on commit 479a9bb (29 min 7 s
 on 8 cores, a clean clone with `../shared` beside it and an empty HOME).
 The rows are judged on cgm_bias with its core and R_ref extracted from their
 layout by Magic and the bank, bias blocks and client pairs as schematic.
@@ -71,7 +71,8 @@ project corners ss_hot_low, tt_hot_low, ss_cold_low, fs_hot_low (fs, 85 C,
 | least VDS - VDSsat of any matched group | at least 0.02 V | 0.041 V (bank) | sf_hot_high, 2.4 uA |
 | output working voltage above its compliance, x1 and x8 | at least 0.02 V | 0.202 V | sf_hot_high, 2.4 uA |
 | model against transistors, x1 gm error | ±1 pp | +0.010 pp | ss_cold, 2.4 uA |
-| model's current balance at the summer | ±0.05 % | +0.0002 % | ff_hot, 1.6 uA |
+| model's tail current against the transistors' | ±0.5 % | -0.028 % | fs_hot_low, 1.6 uA |
+| model's current accounting at the summer | ±0.05 % | +0.0002 % | ff_hot, 1.6 uA |
 | model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.009 % | fs_hot_low, 1.6 uA |
 
 The core's own configuration checks its sink ratio, which sets gm x R, on
@@ -80,10 +81,11 @@ the extracted core alone: 0.99995 at its worst corner (limit 0.995 to
 distance or metal between the sides of any matched group, the pair 12 um
 from the nearest well, and no difference between the drawn SA/SB and the
 schematic's. It has no DRC error in the kit's KLayout deck or in Magic's
-full rules, and its LVS matches. cgm_bias catches both of its planted
-faults: a missing x8 unit, on gm_x8 (-7.10 %), and an FB sink drawn 13.6 um
-long instead of 14 um, whose model Iref term read 2.87 to 2.90 % at every
-point. cgm_core catches its own three: a shorted R_ref segment and the
+full rules, and its LVS matches. cgm_bias catches its three planted
+faults: a missing x8 unit, on gm_x8 (-5.70 to -7.10 %), an FB sink drawn
+13.6 um long instead of 14 um, whose model Iref term reads 2.87 to 2.90 %,
+and a slip in the error model that takes the replica's chord over half of
+Vd, on model_agreement (-50.05 to -50.79 pp), each at every point. cgm_core catches its own three: a shorted R_ref segment and the
 replica pair's gates swapped in the core's schematic by LVS, and a pair
 finger moved to a diffusion end by the matching row. The runs at every
 crossing of the ranges, fs and sf among them, are recorded in
@@ -91,9 +93,13 @@ crossing of the ranges, fs and sf among them, are recorded in
 stretch row above, the extraction's missing SA/SB (a 'tool:' row), and a
 margin that the design review found and no row measures yet.
 
-The datasheet, `doc/datasheet.md`, gives the characteristics, the error
-budget term by term at each corner beside the transistors, the sigma
-budget, the output noise by source and the curves, all from the same run.
+The error model predicts the x1 copy pair's gm from the blocks, each run
+alone (the replica pair, the summer, the bank with the blocks it feeds, and
+the copy pair), and solves the loop's balance itself, so its agreement with
+the transistors is a prediction and not a restatement. The datasheet,
+`doc/datasheet.md`, gives the characteristics, that error budget term by
+term at each corner beside the transistors, the sigma budget, the output
+noise by source and the curves, all from the same run.
 
 ## Layout
 
@@ -149,9 +155,9 @@ After `make test`, `make datasheet RUN="..."` writes `doc/datasheet.md`
 from its template and the run just made, named by RUN.
 
 `.ci/run` installs the Python packages, checks that the machine's tools
-are on PATH and runs `make test`. On a clean clone of commit e798945, with
-`../shared` beside it and an empty HOME, it took 24 min 54 s on 8 cores and
-gave every figure above. A second run on commit a6a59cf, after the matching
-bench began to read the schematic with the model bench's reader and the
-mirror and sink rows were drawn by one helper (the same geometry), took
-24 min 54 s and gave the same values file, byte for byte.
+are on PATH and runs `make test`. On a clean clone of commit 479a9bb, with
+`../shared` beside it and an empty HOME, it took 29 min 7 s on 8 cores and
+gave every figure above. Every value that does not come from the model bench
+is the same, byte for byte, as in the run on commit e798945 (24 min 54 s),
+before the model was rebuilt on block runs; the model bench and its planted
+slip account for the difference in time.

@@ -109,8 +109,9 @@ and they nearly cancel at tt. The curvature grows with Iref and is largest
 at ss_cold, where the pair's gm/ID is highest. At the hot, low-supply
 corners the copy pair also differs from the replica by a few tenths of a
 percent, because its drains sit higher than the replica's folding nodes.
-Finite loop gain costs under 0.15 % at any corner, the loop's DC gain
-being the one in the characteristics above. The Iref term is the systematic
+Finite loop gain, with the pair's own output conductance counted in it,
+costs under 0.25 % at any corner, the loop's DC gain being the one in the
+characteristics above. The Iref term is the systematic
 ratio of the two Iref sinks, which are drawn alike in one row, and an own
 row holds it within 0.5 %. The summer's and the clamp's systematic terms
 are zero to the third decimal, because their two sides are drawn alike and

@@ -2,7 +2,7 @@
 
 *This file is written by `bench/datasheet.py` from `doc/datasheet.in.md` and
 the figures of one signoff run; edit the template, not this file. Figures
-come from the `.ci/run` on commit e798945 (a clean clone with ../shared beside it, empty HOME, 24 min 54 s on 8 cores). In that run the core and R_ref are extracted from
+come from the `.ci/run` on commit 479a9bb (a clean clone with ../shared beside it, empty HOME, 29 min 7 s on 8 cores). In that run the core and R_ref are extracted from
 their layout (capacitance only), and the bank, bias blocks and client pairs
 are schematic.*
 
@@ -97,14 +97,14 @@ tt at 2 uA.
 | change of gm x R from 1.62 to 1.98 V | −0.584 | −0.0765 | −0.0193 | % | every corner, 1.6 to 2.4 uA |
 | loop phase margin | 96.8 | 101 |  | deg | every corner, 1.6 to 2.4 uA |
 | loop gain margin | 12 | 13.1 |  | dB | every corner, 1.6 to 2.4 uA |
-| loop DC gain (model bench) | 49.1 | 66.8 |  | dB | every corner, 1.6 to 2.4 uA |
+| loop DC gain (model bench) | 49.8 | 67 |  | dB | every corner, 1.6 to 2.4 uA |
 | error 20 us after a 1 us or 1 ms supply ramp |  |  | 0.0283 | % | every corner and start |
 | core supply current | 32.2 | 34.7 | 37.3 | uA | tt, 1.6 to 2.4 uA |
 | output current of IOUT1, I_T | 7.63 | 10.4 | 18.2 | uA | every corner, 1.6 to 2.4 uA |
 | VCM | 1.22 | 1.37 | 1.47 | V | every corner, 1.6 to 2.4 uA |
 | integrated output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I | every corner, 1.6 to 2.4 uA |
 | resulting gm noise, 1 kHz to 10 MHz |  | 0.091 | 0.105 | % | every corner, 1.6 to 2.4 uA |
-| model minus transistors, x1 gm error | 0.00149 | 0.00377 | 0.0102 | pp | every corner, 1.6 to 2.4 uA |
+| model minus transistors, x1 gm error | −0.00803 | 0.00327 | 0.01 | pp | every corner, 1.6 to 2.4 uA |
 | IOUT1 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
 | IOUT8 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
 
@@ -118,83 +118,88 @@ reference current.
 
 ## Error budget
 
-The model (`model/cgm_model.py`) writes the error of the x1 copy pair's
-gm x R as the sum of the terms below. The model bench
-(`bench/model.py`) takes each term's parameters from block simulations at
-the same corner and Iref, on the extracted core: the replica's own pair
-devices in a DC sweep for the curvature, the loop opened between the
-summer output and VG0 for the summer's currents and its output conductance,
-and the copy pair with and without its load. It runs the transistors'
-figure in the same run, and a row holds the two within 1 percentage point
-at every corner.
+The budget below is a prediction from block runs, set beside the
+closed-loop figure. The model (`model/cgm_model.py`) and its bench
+(`bench/model.py`) run the replica pair, the summer, the bank with the
+blocks it feeds, and the copy pair each alone, at the same corner and Iref
+on the extracted core, and solve the tail current at which the pair's
+iA - iB meets what the summer needs. The copy pair's gm is then read from
+its own run at the bank's current for that tail current, and the terms
+below split the error by cause. The transistors' figure comes from a
+separate closed-loop run, and rows hold the two within 1 percentage point
+and the two tail currents within 0.5 % at every corner.
 
 At 2 uA:
 
 | Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low | fs_hot_low | sf_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| finite loop gain | +0.039 | +0.032 | +0.076 | +0.097 | +0.099 | +0.053 | +0.127 | +0.038 |
+| finite loop gain | +0.055 | +0.049 | +0.093 | +0.128 | +0.130 | +0.072 | +0.179 | +0.056 |
 | pair offset | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Iref mismatch (FB sink against R_ref sink) | −0.001 | −0.005 | +0.001 | −0.008 | −0.008 | −0.008 | −0.009 | −0.003 |
-| folding sources | +0.001 | 0 | +0.002 | +0.004 | +0.004 | +0.001 | +0.005 | 0 |
+| folding sources | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | summer mirror | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| large-Vd curvature | +0.559 | +1.138 | +0.182 | +0.168 | +0.179 | +0.336 | +0.192 | +0.693 |
-| copy pair against replica (common mode, drain voltage) | +0.044 | +0.040 | +0.040 | +0.121 | +0.123 | +0.056 | +0.215 | +0.064 |
+| large-Vd curvature | +0.543 | +1.121 | +0.165 | +0.139 | +0.150 | +0.317 | +0.145 | +0.675 |
+| copy pair against replica (common mode, drain voltage) | +0.044 | +0.040 | +0.040 | +0.119 | +0.121 | +0.056 | +0.210 | +0.064 |
 | real load against short circuit | −0.633 | −0.646 | −0.638 | −0.734 | −0.716 | −0.669 | −0.742 | −0.613 |
-| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.002 |
+| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.002 | +0.001 | +0.001 | +0.003 |
 | R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| **model, sum of the terms** | **+0.010** | **+0.560** | **−0.336** | **−0.351** | **−0.318** | **−0.229** | **−0.210** | **+0.181** |
+| **model, sum of the terms** | **+0.010** | **+0.560** | **−0.339** | **−0.354** | **−0.322** | **−0.230** | **−0.215** | **+0.181** |
 | transistors (same run) | +0.006 | +0.553 | −0.338 | −0.353 | −0.321 | −0.232 | −0.213 | +0.176 |
-| model minus transistors (pp) | +0.004 | +0.007 | +0.002 | +0.002 | +0.002 | +0.003 | +0.003 | +0.004 |
+| model minus transistors (pp) | +0.003 | +0.007 | −0.001 | −0.001 | −0.001 | +0.002 | −0.002 | +0.004 |
+| tail current, model against transistors (%) | −0.001 | −0.001 | −0.004 | −0.009 | −0.008 | −0.002 | −0.015 | 0 |
 
 At 2.4 uA, where Vd and with it the curvature is largest:
 
 | Term (%) | tt | ss_cold | ff_hot | ss_hot_low | tt_hot_low | ss_cold_low | fs_hot_low | sf_hot_high |
 |---|---|---|---|---|---|---|---|---|
-| finite loop gain | +0.032 | +0.028 | +0.054 | +0.082 | +0.084 | +0.042 | +0.137 | +0.035 |
+| finite loop gain | +0.047 | +0.044 | +0.070 | +0.126 | +0.125 | +0.062 | +0.237 | +0.054 |
 | pair offset | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Iref mismatch (FB sink against R_ref sink) | −0.001 | −0.005 | +0.001 | −0.007 | −0.008 | −0.007 | −0.008 | −0.003 |
-| folding sources | 0 | 0 | +0.001 | +0.002 | +0.002 | +0.001 | +0.004 | 0 |
+| Iref mismatch (FB sink against R_ref sink) | −0.001 | −0.005 | 0 | −0.007 | −0.008 | −0.007 | −0.009 | −0.004 |
+| folding sources | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | summer mirror | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | collapse clamp's senses | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| large-Vd curvature | +0.797 | +1.623 | +0.254 | +0.240 | +0.254 | +0.475 | +0.297 | +0.988 |
-| copy pair against replica (common mode, drain voltage) | +0.051 | +0.047 | +0.049 | +0.181 | +0.178 | +0.069 | +0.329 | +0.077 |
-| real load against short circuit | −0.635 | −0.649 | −0.638 | −0.734 | −0.716 | −0.669 | −0.744 | −0.615 |
-| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.004 |
+| large-Vd curvature | +0.782 | +1.607 | +0.238 | +0.200 | +0.216 | +0.456 | +0.209 | +0.969 |
+| copy pair against replica (common mode, drain voltage) | +0.051 | +0.047 | +0.049 | +0.177 | +0.174 | +0.068 | +0.314 | +0.077 |
+| real load against short circuit | −0.635 | −0.649 | −0.639 | −0.733 | −0.716 | −0.669 | −0.744 | −0.615 |
+| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.002 | +0.002 | +0.001 | +0.001 | +0.005 |
 | R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| **model, sum of the terms** | **+0.246** | **+1.047** | **−0.279** | **−0.235** | **−0.204** | **−0.089** | **+0.015** | **+0.486** |
+| **model, sum of the terms** | **+0.245** | **+1.046** | **−0.280** | **−0.237** | **−0.206** | **−0.089** | **+0.009** | **+0.487** |
 | transistors (same run) | +0.241 | +1.036 | −0.281 | −0.238 | −0.207 | −0.092 | +0.011 | +0.481 |
-| model minus transistors (pp) | +0.005 | +0.010 | +0.002 | +0.003 | +0.003 | +0.004 | +0.004 | +0.006 |
+| model minus transistors (pp) | +0.005 | +0.010 | +0.001 | +0.001 | +0.001 | +0.003 | −0.002 | +0.007 |
+| tail current, model against transistors (%) | −0.001 | 0 | −0.002 | −0.006 | −0.005 | −0.001 | −0.016 | +0.001 |
 
 The large-Vd curvature and the real load are the two terms that matter,
 and they nearly cancel at tt. The curvature grows with Iref and is largest
 at ss_cold, where the pair's gm/ID is highest. At the hot, low-supply
 corners the copy pair also differs from the replica by a few tenths of a
 percent, because its drains sit higher than the replica's folding nodes.
-Finite loop gain costs under 0.15 % at any corner, the loop's DC gain
-being the one in the characteristics above. The Iref term is the systematic
+Finite loop gain, with the pair's own output conductance counted in it,
+costs under 0.25 % at any corner, the loop's DC gain being the one in the
+characteristics above. The Iref term is the systematic
 ratio of the two Iref sinks, which are drawn alike in one row, and an own
 row holds it within 0.5 %. The summer's and the clamp's systematic terms
 are zero to the third decimal, because their two sides are drawn alike and
 the loop holds their drains together.
 
 Under mismatch the model's sigma is the root sum of squares of each matched
-group's current sigma, from its gm/ID at the working point and the kit's
-matching constants (SKY130 device models, global matching parameters),
-times the group's share of the loop current. It sits beside the
-transistors' sigma from 30 mismatch samples:
+group's current sigma, from its gm/ID at the model's working point and the
+kit's matching constants (SKY130 device models, global matching
+parameters), times the group's share of the loop current. It sits beside
+the transistors' sigma from 30 mismatch samples at tt and at ss_cold_low,
+the skewed crossing that has its own 30-sample rows:
 
-| Sigma (%) at tt | 1.6 uA | 2 uA | 2.4 uA |
-|---|---|---|---|
-| pair offset | 0.92 | 0.73 | 0.61 |
-| Iref mismatch (FB sink against R_ref sink) | 0.28 | 0.26 | 0.23 |
-| folding sources | 1.3 | 1.1 | 0.95 |
-| summer mirror | 0.28 | 0.25 | 0.22 |
-| collapse clamp's senses | 0.15 | 0.13 | 0.12 |
-| output unit against tail unit | 0.4 | 0.4 | 0.4 |
-| R_ref against the client's resistor | 0.3 | 0.3 | 0.3 |
-| **model, root sum of squares** | **1.76** | **1.47** | **1.28** |
-| transistors, 30 samples (gm_sigma_x1) | 1.68 | 1.42 | 1.24 |
+| Sigma (%) | tt, 1.6 uA | tt, 2 uA | tt, 2.4 uA | ss_cold_low, 1.6 uA |
+|---|---|---|---|---|
+| pair offset | 0.92 | 0.73 | 0.61 | 1.1 |
+| Iref mismatch (FB sink against R_ref sink) | 0.28 | 0.26 | 0.23 | 0.3 |
+| folding sources | 1.3 | 1.1 | 0.95 | 1.6 |
+| summer mirror | 0.28 | 0.25 | 0.22 | 0.29 |
+| collapse clamp's senses | 0.15 | 0.13 | 0.12 | 0.14 |
+| output unit against tail unit | 0.4 | 0.4 | 0.4 | 0.38 |
+| R_ref against the client's resistor | 0.3 | 0.3 | 0.3 | 0.32 |
+| **model, root sum of squares** | **1.76** | **1.47** | **1.28** | **2.09** |
+| transistors, 30 samples | 1.68 | 1.42 | 1.24 | 1.96 |
 
 The folding sources lead the sigma budget, then the pair's offset against
 Vd, and both fall as Iref grows. Thirty samples give the transistors' sigma

@@ -221,23 +221,28 @@ D_V and D_M are the pair's difference with its drains where the summer holds
 them at V_VG0 and at V_MB, so the pair's own output conductance counts in
 the loop term. The product of one plus each term is exactly
 gm_copy(I_out1) x R_meter, so the sum misses the prediction only by the
-cross terms, which stay under 0.02 pp. The loop's DC gain follows from the
+cross terms, about 0.01 pp where curvature and load are largest (ss_cold,
+2.4 uA). The loop's DC gain follows from the
 same runs: dD/dI_T from the Newton step times dI_T/dV_VG0 from the bank
-run, over g_out with the pair's share. It reads 63.2 dB at tt, 1.6 uA,
-where the Tian probe of the loop bench reads 63.1 dB.
+run, over g_out with the pair's share. It reads 63.3 dB at tt, 1.6 uA
+(`.ci/run` on commit 479a9bb, extracted core), where the Tian probe of the
+loop bench reads 63.1 dB at 1 Hz (`signoff sim` of the loop bench on the
+same circuit).
 
 Only the transistors' figure comes from a closed-loop run, with the same
 fixture as the gm bench. model_agreement holds the predicted sum against it
 within 1 pp, model_tail holds the predicted I_T within 0.5 %, and
 model_accounting holds e_M against the group currents that make it up
 within 0.05 % of I_FB, which would show a current into FA, FB or VG0 that
-the summer's terms leave out. In the extracted-core run of all eight corners
-(`signoff sim` of the model bench on the tree of this change) the sum lies
-within 0.011 pp of the transistors and I_T within 0.03 %.
+the summer's terms leave out. In the `.ci/run` on commit 479a9bb (extracted
+core, eight corners, 1.6 to 2.4 uA) the sum lies within 0.011 pp of the
+transistors and I_T within 0.028 %.
 
 Two planted faults check that the model predicts. The FB sink fault moves
-the Iref term, and the model slip (the replica's chord taken over half of
-Vd) moves the curvature term by about -50 %, which model_agreement catches.
+the Iref term to 2.87 to 2.90 %, and the model slip (the replica's chord
+taken over half of Vd) moves the curvature term by about -50 %, which
+model_agreement reads as -50.05 to -50.79 pp at every corner and Iref (the
+same run).
 One slip stays out of sight. g_small is the boundary between the curvature
 and copy terms and enters the prediction nowhere else, so taking it 10 %
 high moves curvature to +10.4 % and copy to -9.06 %, and the sum by only
@@ -248,9 +253,10 @@ gm/ID at the working point times the kit's VT matching constant over the
 root of its gate area (a series stack counts as one long device, with the
 stack's gm), and the poly resistors add their body and head terms from the
 kit. Each is weighted by its group's share of the loop current and summed
-as squares. At tt it reads 1.76, 1.47 and 1.28 % at 1.6, 2 and 2.4 uA
-against 1.68, 1.42 and 1.24 % from 30 mismatch samples (`.ci/run` on
-commit e798945, extracted core).
+as squares, at the model's own working point. At tt it reads 1.76, 1.47
+and 1.28 % at 1.6, 2 and 2.4 uA against 1.68, 1.42 and 1.24 % from 30
+mismatch samples, and at ss_cold_low, 1.6 uA 2.09 % against 1.96 %
+(`.ci/run` on commit 479a9bb, extracted core).
 
 ## Layout
 
