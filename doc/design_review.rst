@@ -420,3 +420,131 @@ It ran no start-up transient and no mismatch sample.
      - The built fix keeps 0.051 V; the design notes and the bias table
        were brought up to date.
      - ``headroom_sources``
+
+Review of the programmable R range plan
+---------------------------------------
+
+Before anything was built, the plan for RSEL1 and RSEL0 (R_ref fixed at
+20.4 kOhm, the replica's size switched from half a unit to four units, the
+Iref sinks scaled with the code) was reviewed against the specification
+and the rows that the R range must meet. The reviewer emulated the plan in
+schematic ngspice copies (ideal code drivers with 10 ns edges, switches of
+kit devices, loads scaled by the typical unit currents, nothing extracted).
+Nothing of the plan is built; its parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The folding diode's slave stayed one quarter, so the sources followed
+       one unit and not the tail: at code 11 (tt, 1.6 uA) the branches fell
+       to 0.16 and 0.21 uA and the clamp set at the operating point (gm
+       -10.7 %); code 00 read +29 % with 137 uA of core current.
+     - high
+     - The slave must switch with the tail's quarters, so that the sources
+       carry I_tail/4 at every code.
+     - not built (``rsel_codes``)
+   * - R2
+     - Code 00, even with R1 repaired: ff_hot, 1.6 uA gives +10.5 % (x1)
+       at 105 uA a unit, the folding sources 0.63 V and the VCM feed 0.08 V
+       short of saturation; fs_hot_low moves 6.1 pp over the supply range;
+       at tt VCM sits 0.066 V under a 1.62 V supply. A 16/16 unit at
+       100 uS runs at gm/ID 4.4.
+     - high
+     - Open. Switches cannot give the core four times today's current
+       within 1.62 V; cm_bias, its feeds and the folding units would have
+       to be resized for code 00, or a client would take two units at
+       code 01.
+     - ``rsel_code_00``
+   * - R3
+     - Code 00 has a second stable state at about twice the unit current:
+       2 of 30 mismatch samples at tt, 1.6 uA (+35 and +37 %, 140 uA), a
+       1 us power-up with one of those seeds, and the nominal circuit at
+       fs_hot_low. Both branches stay alive, so the clamp cannot see it.
+     - high
+     - Open, with R2.
+     - ``rsel_code_00``
+   * - R4
+     - A code change that adds tail quarters (00 to 11) pulls VG0 from 1.07
+       to 0.81 V in 50 ns by charge sharing, and at ff_hot FA and FB sit
+       near 0.22 V for about 3 us and the clamp sets. 11 to 01 and 01 to 00
+       settle, but FA dips to 0.155 V at ff_hot on 11 to 01.
+     - high
+     - Check 01 to 11 and 10 to 11 first; otherwise restart the loop from
+       its zero state on a code change, since power-up settles in 8 to
+       13 us.
+     - not built (``rsel_code_change``)
+   * - R5
+     - Sigma at tt, 1.6 uA (schematic, seeds 1 to 30): 1.24 % at code 01,
+       1.86 % at code 10, 2.22 % at code 11 (worst sample -5.13 %), about
+       2.5 and 3.0 % once scaled by the extracted core's 1.68 %. The
+       unscaled share and the mirror weigh against an FB sink of 0.5 Iref.
+     - medium-high
+     - Scale the share with the sinks, or switch in more folding
+       degeneration at codes 10 and 11, where the sources have 0.21 V of
+       headroom at fs_hot_low.
+     - not built (``rsel_codes``)
+   * - R6
+     - Core current at code 00 with R1 repaired: 73.7 to 76.0 uA at tt
+       against 80 uA.
+     - medium
+     - With R2.
+     - ``rsel_code_00``
+   * - R7
+     - The plan puts the switched tail quarters, the slave and the cm_bias
+       feed in out_bank and cm_bias, which are neither drawn nor extracted.
+     - medium
+     - Move the switched parts into the drawn core, or draw those blocks.
+     - not built (``rsel_layout``)
+   * - R8
+     - The code 00 replica, a single A|B island, is not common-centroid; a
+       0.1 mV gradient offset is 0.2 % at Vd = 49 mV.
+     - medium
+     - With R2; otherwise an A|B and a B|A island for code 00.
+     - ``rsel_code_00``
+   * - R9
+     - An RSEL input near the inverters' trip point can leave a gate's
+       transmission gate and its pull-down both partly on, shunting VG0,
+       IREF or GB; GB is fed through 20 kOhm, so 10 uA moves Vd by 0.2 V.
+       Not simulated.
+     - medium
+     - Schmitt-trigger inputs of kit devices and non-overlapping enables,
+       then the 50 us mid-rail row at every corner.
+     - not built (``rsel_mid_rail``)
+   * - R10
+     - The plan leaves out the error model; the model bench finds its groups
+       by their nets, which switched gates and split sinks change. A swap of
+       the two code bits is caught trivially at code 01.
+     - medium
+     - A code input to the model with share and unit-count terms; a subtler
+       planted fault, such as the slave left unswitched, which only the
+       other codes catch.
+     - not built (``rsel_model``, ``rsel_fault``)
+   * - R11
+     - The loop margins at codes 00 and 11 were not run; the bank's larger
+       transconductance at code 00 raises the loop gain's shelf against
+       today's 12.0 dB of gain margin.
+     - medium
+     - The loop bench at every code and corner.
+     - not built (``rsel_codes``)
+   * - R12
+     - The series NMOS drain switches, gate at VDD with FA 0.41 to 0.61 V
+       under VDD, work as cascodes rather than switches; at DC harmless
+       (code 11, fs_hot_low: -0.73 %).
+     - low
+     - Describe them as such, or use transmission gates.
+     - not built
+   * - R13
+     - The curvature that the plan feared stays small: gm error at ss_cold,
+       2.4 uA is +0.29, +1.03, +0.91 and +0.06 % at codes 00 to 11, and
+       codes 10 and 11 power up within 1 % in 8.2 to 12.9 us (tt,
+       fs_hot_low).
+     - note
+     - None.
+     - none

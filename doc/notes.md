@@ -557,3 +557,23 @@ then cannot give I_FB anywhere in the bank's sweep (up to about 40 uA of
 tail current at tt), so the bench stopped with an unbracketed balance. That
 fails the row too, but by a crash rather than a figure, so the planted
 slip is the chord taken over half of Vd instead, which gives a number.
+
+## The R range plan's folding slave
+
+The plan for RSEL switched the replica from half a unit to four units and
+the bank's tail with it, but kept the folding diode's slave at one quarter
+of a bank unit. The folding sources then follow one unit's current while
+the pair takes u units' worth, so in the review's schematic emulation the
+branches starved at code 11 (0.16 uA at tt, 1.6 uA, the clamp set, gm
+-10.7 %) and code 00 read +29 % at 137 uA. The slave must switch with the
+tail's quarters. Nothing was built.
+
+## Code 00 at 100 uS a unit
+
+With the slave repaired, the review's emulation of code 00 still read
++10.5 % at ff_hot, 1.6 uA (105 uA a unit, the folding sources and the VCM
+feed out of saturation), moved 6.1 pp over the supply range at fs_hot_low,
+and settled into a second state at about twice the unit current in 2 of
+30 mismatch samples at tt. A 16/16 unit at 100 uS runs at gm/ID 4.4, so
+the core needs four times today's current within the same 1.62 V. Code 00
+stays open; this is its first attempt.
