@@ -399,14 +399,13 @@ def core_run(header, netlist, folder, cells, g, fingers, bank, currents, name):
     probes = [line for k, x in enumerate(inputs) for line in point_probes(k, x, g, fingers)]
     values = simulate(deck("model: pair, summer and copy pair alone", "core.cir", header, netlist, {}, probes, cells),
                       folder, name)
-    points = []
-    for k, x in enumerate(inputs):
-        suffix = f"_{k}"
-        point = dict(x)
-        for key in [key for key in values if key.endswith(suffix)]:
-            point[key[:-len(suffix)]] = values[key]
+    points = [Values(x) for x in inputs]
+    for key in values:
+        found = re.fullmatch(r"(\w+)_(\d+)", key)
+        if found and int(found[2]) < len(points):
+            points[int(found[2])][found[1]] = values[key]
+    for point in points:
         point["residual"] = cgm_model.balance(point["d"], point["d_in"], point["i_sum_v"])
-        points.append(point)
     return points
 
 
