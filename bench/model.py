@@ -399,13 +399,19 @@ def core_run(header, netlist, folder, cells, g, fingers, bank, currents, name):
     probes = [line for k, x in enumerate(inputs) for line in point_probes(k, x, g, fingers)]
     values = simulate(deck("model: pair, summer and copy pair alone", "core.cir", header, netlist, {}, probes, cells),
                       folder, name)
+    points = steps(values, inputs)
+    for point in points:
+        point["residual"] = cgm_model.balance(point["d"], point["d_in"], point["i_sum_v"])
+    return points
+
+
+def steps(values, inputs):
+    """The printed figures name_k sorted into step k, beside that step's inputs."""
     points = [Values(x) for x in inputs]
     for key in values:
         found = re.fullmatch(r"(\w+)_(\d+)", key)
         if found and int(found[2]) < len(points):
             points[int(found[2])][found[1]] = values[key]
-    for point in points:
-        point["residual"] = cgm_model.balance(point["d"], point["d_in"], point["i_sum_v"])
     return points
 
 

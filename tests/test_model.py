@@ -249,6 +249,14 @@ class Printed(unittest.TestCase):
         self.assertEqual(self.values["r_meter"], 2.0457349185e4)
         self.assertEqual(self.values["i_tail"], 1.0414753912e-05)
 
+    def test_steps(self):
+        values = bench.read_values("d_0 = 1e-6\nd_1 = 2e-6\ni_sum_v_1 = 3e-9\nd_12 = 5\n")
+        points = bench.steps(values, [{"i_tail": 1e-5}, {"i_tail": 2e-5}])
+        self.assertEqual((points[0]["d"], points[1]["d"], points[1]["i_sum_v"]), (1e-6, 2e-6, 3e-9))
+        self.assertEqual(points[1]["i_tail"], 2e-5)
+        with self.assertRaisesRegex(bench.Failed, "printed no i_sum_v"):
+            points[0]["i_sum_v"]
+
     def test_missing_and_nan_fail(self):
         with self.assertRaisesRegex(bench.Failed, "printed no v_fa"):
             self.values["v_fa"]
