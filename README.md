@@ -90,8 +90,10 @@ replica pair's gates swapped in the core's schematic by LVS, and a pair
 finger moved to a diffusion end by the matching row. The runs at every
 crossing of the ranges, fs and sf among them, are recorded in
 `doc/crossings.md`. `signoff/pending` lists what is still open: the
-stretch row above, the extraction's missing SA/SB (a 'tool:' row), and a
-margin that the design review found and no row measures yet.
+stretch row above, the extraction's missing SA/SB (a 'tool:' row), a
+margin that the design review found and no row measures yet, and the
+programmable R range (RSEL1, RSEL0), whose plan, design review and
+schematic emulation are in `doc/rsel_plan.md` but which is not built.
 
 The error model predicts the x1 copy pair's gm from the blocks, each run
 alone (the replica pair, the summer, the bank with the blocks it feeds, and

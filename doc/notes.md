@@ -577,3 +577,21 @@ and settled into a second state at about twice the unit current in 2 of
 30 mismatch samples at tt. A 16/16 unit at 100 uS runs at gm/ID 4.4, so
 the core needs four times today's current within the same 1.62 V. Code 00
 stays open; this is its first attempt.
+
+## The R range's next design in emulation
+
+Four failures came up while the next R range design was emulated for codes
+10 and 11 (schematic copies, nothing built):
+
+- A pfet_01v8 1/0.5 drain switch with its body at VDD had too little gate
+  drive with FA 1.1 V above ground, and starved its finger (+52 % at
+  ss_cold, 2.4 uA, -87 % at fs_hot_low). A pfet_01v8_lvt 4/0.35 fixed it.
+- Code 11 took 22.9 us to settle after a start from VDD, because VCM
+  overshot to 1.7 V and discharged through a stack sized for one unit, and
+  the clamp's pull-down was sized for one unit too. Both following the tail
+  brought it to 15.8 us.
+- Iref/4 sink stacks of 1.75/14 ran 15 % short of a quarter of the 7/14
+  unit (narrow-width effect), which lowered Vd and raised sigma at code 01
+  from 1.31 to 1.50 % on the same draws. 2.0/14 lands within 1 %.
+- A 0.5/26.67 nfet has no model: the kit's nfet bins end at L = 20 um, so
+  long devices are built as series stacks.

@@ -130,3 +130,51 @@ builds codes 01, 10 and 11 first, with these changes:
 | code change | checked for 01 to 11 and 10 to 11; a restart from the zero state if the clamp sets |
 | error model | a code input, with share and unit-count terms |
 | planted fault | the slave left unswitched, which only codes 10 and 11 catch |
+
+## The next design, emulated
+
+The changes above were emulated for codes 01, 10 and 11 in schematic
+ngspice copies (scripts in a scratch clone, not committed; ideal code
+drivers with 10 ns edges and a 20 ns gap between each gate's switch and its
+pull-down; nothing drawn). Three ways of holding sigma at codes 10 and 11
+were compared on the same mismatch draws (30 samples, tt, 1.6 uA): the
+share unscaled (a), the share and the clamp's sense sinks scaled with m
+(b), and (b) with more folding degeneration switched in at codes 10 and 11
+(c, 12 and 16 segments a unit).
+
+| Option | sigma x1, code 10 | sigma x1, code 11 |
+|---|---|---|
+| a | 2.04 % | 2.52 % |
+| b | 1.99 % | 2.34 % |
+| c | 1.77 % | 1.80 % |
+
+Option (c), with the fixes that the runs asked for, gives:
+
+| Code | gm x1, worst of six corners | supply change, fs_hot_low 2.4 uA | sigma, tt 1.6 uA | sigma, ss_cold_low 1.6 uA (worst sample) | core current, tt 2.4 uA | power-up, worst | least headroom, fs_hot_low 1.6 uA |
+|---|---|---|---|---|---|---|---|
+| 01 | +0.96 % | -0.83 % | 1.31 % | 1.62 % (-3.98 %) | 37.4 uA | 15.5 us | 0.074 V |
+| 10 | +1.47 % | -0.09 % | 1.57 % | 1.88 % (-4.63 %) | 26.9 uA | 14.1 us | 0.110 V |
+| 11 | -1.00 % | +0.13 % | 1.60 % | 1.91 % (-6.06 %) | 21.4 uA | 15.8 us | 0.070 V |
+
+The code changes 01 to 11, 11 to 01 and 10 to 11 settle within 7.5 us at tt
+and ff_hot, and the clamp's latch never rises above 0.013 V. One row
+fails: a code 11 sample at ss_cold_low reads -6.06 % against the 5 % of
+gm_x1_ss_cold_low_samples, on top of a systematic -0.9 % at code 11. A
+larger m at code 11 (0.75, Vd 1.5 times larger) is the next thing to try,
+since curvature there reads only +0.43 % at ss_cold, 2.4 uA. The loop
+margins, the mid-rail input and the layout were not run.
+
+| Part | Size in the emulation | Reason |
+|---|---|---|
+| replica fingers 3 to 8 | 8/16 nfet_01v8, as fingers 1 and 2 | each code keeps the client unit's density |
+| drain switches | pfet_01v8_lvt 4/0.35, body VDD | FA sits only 1.1 V above the grounded gate at ss_cold, 1.62 V |
+| gate switches | nfet 1/0.5 with pfet 2/0.5, pull-down nfet 0.42/0.5 | no DC current; an open gate leaks about 5 pA into GB |
+| Iref sinks | four stacks of two 2.0/14 a sink, two switched | 2.0 um carries Iref/4 within 1 %; 1.75 um ran 15 % short |
+| share and clamp senses | extra series lengths shorted by nfet 1/0.5 | they scale with m; the kit's nfet stops at L = 20 um |
+| folding degeneration | 4 or 8 more 20 um segments a unit, shorted by pfet 10/0.15 | about 0.14 V across at every code |
+| tail and folding slave | 12 more bank quarters, 3 more slave quarters | the slave follows the tail (R1) |
+| cm_bias stack and CMS slave | u units, gates switched | VCM recovers at u times the current after a start from VDD |
+| clamp pull-down | one leg a tail unit | a sixteenth of the tail at every code |
+
+The stack and pull-down fixes put switched parts into cm_bias and out_bank,
+which review finding R7 wants in the drawn core.
