@@ -162,4 +162,7 @@ are on PATH and runs `make test`. On a clean clone of commit 479a9bb, with
 gave every figure above. Every value that does not come from the model bench
 is the same, byte for byte, as in the run on commit e798945 (24 min 54 s),
 before the model was rebuilt on block runs; the model bench and its planted
-slip account for the difference in time.
+slip account for the difference in time. A second run on commit aa86949,
+after the model bench's step sorting became its own function and the R
+range's plan and review were recorded, took 29 min 18 s and gave the same
+values file, byte for byte.

@@ -595,3 +595,16 @@ Four failures came up while the next R range design was emulated for codes
   from 1.31 to 1.50 % on the same draws. 2.0/14 lands within 1 %.
 - A 0.5/26.67 nfet has no model: the kit's nfet bins end at L = 20 um, so
   long devices are built as series stacks.
+
+## CI time near its 30 minutes
+
+With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s and
+29 min 18 s on 8 cores (commits 479a9bb and aa86949), against 24 min 54 s
+before. The faults take 284 to 305 s instead of 127 s, because two planted
+faults now rerun the model bench at all 24 points. Within the model bench
+the noise run is the slowest part at sf_hot_high and at ss_cold, 1.6 uA
+(about 31 s against 2 to 7 s elsewhere): its operating point fails Newton,
+gmin and source stepping and falls back to a 200 us transient, once for the
+op and again inside each of the two noise analyses. A nodeset at the
+model's own VG0 and VCM did not help. The R range will add benches, so the
+next change to CI has to win this time back first.
