@@ -427,7 +427,7 @@ Review of the programmable R range plan
 Before anything was built, the plan for RSEL1 and RSEL0 (R_ref fixed at
 20.4 kOhm, the replica's size switched from half a unit to four units, the
 Iref sinks scaled with the code) was reviewed against the specification
-and the rows that the R range must meet. The reviewer emulated the plan in
+and the rows that the R range must meet. The review emulated the plan in
 schematic ngspice copies (ideal code drivers with 10 ns edges, switches of
 kit devices, loads scaled by the typical unit currents, nothing extracted).
 Nothing of the plan is built; its parts stand in ``signoff/pending``.
