@@ -504,12 +504,9 @@ def parameters(point, bank, g, fingers, netlist):
     area = lambda devices: sum(p["w"] * p["l"] for _, _, _, p in devices)
     i_fb = x["i_sink_f_cascode_v"]
 
-    # The summer's error current beside the FB sink, at the tail's gate voltage and balanced.
-    # The pair's drains move with VG0 too, and the current that this moves in the pair is the
-    # pair's share of the output conductance: it joins the working error, and the pair's
-    # chord is read at the balanced drains.
-    error = {state: x[f"i_sum_{state}"] + x["d_in"] - x[f"i_sink_f_cascode_{state}"] for state in "vm"}
-    error["v"] -= x["d"] - x["d_m"]
+    # the summer's error at the tail's gate voltage and balanced; the pair's chord at the balanced drains
+    error = {state: cgm_model.summer_error(x[f"i_sum_{state}"], x["d_in"], x[f"i_sink_f_cascode_{state}"])
+             for state in "vm"}
     i = lambda name: x[f"i_{name}_m"]
 
     # resistor chains: the folding units' segments shared among the units, and R_ref's
@@ -528,7 +525,9 @@ def parameters(point, bank, g, fingers, netlist):
     rref_sigma = cgm_model.poly_sigma(len(rref), width, rref[0][3]["l"], head, r_core / len(rref) - head)
     return {
         "i_fb": i_fb, "i_r": x["i_r"], "e_working": error["v"], "e_balanced": error["m"],
-        "g_out_small": -(x["i_sum_u"] - x["i_sum_v"] - (x["d_u"] - x["d"])) / V_UP, "loop_gm": x["dd_di"] * bank("di_dv", x["i_tail"]),
+        "d_working": x["d"], "d_balanced": x["d_m"],
+        "g_out_small": cgm_model.output_conductance(x["i_sum_v"], x["i_sum_u"], x["d"], x["d_u"], V_UP),
+        "loop_gm": x["dd_di"] * bank("di_dv", x["i_tail"]),
         "pair_area": area(g["pair_a"]), "vd": x["vd"],
         "sink_gm_id": stack["sink_f"], "sink_area": area(g["sink_f_bottom"] + g["sink_f_top"]),
         "i_sa": i("source_a"), "i_sb": i("source_b"),

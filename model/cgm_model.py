@@ -32,12 +32,25 @@ def balance(d, d_in, i_sum):
     return d - d_in - i_sum
 
 
+# summer error
+# What the summer adds beside the FB sink: its output current i_sum at the input
+# difference d_in it was given, plus that difference, less the FB sink's current.
+def summer_error(i_sum, d_in, i_fb):
+    return i_sum + d_in - i_fb
+
+
 # finite loop gain
-# The summer's error current e beside the FB sink (e = i_sum + d_in - I_FB) is
-# read with VG0 held at the bank's gate voltage and at the mirror's balanced
-# point V_MB; what the output conductance adds between the two is the loop term.
-def loop_error(e_working, e_balanced, i_fb):
-    return (e_working - e_balanced) / i_fb
+# The summer's error is read with VG0 held at the bank's gate voltage and at the
+# mirror's balanced point V_MB. The pair's drains move with VG0 too, and the
+# difference d that this moves in the pair is its own share of the output
+# conductance, so it counts against the summer's.
+def loop_error(e_working, e_balanced, d_working, d_balanced, i_fb):
+    return (e_working - e_balanced - (d_working - d_balanced)) / i_fb
+
+
+def output_conductance(i_sum, i_sum_up, d, d_up, step):
+    """The summer's output conductance at VG0 with the pair's share, from VG0 raised by step."""
+    return -((i_sum_up - i_sum) - (d_up - d)) / step
 
 
 # pair offset
@@ -130,7 +143,7 @@ def budget(p):
     # two pairs of sense sinks, dead and healthy, each against its twin
     sense = math.sqrt(2) * current_sigma(p["sense_gm_id"], p["sense_area"])
     return {
-        "loop": (loop_error(p["e_working"], p["e_balanced"], i_fb), 0.0),
+        "loop": (loop_error(p["e_working"], p["e_balanced"], p["d_working"], p["d_balanced"], i_fb), 0.0),
         "offset": (0.0, offset_sigma(p["pair_area"], p["vd"])),
         "iref": (iref_error(i_fb, p["i_r"]), current_sigma(p["sink_gm_id"], p["sink_area"])),
         "folding": (folding_error(p["i_sa"], p["i_sb"], i_fb),

@@ -16,8 +16,15 @@ CASES = ROOT / "tests" / "cases" / "model"
 
 class Terms(unittest.TestCase):
     def test_loop(self):
-        self.assertAlmostEqual(cgm_model.loop_error(1.2e-9, 1e-9, 2e-6), 1e-4, delta=1e-12)
-        self.assertAlmostEqual(cgm_model.loop_error(1e-9, 1.2e-9, 2e-6), -1e-4, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.loop_error(1.2e-9, 1e-9, 0, 0, 2e-6), 1e-4, delta=1e-12)
+        self.assertAlmostEqual(cgm_model.loop_error(1e-9, 1.2e-9, 0, 0, 2e-6), -1e-4, delta=1e-12)
+        # the pair taking 0.1 nA more at the working drains counts against the summer
+        self.assertAlmostEqual(cgm_model.loop_error(1.2e-9, 1e-9, 2.0001e-6, 2e-6, 2e-6), 0.5e-4, delta=1e-12)
+
+    def test_summer_error_and_conductance(self):
+        self.assertAlmostEqual(cgm_model.summer_error(0.05e-6, 2e-6, 1.98e-6), 0.07e-6, delta=1e-15)
+        self.assertAlmostEqual(cgm_model.output_conductance(1e-9, 0.9e-9, 2e-6, 2e-6, 10e-3), 1e-8, delta=1e-18)
+        self.assertAlmostEqual(cgm_model.output_conductance(1e-9, 0.9e-9, 2e-6, 2.00001e-6, 10e-3), 1.1e-8, delta=1e-18)
 
     def test_balance(self):
         # the pair gives 2.1 uA; the summer wants 2 uA plus the 0.05 uA it puts out at 2 uA
@@ -68,7 +75,7 @@ class Terms(unittest.TestCase):
         self.assertAlmostEqual(sigma, 0.005, delta=1e-12)
 
     def test_budget_sums_the_terms(self):
-        p = {"i_fb": 2e-6, "i_r": 2e-6, "e_working": 1e-9, "e_balanced": 1e-9, "pair_area": 256, "vd": 0.04,
+        p = {"i_fb": 2e-6, "i_r": 2e-6, "e_working": 1e-9, "e_balanced": 1e-9, "d_working": 2e-6, "d_balanced": 2e-6, "pair_area": 256, "vd": 0.04,
              "sink_gm_id": 10, "sink_area": 196, "i_sa": 8e-6, "i_sb": 8e-6, "unit_gm": 40e-6, "unit_i": 4e-6,
              "unit_r": 50e3, "unit_area": 256, "unit_r_sigma": 0.001, "i_min": 2e-6, "i_mout": 2e-6,
              "mirror_gm_id": 10, "mirror_area": 196, "sense_a": 0.4e-6, "sense_b": 0.4e-6, "pull_down": 0.0,

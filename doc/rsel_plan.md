@@ -23,8 +23,9 @@ gm = N/R_ref at every code.
 The unit's current follows its gm. The table gives the replica unit's
 tail current for the client's gm at each code, and the large-Vd curvature
 of one unit at the Vd chosen below, from a DC sweep of the fixture's pair
-unit alone (build/exp/rsel/op.py, schematic devices, R_ref at the corner's
-resistor value).
+unit alone (schematic devices, R_ref at the corner's resistor value, an
+exploration deck run outside the tree on commit d7879e7's fixture and not
+committed).
 
 | Code | I_T a unit, tt 1.6 uA | ss, 0 C, 2.4 uA, res high | ff, 85 C, 1.6 uA, res low | gm/ID a side, tt |
 |---|---|---|---|---|
@@ -134,7 +135,8 @@ builds codes 01, 10 and 11 first, with these changes:
 ## The next design, emulated
 
 The changes above were emulated for codes 01, 10 and 11 in schematic
-ngspice copies (scripts in a scratch clone, not committed; ideal code
+ngspice copies of the cells of commit b49005b (scripts in a scratch clone,
+not committed; ideal code
 drivers with 10 ns edges and a 20 ns gap between each gate's switch and its
 pull-down; nothing drawn). Three ways of holding sigma at codes 10 and 11
 were compared on the same mismatch draws (30 samples, tt, 1.6 uA): the
