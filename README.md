@@ -165,4 +165,7 @@ before the model was rebuilt on block runs; the model bench and its planted
 slip account for the difference in time. A second run on commit aa86949,
 after the model bench's step sorting became its own function and the R
 range's plan and review were recorded, took 29 min 18 s and gave the same
-values file, byte for byte.
+values file, byte for byte, and so did a third on commit 7d09745, after
+the model's loop term moved from the bench into the model, in 29 min 54 s.
+That is within 6 s of the 30 minutes that CI is allowed (see the notes on
+CI time).

@@ -598,9 +598,9 @@ Four failures came up while the next R range design was emulated for codes
 
 ## CI time near its 30 minutes
 
-With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s and
-29 min 18 s on 8 cores (commits 479a9bb and aa86949), against 24 min 54 s
-before. The faults take 284 to 305 s instead of 127 s, because two planted
+With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,
+29 min 18 s and 29 min 54 s on 8 cores (commits 479a9bb, aa86949 and
+7d09745, the same values each time), against 24 min 54 s before. The faults take 284 to 305 s instead of 127 s, because two planted
 faults now rerun the model bench at all 24 points. Within the model bench
 the noise run is the slowest part at sf_hot_high and at ss_cold, 1.6 uA
 (about 31 s against 2 to 7 s elsewhere): its operating point fails Newton,
