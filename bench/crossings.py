@@ -21,11 +21,17 @@ SUPPLIES = (1.62, 1.98)
 PASSIVES = ("low", "high")
 IREFS = ("1.6u", "2.4u")
 RAILS = ("0", "0.45", "0.55", "1")
+# RSEL codes by the benches' rsel value; a run without one is at code 01
+CODES = {"1": "01", "2": "10", "3": "11"}
+# the code each change ends at, as code_change.spice numbers them
+CHANGE_ENDS = {"1": "11", "2": "01"}
 
 GM_ROWS = ("gm_x1", "gm_x2", "gm_x4", "gm_x8")
 SUPPLY_ROWS = ("supply_x1", "supply_x2", "supply_x4", "supply_x8")
 START_ROWS = ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8")
-STEP_ROWS = ("start_step", "start_mid_step")
+STEP_ROWS = ("start_step", "start_mid_step", "code_change_step", "mid_rail_step")
+CHANGE_ROWS = ("code_change_x1", "code_change_x2", "code_change_x4", "code_change_x8")
+MID_ROWS = ("mid_rail_x1", "mid_rail_x2", "mid_rail_x4", "mid_rail_x8")
 
 
 class CrossingError(Exception):
@@ -79,27 +85,48 @@ def read_values(path):
 
 # Which cells each run simulated extracted
 
-RUN_FOLDER = re.compile(r"^(x_[a-z]+_\d+c_\d+_[a-z]+)_iref_([0-9.]+u)(_|$)")
+RUN_FOLDER = re.compile(r"^(x_[a-z]+_\d+c_\d+_[a-z]+)_((?:[a-z]+_[0-9.]+u?_?)+)$")
+CONDITION = re.compile(r"([a-z]+)_([0-9.]+u?)(?:_|$)")
 EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic")
 
 
+def number_text(value):
+    """A condition's value as signoff writes it in a folder (3.0) or a values.csv (3), as one key."""
+    try:
+        return f"{float(value):g}"
+    except ValueError:
+        return value
+
+
+def code_of(conditions):
+    """The RSEL code that a run ends at: its rsel, the end of its code change, or 01."""
+    if "change" in conditions:
+        found = CHANGE_ENDS.get(number_text(conditions["change"]))
+    else:
+        found = CODES.get(number_text(conditions.get("rsel", "1")))
+    if found is None:
+        raise CrossingError(f"conditions {conditions} name no code")
+    return found
+
+
 def extracted_cells(spec_dir):
-    """For each (crossing, Iref), the cells that every one of its runs took extracted, read from the
-    header lines of each run's cells.spice; a run folder without one, or named otherwise, fails."""
+    """For each (crossing, Iref, code), the cells that every one of its runs took extracted, read from
+    the header lines of each run's cells.spice; a run folder without one, or named otherwise, fails."""
     folders = sorted(path for path in Path(spec_dir).glob("*/*") if path.is_dir())
     if not folders:
         raise CrossingError(f"{spec_dir}: no run folders")
     found = {}
     for folder in folders:
         match = RUN_FOLDER.match(folder.name)
-        if not match:
+        conditions = dict(CONDITION.findall(match.group(2))) if match else {}
+        if "iref" not in conditions:
             raise CrossingError(f"{folder}: not a crossing's run folder")
         try:
             text = (folder / "cells.spice").read_text()
         except OSError as error:
             raise CrossingError(f"{folder}/cells.spice: {error.strerror}") from None
         cells = {hit.group(1) for hit in map(EXTRACTED.match, text.splitlines()) if hit}
-        key = (match.group(1), match.group(2))
+        key = (match.group(1), conditions["iref"], code_of(conditions))
         found[key] = found[key] & cells if key in found else cells
     return found
 
@@ -129,12 +156,12 @@ def largest(values):
 
 
 def summary(entries):
-    """One line of worst figures for each crossing and Iref."""
+    """One line of worst figures for each crossing, Iref and code."""
     lines = {}
     for row, corner, conditions, value, netlist in entries:
-        key = (corner, conditions.get("iref", "?"))
+        key = (corner, conditions.get("iref", "?"), code_of(conditions))
         line = lines.setdefault(key, {"gm": [], "supply": [], "headroom": [], "pm": [], "gain": [], "settle": [],
-                                      "step": [], "ripple": [], "netlist": set()})
+                                      "step": [], "ripple": [], "change": [], "mid": [], "netlist": set()})
         line["netlist"].add(netlist)
         if row in GM_ROWS:
             line["gm"].append(value)
@@ -152,10 +179,15 @@ def summary(entries):
             line["step"].append(value)
         elif row.startswith("ripple_"):
             line["ripple"].append(value)
+        elif row in CHANGE_ROWS:
+            line["change"].append(value)
+        elif row in MID_ROWS:
+            line["mid"].append(value)
     return {key: {"gm": largest_magnitude(line["gm"]), "supply": largest_magnitude(line["supply"]),
                   "headroom": smallest(line["headroom"]),
                   "pm": smallest(line["pm"]), "gain": smallest(line["gain"]), "settle": largest(line["settle"]),
                   "step": largest(line["step"]), "ripple": largest(line["ripple"]),
+                  "change": largest(line["change"]), "mid": largest(line["mid"]),
                   "netlist": "/".join(sorted(line["netlist"]))}
             for key, line in lines.items()}
 
@@ -172,25 +204,31 @@ def table_text(rows, extracted, commit):
     out = ["# Crossings", "",
            f"Made by `make crossings` (bench/crossings.py) on commit {commit}. Each line is one crossing of",
            "the specification's ranges (process, temperature, supply, and res and cap together) at one",
-           "Iref, with the worst figure over its runs: gm x R / N - 1 over the four copy pairs (gm bench),",
-           "its change when the block's supply goes from 1.62 to 1.98 V with the client loads on the",
-           "crossing's supply (supply bench), the least VDS - VDSsat over the matched groups (gm bench),",
+           "Iref and RSEL code, with the worst figure over its runs: gm x R / N - 1 over the four copy",
+           "pairs (gm bench), its change when the block's supply goes from 1.62 to 1.98 V with the client",
+           "loads on the crossing's supply (supply bench), the least VDS - VDSsat over the matched groups",
+           "(gm bench),",
            "phase and gain margin (loop bench), and the largest start-up error 20 us after a 1 us ramp",
-           "with VG0 from 0, 0.45, 0.55 and 1 of VDD (startup bench), with the largest step ratio of those",
-           "runs. The last column names the cells that every run of the line simulated extracted from",
+           "with VG0 from 0, 0.45, 0.55 and 1 of VDD (startup bench), the largest error 20 us after a code",
+           "change that ends at the line's code (00 to 11, 11 to 01; code_change bench) and after an RSEL",
+           "pin held at VDD/2 for 50 us (codes 01 and 11; mid_rail bench), with the largest step ratio of",
+           "those runs. The last column names the cells that every run of the line simulated extracted from",
            "their layout; the rest were schematic. Nothing here is judged by CI.", "",
-           "| Crossing | Iref | gm error % | supply % | headroom V | PM deg | GM dB | settle % | step ratio | ripple % | extracted |",
-           "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+           "| Crossing | Iref | Code | gm error % | supply % | headroom V | PM deg | GM dB | settle % | change % | "
+           "mid-rail % | step ratio | ripple % | extracted |",
+           "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for name, *_ in crossings():
         for iref in IREFS:
-            line = rows.get((name, iref))
-            if line is None:
-                out.append(f"| {name} | {iref} | not run | | | | | | | | |")
-                continue
-            out.append(f"| {name} | {iref} | {cell(line['gm'], 2)} | {cell(line['supply'], 2)} | {cell(line['headroom'], 3)} | "
-                       f"{cell(line['pm'], 1)} | "
-                       f"{cell(line['gain'], 1)} | {cell(line['settle'], 3)} | {cell(line['step'], 3)} | "
-                       f"{cell(line['ripple'], 4)} | {', '.join(sorted(extracted.get((name, iref), ()))) or 'none'} |")
+            for code in CODES.values():
+                line = rows.get((name, iref, code))
+                if line is None:
+                    out.append(f"| {name} | {iref} | {code} | not run | | | | | | | | | | |")
+                    continue
+                out.append(f"| {name} | {iref} | {code} | {cell(line['gm'], 2)} | {cell(line['supply'], 2)} | "
+                           f"{cell(line['headroom'], 3)} | {cell(line['pm'], 1)} | {cell(line['gain'], 1)} | "
+                           f"{cell(line['settle'], 3)} | {cell(line['change'], 3)} | {cell(line['mid'], 3)} | "
+                           f"{cell(line['step'], 3)} | {cell(line['ripple'], 4)} | "
+                           f"{', '.join(sorted(extracted.get((name, iref, code), ()))) or 'none'} |")
     return "\n".join(out) + "\n"
 
 
@@ -240,8 +278,11 @@ def main(argv):
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the runs in build/crossings")
     arguments = parser.parse_args(argv[1:])
     irefs = "iref=" + ",".join(IREFS)
-    groups = [("dc", ["gm", "supply", "loop"], [irefs]),
-              ("startup", ["startup"], [irefs, "ramp=1u", "rail=" + ",".join(RAILS)])]
+    codes = "rsel=" + ",".join(CODES)
+    groups = [("dc", ["gm", "supply", "loop"], [irefs, codes]),
+              ("startup", ["startup"], [irefs, "ramp=1u", "rail=" + ",".join(RAILS), codes]),
+              ("change", ["code_change"], [irefs, "change=" + ",".join(CHANGE_ENDS)]),
+              ("mid_rail", ["mid_rail"], [irefs, "rsel=1,3", "pin=0,1"])]
     try:
         entries, extracted, commit = collect(groups) if arguments.table_only else run(groups, arguments.jobs)
     except CrossingError as error:

@@ -17,6 +17,7 @@ TERMS = (("loop", "finite loop gain"), ("offset", "pair offset"), ("iref", "Iref
 SOURCES = (("pair", "replica pair"), ("rref", "R_ref"), ("iref", "Iref mirror and sinks"),
            ("folding", "folding sources and their resistors"), ("summer", "PMOS cascodes and summer mirror"),
            ("clamp", "collapse clamp"), ("bank", "output bank"), ("bias", "cascode and VCM bias"),
+           ("range", "R range switches and logic"),
            ("reference", "reference current (bench)"), ("clients", "copy pairs and loads (bench)"))
 
 

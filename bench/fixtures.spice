@@ -1,4 +1,21 @@
-* bench fixtures: clients, the chip's reference, the R_ref meter
+* bench fixtures: clients, the chip's reference, the R_ref meter, the code pins
+
+* RSEL code 0 to 3 (01 is 1). rsel_u is the replica's size in client units, so a client unit's
+* gm is 1/(rsel_u R_ref); rsel_load scales the client loads by the unit's current at tt, so
+* that their swing stays 0.25 V. Code 00 is not built: the block runs as at code 01 there, and
+* a bench at rsel=0 reads the 10 kOhm target that it misses. Any other value gives a negative
+* R, so that every gm row fails.
+.param rsel=1
+.param rsel_u={rsel == 3 ? 4 : rsel == 2 ? 2 : rsel == 1 ? 1 : rsel == 0 ? 0.5 : -1}
+.param rsel_load={rsel == 3 ? 8 : rsel == 2 ? 3.25 : 1}
+.param rsel_1={floor(rsel / 2)}
+.param rsel_0={rsel - 2 * floor(rsel / 2)}
+
+* static code from a register on the same supply
+.subckt code_pins RSEL1 RSEL0 VDD VSS
+e1 RSEL1 VSS VDD VSS {rsel_1}
+e0 RSEL0 VSS VDD VSS {rsel_0}
+.ends code_pins
 
 * one replica unit a side, fingered as the replica is drawn
 .subckt pair_unit DA DB GA GB S VSS
@@ -10,8 +27,8 @@ xb2 DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.
 
 * loads: 0.25 V of swing at N x 5.2 uA a side; the next stage is a pair of N units
 .subckt client_load DA DB VDDB VSS n=1
-xra VDDB DA VSS sky130_fd_pr__res_high_po_1p41 l={207/n}
-xrb VDDB DB VSS sky130_fd_pr__res_high_po_1p41 l={207/n}
+xra VDDB DA VSS sky130_fd_pr__res_high_po_1p41 l={207*rsel_load/n}
+xrb VDDB DB VSS sky130_fd_pr__res_high_po_1p41 l={207*rsel_load/n}
 xga VSS DA VSS VSS sky130_fd_pr__nfet_01v8 w={16*n} l=16 ad={4.64*n} as={4.64*n} pd={32.58*n} ps={32.58*n}
 xgb VSS DB VSS VSS sky130_fd_pr__nfet_01v8 w={16*n} l=16 ad={4.64*n} as={4.64*n} pd={32.58*n} ps={32.58*n}
 .ends client_load
@@ -65,10 +82,12 @@ xp2 OUT RG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 bs RG VSS i={iref}*(1-exp(-max(v(RG,VSS),0)/0.05))
 .ends chip_ref
 
-* R_ref meter: a bench rref at VCM's common mode and Iref
+* R_ref meter: a bench rref at VCM's common mode and Iref; TOP reads rsel_u times its drop,
+* so that every bench's R is the code's R_ref
 .subckt rref_meter VCM TOP BOT VSS
-ebuf TOP VSS VCM VSS 1
-xr TOP BOT VSS rref
+ebuf RTOP VSS VCM VSS 1
+xr RTOP BOT VSS rref
+etop TOP BOT RTOP BOT {rsel_u}
 vi BOT BI 0
 is BI VSS {iref}
 .ends rref_meter

@@ -13,7 +13,8 @@ vdd VDD 0 pwl(0 0 1u {vdd})
 vddb VDDB 0 pwl(0 0 1u {vdd})
 xref IREF VDD 0 chip_ref
 
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 
 * differential step of 2 mV at 80 us, split about VCM
 vsa VCM GA pwl(0 0 80u 0 80.1u -1m)

@@ -6,7 +6,8 @@
 vdd VDD 0 {vdd}
 vddb VDDB 0 {vdd}
 xref IREF VDD 0 chip_ref
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 
 * GA = VCM + vx, GB = VCM - vx
 vsa GA VCM 0
@@ -17,10 +18,10 @@ xfix GA GB VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 * lose their names in extraction; the folding units are probed at the diode's source node,
 * since every unit carries the same current
 xhpa VCM xdut.xsplit.TAIL 0 vdsat_n w=8 l=16
-xhpb xdut.xsplit.xcore.GB xdut.xsplit.TAIL 0 vdsat_n w=8 l=16
+xhpb xdut.xsplit.GB xdut.xsplit.TAIL 0 vdsat_n w=8 l=16
 xhsu xdut.xsplit.SLV xdut.xsplit.xcore.psd VDD vdsat_p w=16 l=8
-xhca xdut.xsplit.VBPC xdut.xsplit.xcore.FA xdut.xsplit.xcore.FA vdsat_p w=10 l=1
-xhcb xdut.xsplit.VBPC xdut.xsplit.xcore.FB xdut.xsplit.xcore.FB vdsat_p w=10 l=1
+xhca xdut.xsplit.VBPC xdut.xsplit.FA xdut.xsplit.FA vdsat_p w=10 l=1
+xhcb xdut.xsplit.VBPC xdut.xsplit.FB xdut.xsplit.FB vdsat_p w=10 l=1
 xhsr IREF xdut.xsplit.xcore.nr2 0 vdsat_n w=7 l=14
 xhsf IREF xdut.xsplit.xcore.nf2 0 vdsat_n w=7 l=14
 xhmi xdut.xsplit.xcore.MB xdut.xsplit.xcore.nm2 0 vdsat_n w=7 l=14
@@ -39,11 +40,11 @@ optran 1 1 1 100n 200u 0
 op
 let r = (v(xfix.RT) - v(xfix.RB)) / i(v.xfix.xm.vi)
 let vdd_vcm = v(VDD) - v(VCM)
-let fa = v(xdut.xsplit.xcore.FA)
-let fb = v(xdut.xsplit.xcore.FB)
+let fa = v(xdut.xsplit.FA)
+let fb = v(xdut.xsplit.FB)
 let tail = v(xdut.xsplit.TAIL)
 let slv = v(xdut.xsplit.SLV)
-let vg0_margin = v(xdut.xsplit.xcore.FA) - v(xdut.VG0)
+let vg0_margin = v(xdut.xsplit.FA) - v(xdut.VG0)
 let vbpc = v(xdut.xsplit.VBPC)
 let vbnc = v(xdut.xsplit.VBNC)
 let viref = v(IREF)
@@ -56,19 +57,19 @@ let load_kohm = 1e-3 * load_drop_v / i(v.xfix.xc1.va)
 print load_drop_v load_kohm
 
 * headroom: VDS - VDSsat of the tightest device in each matched group, in V
-let pair_a = v(xdut.xsplit.xcore.FA) - v(xdut.xsplit.TAIL) - abs(@m.xhpa.xm.msky130_fd_pr__nfet_01v8[vdsat])
-let pair_b = v(xdut.xsplit.xcore.FB) - v(xdut.xsplit.TAIL) - abs(@m.xhpb.xm.msky130_fd_pr__nfet_01v8[vdsat])
-let source_a = v(xdut.xsplit.xcore.psd) - v(xdut.xsplit.xcore.FA) - abs(@m.xhsu.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let source_b = v(xdut.xsplit.xcore.psd) - v(xdut.xsplit.xcore.FB) - abs(@m.xhsu.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cascode_a = v(xdut.xsplit.xcore.FA) - v(xdut.VG0) - abs(@m.xhca.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cascode_b = v(xdut.xsplit.xcore.FB) - v(xdut.xsplit.xcore.MB) - abs(@m.xhcb.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_a = v(xdut.xsplit.FA) - v(xdut.xsplit.TAIL) - abs(@m.xhpa.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let pair_b = v(xdut.xsplit.FB) - v(xdut.xsplit.TAIL) - abs(@m.xhpb.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let source_a = v(xdut.xsplit.xcore.psd) - v(xdut.xsplit.FA) - abs(@m.xhsu.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let source_b = v(xdut.xsplit.xcore.psd) - v(xdut.xsplit.FB) - abs(@m.xhsu.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode_a = v(xdut.xsplit.FA) - v(xdut.VG0) - abs(@m.xhca.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode_b = v(xdut.xsplit.FB) - v(xdut.xsplit.xcore.MB) - abs(@m.xhcb.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sink_r = v(xdut.xsplit.xcore.nr1) - v(xdut.xsplit.xcore.nr2) - abs(@m.xhsr.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let sink_f = v(xdut.xsplit.xcore.nf1) - v(xdut.xsplit.xcore.nf2) - abs(@m.xhsf.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let sink_q = v(xdut.xsplit.SLV) - v(xdut.xsplit.xcore.nq1) - abs(@m.xhsq.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let mirror_in = v(xdut.xsplit.xcore.nm1) - v(xdut.xsplit.xcore.nm2) - abs(@m.xhmi.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let mirror_out = v(xdut.xsplit.xcore.nm4) - v(xdut.xsplit.xcore.nm5) - abs(@m.xhmo.xm.msky130_fd_pr__nfet_01v8[vdsat])
-let ncas_r = v(xdut.xsplit.xcore.GB) - v(xdut.xsplit.xcore.nr1) - abs(@m.xhkr.xm.msky130_fd_pr__nfet_01v8[vdsat])
-let ncas_f = v(xdut.xsplit.xcore.FB) - v(xdut.xsplit.xcore.nf1) - abs(@m.xhkf.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let ncas_r = v(xdut.xsplit.GB) - v(xdut.xsplit.xcore.nr1) - abs(@m.xhkr.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let ncas_f = v(xdut.xsplit.FB) - v(xdut.xsplit.xcore.nf1) - abs(@m.xhkf.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let ncas_i = v(xdut.xsplit.xcore.MB) - v(xdut.xsplit.xcore.nm1) - abs(@m.xhki.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let ncas_o = v(xdut.VG0) - v(xdut.xsplit.xcore.nm4) - abs(@m.xhko.xm.msky130_fd_pr__nfet_01v8[vdsat])
 let bank_tail = @m.xdut.xsplit.xbank.xt.xq1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsplit.xbank.xt.xq1.xm1.msky130_fd_pr__nfet_01v8[vdsat]

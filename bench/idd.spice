@@ -12,7 +12,8 @@ vdd VDD 0 pwl(0 0 1u {vdd})
 vddr VDDR 0 pwl(0 0 1u {vdd})
 vddb VDDB 0 pwl(0 0 1u {vdd})
 xref IREF VDDR 0 chip_ref
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 
 xfix VCM VCM VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 

@@ -8,7 +8,8 @@ vddb VDDB 0 {vdd}
 xref IREF VDD 0 chip_ref
 
 * the block with its VG0 net opened at the summer output
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 SUM VG0 VDD 0 cgm_bias_split
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 SUM VG0 VDD 0 cgm_bias_split
 xtian SUM VG0 tian_probe
 
 xfix VCM VCM VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from model import Failed, groups, instance, read_subckt, simulate  # noqa: E402
 
-NEIGHBOURS = ("casc_bias", "cm_bias", "out_bank", "cgm_bias")
+NEIGHBOURS = ("casc_bias", "cm_bias", "out_bank", "rsel_logic", "cgm_range", "cgm_bias")
 
 # The core among its real neighbours, loaded as every bench loads the block. The two sinks
 # are read on their cascodes, which carry each sink's whole current to GB and FB.
@@ -18,7 +18,8 @@ BODY = """\
 vdd VDD 0 {vdd}
 vddb VDDB 0 {vdd}
 xref IREF VDD 0 chip_ref
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 xfix VCM VCM VCM IOUT1 IOUT2 IOUT4 IOUT8 VDDB 0 client_fixture
 
 .control

@@ -3,10 +3,11 @@
 .param ramp=1u
 .param rail=0
 .param forced=0
-* Step limits, converged by halving down to 2.5 ns. No event time of the deck
-* is a whole number of steps: a 40 ns limit once landed 4e-16 s short of the 1 ms ramp's end,
-* and ngspice stopped on the step that was left (timestep too small).
-.param step_limit={ramp < 10u ? 18.5n : 92.5n}
+* Step limits: the figures come from the run at half of these, 18.5 and 92.5 ns, which
+* halving down to 2.5 ns showed converged. No event time of the deck is a whole number of
+* steps: a 40 ns limit once landed 4e-16 s short of the 1 ms ramp's end, and ngspice stopped
+* on the step that was left (timestep too small).
+.param step_limit={ramp < 10u ? 37n : 185n}
 .param tramp={forced*ramp+(1-forced)*1u}
 .csparam tstop={ramp+120u}
 .csparam ramp_end={ramp}
@@ -19,7 +20,8 @@
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vddb VDDB 0 pwl(0 0 {tramp} {vdd})
 xref IREF VDD 0 chip_ref
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 
 * kit transmission gate holds VG0 at rail x VDD until the ramp ends, with 10 ns edges,
 * and stays open in the reference run

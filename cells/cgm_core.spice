@@ -1,7 +1,7 @@
 * cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp
 
 
-.subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP VDD VSS
+.subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP FA FB GB CLD VDD VSS
 
 * Iref input diode
 * 2 x 7/14 in series, the unit of every Iref sink; W/L 0.25 puts gm/ID near 10

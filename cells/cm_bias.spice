@@ -1,5 +1,5 @@
 * cm_bias: VCM from a pair-unit diode over a headroom diode, with a keeper for power-up
-.subckt cm_bias CMS IREF VCM VDD VSS
+.subckt cm_bias CMS IREF VCM VC2 VC3 VDD VSS
 
 * slaved feed
 * 32/1 lvt diode on the bank's I_T/4 slave, copied twice, so the stack runs at I_T/2;
@@ -19,6 +19,14 @@ xm3 VCM FP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58
 * one pair unit at I_T/2, fingered as the pair, so VCM follows the pair's VGS
 xm4a VCM VCM CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm4b VCM VCM CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* one more unit at codes 10 and 11, two more at code 11, on the switched VCM: the stack stays
+* at the replica's density and its current, u times the unit's, recharges the clients' gates
+xm4c VCM VC2 CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4d VCM VC2 CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4e VCM VC3 CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4f VCM VC3 CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4g VCM VC3 CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4h VCM VC3 CMT VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 40/1 in weak inversion: the tail node sits near 0.5 V, above the bank's two VDSsat
 xm5 CMT CMT VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -17,7 +17,7 @@ xq3 D G C S bank_quarter
 xq4 D G C S bank_quarter
 .ends bank_unit
 
-.subckt out_bank VG0 VBNT TAIL IOUT1 IOUT2 IOUT4 IOUT8 SLV CMS VSS
+.subckt out_bank VG0 VG2 VG3 VBNT TAIL IOUT1 IOUT2 IOUT4 IOUT8 SLV CMS VSS
 * replica tail
 xt TAIL VG0 VBNT VSS bank_unit
 
@@ -44,6 +44,19 @@ xo8h IOUT8 VG0 VBNT VSS bank_unit
 * only adds to both branches.
 xs1 SLV VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xs2 CMS VG0 VBNT VSS bank_quarter
+
+* the range's extra units, on the switched gates VG2 (codes 10, 11) and VG3 (code 11)
+* The tail grows to u units; both slaves grow with it, so that the folding sources and
+* cm_bias's stack keep one unit's share of the tail at every code.
+xt2 TAIL VG2 VBNT VSS bank_unit
+xt3a TAIL VG3 VBNT VSS bank_unit
+xt3b TAIL VG3 VBNT VSS bank_unit
+xs1b SLV VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xs1c SLV VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xs1d SLV VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xs2b CMS VG2 VBNT VSS bank_quarter
+xs2c CMS VG3 VBNT VSS bank_quarter
+xs2d CMS VG3 VBNT VSS bank_quarter
 
 * wire loads (estimated)
 cw1 VG0 VSS 60f

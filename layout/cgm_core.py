@@ -698,7 +698,7 @@ def clamp(cell, cx, cy, devices):
         via2(cell, (x, upper[name], x + TRUNK, upper[name] + TRACK))
         trunk(cell, x, tracks[name], upper[name] + TRACK)
     return {"arrive": arrive, "iref": iref, "vg0": tracks["VG0"], "ring": guard, "pring": pmos_ring, "right": guard["inner"][2] - TAP_GAP,
-            "cms": p_set["gate"]["b"], "vbp": p_feed["gate"]["b"]}
+            "cms": p_set["gate"]["b"], "vbp": p_feed["gate"]["b"], "cld": (cx, tracks["CLD"], right, tracks["CLD"] + TRACK)}
 
 
 
@@ -934,6 +934,12 @@ def build():
     for name, pad in (("CMS", latch["cms"]), ("VBP", latch["vbp"])):
         via1(cell, (pad[0], pad[1], pad[0] + TRUNK, pad[3]))
         label(cell, MET2, name, pad[0] + TRUNK // 2, (pad[1] + pad[3]) // 2)
+    # the R range's nets: the replica's drains and B gate, and the clamp's pull-down gate
+    foot = pair["feet"]["FA"][0]
+    label(cell, MET2, "FA", (foot[0] + foot[2]) // 2, (foot[1] + foot[3]) // 2)
+    label(cell, MET1, "FB", *middle(pair["fb"]))
+    label(cell, MET1, "GB", *middle(pair["gb"]))
+    label(cell, MET2, "CLD", latch["cld"][0] + 500, (latch["cld"][1] + latch["cld"][3]) // 2)
     label(cell, MET1, "VDD", *middle(vdd_ring["right"]))
     label(cell, MET1, "VSS", *middle(nmos_ring["left"]))
     return library, cell, devices

@@ -7,7 +7,8 @@ xbias IREF VBNT VBNC VBPC VBP VDD 0 casc_bias
 
 * bank
 vg0 VG0 0 0.8
-xbank VG0 VBNT BT B1 B2 B4 B8 BS CMS 0 out_bank
+* code 01: the range's switched quarters and stack units off
+xbank VG0 0 0 VBNT BT B1 B2 B4 B8 BS CMS 0 out_bank
 vo1 IOUT1 B1 0
 vo2 IOUT2 B2 0
 vo4 IOUT4 B4 0
@@ -20,7 +21,7 @@ btail BTX 0 v = v(IOUT1) - 0.5 * (v(VCM) - v(GB))
 * folding sources' diode on the first slave, cm_bias on the second
 vslv SLV BS 0
 xslv SLV IREF VDD 0 slave_diode
-xcm CMS IREF VCM VDD 0 cm_bias
+xcm CMS IREF VCM 0 0 VDD 0 cm_bias
 
 * R_ref and its sink from VCM
 xrr VCM GB 0 rref_block

@@ -5,7 +5,8 @@
 vdd VDD 0 {vdd} ac 1
 vddb VDDB 0 {vdd}
 xref IREF VDD 0 chip_ref
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 
 * current sense
 * .noise wants a voltage, so a noiseless 1 ohm CCVS turns the current in each 0 V source into

@@ -2,7 +2,8 @@
 vdd VDD 0 {vdd}
 vddb VDDB 0 {vdd}
 xref IREF VDD 0 chip_ref
-xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 VDD 0 cgm_bias
+xcode RSEL1 RSEL0 VDD 0 code_pins
+xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 
 * GA = VCM + vx, GB = VCM - vx
 vsa GA VCM 0
