@@ -26,6 +26,8 @@ METALS = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20)}
 # matched groups of cells/cgm_core.spice: name, side A, side B
 GROUPS = (
     ("pair", ("xpa1", "xpa2"), ("xpb1", "xpb2")),
+    ("pair2", ("xp2a1", "xp2a2"), ("xp2b1", "xp2b2")),
+    ("pair3", ("xp3a1", "xp3a2", "xp3a3", "xp3a4"), ("xp3b1", "xp3b2", "xp3b3", "xp3b4")),
     ("sinks", ("xr2", "xr3"), ("xf2", "xf3")),
     ("sink_cascodes", ("xr1",), ("xf1",)),
     ("mirror", ("xm2", "xm3"), ("xm5", "xm6")),
@@ -35,7 +37,8 @@ GROUPS = (
     ("dead_sense", ("xda1", "xda2", "xda3", "xda4"), ("xdb1", "xdb2", "xdb3", "xdb4")),
     ("healthy_sense", ("xra",), ("xrb",)),
 )
-PAIR = "pair"
+# the replica pair and the R range's sets of fingers beside it, which the pair's rows cover
+PAIRS = ("pair", "pair2", "pair3")
 SIZE_TOLERANCE = 0.005          # um, drawn W and L against the schematic's
 
 
@@ -331,9 +334,9 @@ def measure(gds=GDS, devices=DEVICES, netlist=NETLIST, groups=None, top=TOP):
             given = sorted((parameters["sa"], parameters["sb"]))
             difference = max(difference, abs(given[0] - found["ends"][0]), abs(given[1] - found["ends"][1]))
     figures["schematic_ends_um"] = difference
-    if any(name == PAIR for name, _, _ in groups):
-        pair = next(sides for name, *sides in groups if name == PAIR)
-        figures["pair_well_min_um"] = min(drawn[device]["well"] for side in pair for device in side)
+    replica = [device for name, *sides in groups if name in PAIRS for side in sides for device in side]
+    if replica:
+        figures["pair_well_min_um"] = min(drawn[device]["well"] for device in replica)
     return figures, drawn
 
 

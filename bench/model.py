@@ -76,6 +76,10 @@ def group_of(device):
     rules = [
         ("nfet", "vcm", {"tail"}, "pair_a"),
         ("nfet", "gb", {"tail"}, "pair_b"),
+        ("nfet", "vc2", {"tail"}, "range_fingers"),
+        ("nfet", "gb2", {"tail"}, "range_fingers"),
+        ("nfet", "vc3", {"tail"}, "range_fingers"),
+        ("nfet", "gb3", {"tail"}, "range_fingers"),
         ("nfet", "iref", {"nr2", "vss"}, "sink_r_bottom"),
         ("nfet", "iref", {"nr1", "nr2"}, "sink_r_top"),
         ("nfet", "vbnc", {"nr1", "gb"}, "sink_r_cascode"),
@@ -125,7 +129,7 @@ def groups(devices):
 
 
 # noise sources: the core's groups gathered, the other blocks by instance
-SOURCES = {"pair": ("pair_a", "pair_b"), "rref": ("rref_segment",),
+SOURCES = {"pair": ("pair_a", "pair_b"), "range": ("range_fingers",), "rref": ("rref_segment",),
            "iref": ("sink_r_bottom", "sink_r_top", "sink_r_cascode", "sink_f_bottom", "sink_f_top", "sink_f_cascode",
                     "input_diode", "share"),
            "folding": ("source_a", "source_b", "source_diode", "source_segment"),
@@ -210,7 +214,9 @@ def total_current(prefix, devices, quantity="id"):
 
 PAIR = ("pair_a", "pair_b")
 RREF_SINK = ("sink_r_bottom", "sink_r_top", "sink_r_cascode")
-OUTSIDE_SUMMER = PAIR + RREF_SINK + ("rref_segment", "input_diode")
+# The R range's fingers in the replica row are off at code 01, where the blocks run, so no
+# block holds them; their switches in cgm_range keep them off FA and FB.
+OUTSIDE_SUMMER = PAIR + RREF_SINK + ("rref_segment", "input_diode", "range_fingers")
 
 
 def element(device):

@@ -1,7 +1,7 @@
 * cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp
 
 
-.subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP FA FB GB CLD VDD VSS
+.subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP FA FB GB CLD dA2 dB2 dA3 dB3 VC2 VC3 GB2 GB3 VDD VSS
 
 * Iref input diode
 * 2 x 7/14 in series, the unit of every Iref sink; W/L 0.25 puts gm/ID near 10
@@ -30,6 +30,22 @@ xpa1 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 p
 xpa2 FA VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
 xpb1 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
 xpb2 FB GB TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+
+* R range fingers, the pair's unit in the same row, gated off at code 01
+* two more a side at codes 10 and 11, their drains switched onto FA and FB in cgm_range
+xp2a1 dA2 VC2 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp2a2 dA2 VC2 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp2b1 dB2 GB2 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp2b2 dB2 GB2 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+* four more a side at code 11
+xp3a1 dA3 VC3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp3a2 dA3 VC3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp3a3 dA3 VC3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp3a4 dA3 VC3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp3b1 dB3 GB3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp3b2 dB3 GB3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp3b3 dB3 GB3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
+xp3b4 dB3 GB3 TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
 
 * folding sources and their diode
 * Five equal units: the diode sd, A as sa1 and sa2, B as sb1 and sb2, so each source gives

@@ -8,13 +8,7 @@ xp IN ENB OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 xd OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gate_switch
 
-* one replica finger a side, as the core's
-.subckt replica_finger DA DB GA GB S VSS
-xa DA GA S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
-xb DB GB S VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=16.58
-.ends replica_finger
-
-.subckt cgm_range RSEL1 RSEL0 IREF VCM GB FA FB TAIL VG0 CLD VC2 VC3 VG2 VG3 VDD VSS
+.subckt cgm_range RSEL1 RSEL0 IREF VCM GB FA FB TAIL VG0 CLD VC2 VC3 GB2 GB3 dA2 dB2 dA3 dB3 VG2 VG3 VDD VSS
 xlogic RSEL1 RSEL0 T2 T2B T3 T3B IREF VDD VSS rsel_logic
 
 * switched gate nets
@@ -26,16 +20,10 @@ xsb3 GB GB3 T3 T3B VDD VSS gate_switch
 xsg2 VG0 VG2 T2 T2B VDD VSS gate_switch
 xsg3 VG0 VG3 T3 T3B VDD VSS gate_switch
 
-* replica: two more fingers a side at codes 10 and 11, four more at code 11
+* drain switches of the core's range fingers: two a side at codes 10 and 11, four more at code 11
 * The replica holds its chord at 1/R_ref, so u units of it give each client unit 1/(u R_ref)
 * at the unit's own density. The PMOS drain switches keep an off finger's drain junction off
 * FA and FB; 4/0.35 lvt, since FA sits only 1.1 V over VSS at ss_cold, 1.62 V.
-xf2a dA2 dB2 VC2 GB2 TAIL VSS replica_finger
-xf2b dA2 dB2 VC2 GB2 TAIL VSS replica_finger
-xf3a dA3 dB3 VC3 GB3 TAIL VSS replica_finger
-xf3b dA3 dB3 VC3 GB3 TAIL VSS replica_finger
-xf3c dA3 dB3 VC3 GB3 TAIL VSS replica_finger
-xf3d dA3 dB3 VC3 GB3 TAIL VSS replica_finger
 xwa2 FA T2B dA2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwb2 FB T2B dB2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwa3 FA T3B dA3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -74,7 +74,7 @@ TAP_GAP = 500          # device box to a ring or a tap bar
 # Floorplan
 WELL_SPACE = 1270      # n-well to n-well
 SHELF = 1000           # height of the well strip under the NMOS rows
-PAIR_CLEAR = 12000     # well edge to the replica pair's channels
+PAIR_CLEAR = 14000     # well edge to the replica row's channels, room for five lanes over the share
 
 
 def nm(um):
@@ -406,37 +406,82 @@ def rref_cell(library):
     return cell, pins, guard
 
 
-def pair_row(cell, x, y, devices):
-    """The replica pair as two islands, A|B and B|A, whose fingers share their TAIL strip, so that
-    every finger has one diffusion end 0.29 um from its gate and the other 16.58 um. A's heads are
-    under the row on VCM, B's over it on GB, and a dummy on a diffusion of its own ends each side.
-    FA, TAIL and FB leave downward, none of them over a gate."""
-    w, l = 8000, 16000                                         # 16/16 a side as two 8/16 fingers
-    ends = [dummy(cell, x, y, w, l, "t")]
-    one = island(cell, ends[0]["diffusion"][2] + DIFF_SPACE, y, w, l, "bt")
-    two = island(cell, one["diffusion"][2] + DIFF_SPACE, y, w, l, "tb")
-    ends.append(dummy(cell, two["diffusion"][2] + DIFF_SPACE, y, w, l, "t"))
-    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
-    record(devices, one, ("xpa1", "xpb1"))
-    record(devices, two, ("xpb2", "xpa2"))
-
-    # VCM under the row, GB over it
-    low, high = one["gate"]["b"], one["gate"]["t"]
-    vcm = rect(cell, MET1, low[0], low[1], two["gate"]["b"][2], low[3])
-    gb = rect(cell, MET1, high[0], high[1], two["gate"]["t"][2], high[3])
-
-    # FB on one plate over the two middle strips, with a via stack for its riser
-    plate = rect(cell, MET1, one["sd"][2][0], y, two["sd"][0][2], y + w)
-    stack = (plate[0], y + 300, plate[2], y + 1100)
+def lane_stack(cell, box, lane, inward=0):
+    """A met1 riser from a strip, plate or gate bar to the met3 lane whose lower edge is at lane, and
+    a via stack on the lane. Returns the stack. With inward 1 or -1 the stack starts at the riser's
+    left or right edge, to keep its pad off a dummy's plate beside it, which is wide metal."""
+    half = min(box[2] - box[0], TRUNK) // 2
+    x = snap((box[0] + box[2]) // 2)
+    rect(cell, MET1, x - half, min(lane, box[1]), x + half, max(lane + TRUNK, box[3]))
+    x += inward * (TRUNK // 2 - half)
+    stack = (x - TRUNK // 2, lane, x + TRUNK // 2, lane + TRUNK)
     via1(cell, stack)
-    via2(cell, stack)
+    return via2(cell, stack)
 
-    # TAIL and FA in met2
-    feet = {"TAIL": [], "FA": []}
-    for net, sd in (("FA", one["sd"][0]), ("TAIL", one["sd"][1]), ("TAIL", two["sd"][1]), ("FA", two["sd"][2])):
-        feet[net].append(via1(cell, (sd[0], y + 300, sd[2], y + 800)))
-    return {"vcm": vcm, "gb": gb, "fb": stack, "feet": feet, "plates": [end["plate"] for end in ends],
-            "box": (x, y - REACH, ends[1]["diffusion"][2], y + w + REACH)}
+
+def replica_row(cell, x, y, devices):
+    """The replica pair and the R range's fingers as eight islands in one row, each A|B or B|A on a
+    shared TAIL strip, so that every finger has one diffusion end 0.29 um from its gate and the
+    other 16.58 um. Set 3, set 3, set 2, the pair, the pair, set 2, set 3, set 3 from the left puts
+    each code's fingers about the row's centre, and a dummy on a diffusion of its own ends each side.
+    A's heads are under the row, B's over it. Every net rises in met1 to a met3 lane of its own, so
+    no metal crosses a gate: TAIL, the pair's drains and the A gates go down, the rest up."""
+    w, l = 8000, 16000                                         # 16/16 a side as two 8/16 fingers, each set alike
+    sets = {1: ("FA", "FB", "VCM", "GB"), 2: ("dA2", "dB2", "VC2", "GB2"), 3: ("dA3", "dB3", "VC3", "GB3")}
+    order = ((3, "ab", ("xp3a1", "xp3b1")), (3, "ba", ("xp3b2", "xp3a2")), (2, "ab", ("xp2a1", "xp2b1")),
+             (1, "ab", ("xpa1", "xpb1")), (1, "ba", ("xpb2", "xpa2")), (2, "ba", ("xp2b2", "xp2a2")),
+             (3, "ab", ("xp3a3", "xp3b3")), (3, "ba", ("xp3b4", "xp3a4")))
+    ends = [dummy(cell, x, y, w, l, "t")]
+    at = ends[0]["diffusion"][2] + DIFF_SPACE
+    islands = []
+    for code, side, names in order:
+        islands.append(island(cell, at, y, w, l, "bt" if side == "ab" else "tb"))
+        record(devices, islands[-1], names)
+        at = islands[-1]["diffusion"][2] + DIFF_SPACE
+    ends.append(dummy(cell, at, y, w, l, "t"))
+    implant(cell, (x, y, ends[1]["diffusion"][2], y + w), "n")
+
+    # strips and heads by net; facing strips of one net share a plate (FB, and dB3 twice)
+    columns, bars = [], []
+    for (code, side, _), found in zip(order, islands):
+        drain_a, drain_b, gate_a, gate_b = sets[code]
+        strips = (drain_a, "TAIL", drain_b) if side == "ab" else (drain_b, "TAIL", drain_a)
+        for net, sd in zip(strips, found["sd"]):
+            if columns and columns[-1][0] == net:
+                columns[-1] = (net, rect(cell, MET1, columns[-1][1][0], y, sd[2], y + w))
+            else:
+                columns.append((net, sd))
+        bars += [(gate_a, found["gate"]["b"]), (gate_b, found["gate"]["t"])]
+
+    # risers and lanes; FA's and FB's lanes run on to the folding units, so the floorplan draws them
+    lanes = {net: y - 1450 - 800 * k for k, net in enumerate(("TAIL", "FB", "FA", "VC2", "VC3"))}
+    lanes.update({net: y + w + REACH + 300 + 800 * k for k, net in enumerate(("GB", "GB2", "GB3", "dA2", "dB2", "dA3", "dB3"))})
+    stacks = {}
+    for k, (net, box) in enumerate(columns):
+        inward = 1 if k == 0 else -1 if k == len(columns) - 1 else 0
+        stacks.setdefault(net, []).append(lane_stack(cell, box, lanes[net], inward))
+    for net, bar in bars:
+        if net != "VCM":
+            stacks.setdefault(net, []).append(lane_stack(cell, bar, lanes[net]))
+    left = x - 1200
+    for net, found in stacks.items():
+        if net not in ("FA", "FB"):
+            hline(cell, MET3, left if net == "GB" else found[0][0], found[-1][2], lanes[net], TRUNK)
+
+    # GB on to met2 left of the row, for its trunk
+    gb = via2(cell, (left, lanes["GB"], left + TRUNK, lanes["GB"] + TRUNK))
+
+    # VCM in met3 along the A heads' line, from the pair's bars to met1 left of the row, for R_ref's P
+    vcm = [bar for net, bar in bars if net == "VCM"]
+    entry = (left, vcm[0][1] - 120, left + TRUNK, vcm[0][3] + 120)
+    for middle_x in [left + TRUNK // 2] + [snap((bar[0] + bar[2]) // 2) for bar in vcm]:
+        box = (middle_x - TRUNK // 2, entry[1], middle_x + TRUNK // 2, entry[3])
+        via1(cell, box)
+        via2(cell, box)
+    rect(cell, MET3, left, entry[1], box[2], entry[3])
+    return {"vcm": entry, "gb": gb, "stacks": stacks, "lanes": lanes, "columns": columns, "bars": bars,
+            "plates": [end["plate"] for end in ends],
+            "box": (x, lanes["VC3"], ends[1]["diffusion"][2], lanes["dB3"] + TRUNK)}
 
 
 def unit_row(cell, x, y, cascodes, names, heads, devices):
@@ -725,10 +770,10 @@ def build():
     x_row = t_mb + 900
     x_r = t_gb - 300 - rref_ring["outer"][2]
 
-    # replica pair over the units' centre, 12 um above the well edge
+    # replica row, its left end where the pair's was, 14 um above the well edge
     y_p = top + PAIR_CLEAR
-    pair = pair_row(cell, snap(centre - 49860), y_p, devices)
-    lanes = {"TAIL": y_p - 1150, "FB": y_p - 1950, "FA": y_p - 2750}
+    pair = replica_row(cell, snap(centre - 49860), y_p, devices)
+    lanes = pair["lanes"]
 
     # the diode's Iref share under the lanes
     y_q = top + 3150
@@ -737,7 +782,7 @@ def build():
     record(devices, share, ("xq1", "xq2"))
 
     # summer mirror and sinks
-    y_m = y_p + 11695
+    y_m = pair["box"][3] + 3190
     y_i = y_m + 9300
     mirror = mirror_row(cell, x_row, y_m, devices)
     sinks = iref_row(cell, x_row, y_i, devices)
@@ -751,7 +796,7 @@ def build():
     right = max(pair["box"][2], sinks["box"][2], mirror["box"][2])
     nmos_ring = ring(cell, (x_r + rref_ring["outer"][0] - 100, y_q - ENDCAP, right, sinks["box"][3]), "p")
     inner = nmos_ring["inner"]
-    bar_low = tap(cell, (x_row - 100, y_p + 9005, inner[2], y_p + 9295), "p")
+    bar_low = tap(cell, (x_row - 100, pair["box"][3] + 500, inner[2], pair["box"][3] + 790), "p")
     bar_high = tap(cell, (x_row - 100, y_m + 8005, inner[2], y_m + 8295), "p")
     side = x_r + rref_ring["left"][0], x_r + rref_ring["left"][2]
     rect(cell, MET1, nmos_ring["left"][0], y_r, side[1], y_r + 1500)
@@ -762,8 +807,11 @@ def build():
     for box in sinks["plates"] + sinks["vss"]:
         rect(cell, MET1, box[0], box[3], box[2], inner[3])
 
-    # well shelf: carries the well edge under every NMOS row, clear of the cascode wells below
+    # well shelf: carries the well edge under every NMOS row, clear of the cascode wells below,
+    # and on past the units under the replica row's right end
     rect(cell, NWELL, nmos_ring["outer"][0], top - SHELF, well[0], top)
+    rect(cell, NWELL, well[2], top - SHELF, nmos_ring["outer"][2], top)
+    tap(cell, (well[2] - WELL, top - SHELF // 2 - 145, nmos_ring["outer"][2] - 300, top - SHELF // 2 + 145), "n", metal=False)
 
     # cascode wells under the trunk columns
     y_w = top - SHELF - WELL_SPACE - 13770
@@ -780,18 +828,9 @@ def build():
         via2(cell, (sd[0] - 120, lanes[net], sd[0] + 380, lanes[net] + TRUNK))
         reach_x[net].append(sd[0] + 380)
 
-    # pair: FA down to its lane, TAIL on its own, FB's riser
-    for foot in pair["feet"]["FA"]:
-        rect(cell, MET2, foot[0], lanes["FA"], foot[2], foot[3])
-        via2(cell, (foot[0] - 120, lanes["FA"], foot[0] + 380, lanes["FA"] + TRUNK))
-        reach_x["FA"].append(foot[0] + 380)
-    feet = pair["feet"]["TAIL"]
-    for foot in feet:
-        rect(cell, MET2, foot[0], lanes["TAIL"], foot[2], foot[3])
-    tail = hline(cell, MET2, feet[0][0], feet[1][2], lanes["TAIL"])
-    stack = pair["fb"]
-    x = snap((stack[0] + stack[2]) // 2 - TRUNK // 2)
-    rect(cell, MET3, x, lanes["FB"], x + TRUNK, stack[3])
+    # the pair's drains on the same lanes
+    for net in ("FA", "FB"):
+        reach_x[net] += [stack[2] for stack in pair["stacks"][net]]
 
     # cascode well sources up to the lanes
     for net, found in wells.items():
@@ -839,18 +878,14 @@ def build():
     rect(cell, MET3, x, low[3] - 100, x + TRUNK, high[1] + 100)
     label(cell, MET3, "VBNC", x + TRUNK // 2, (low[3] + high[1]) // 2)
 
-    # R_ref to VCM and GB
-    # The line runs 100 nm under the bar, since the dummy's plate above it is wide metal.
+    # R_ref to VCM and GB, both taken over from the row left of it
     vcm = pair["vcm"]
-    rect(cell, MET1, pin["P"][0], vcm[1] - 100, vcm[0] + 260, vcm[3] - 100)
-    via1(cell, (pin["P"][0], vcm[1] - 100, pin["P"][2], vcm[3] - 100))
-    label(cell, MET1, "VCM", (vcm[0] + vcm[2]) // 2, (vcm[1] + vcm[3]) // 2)
+    rect(cell, MET1, pin["P"][0], vcm[1] + 20, vcm[0] + 260, vcm[1] + 280)
+    via1(cell, (pin["P"][0], vcm[1] + 20, pin["P"][2], vcm[1] + 280))
     landing(cell, t_gb, hline(cell, MET2, pin["N"][0], t_gb + TRUNK, y_p - 100))
     gb = pair["gb"]
-    via1(cell, (gb[0], gb[1], gb[0] + TRUNK, gb[3]))
-    landing(cell, t_gb, hline(cell, MET2, t_gb, gb[0] + TRUNK, gb[1]))
+    landing(cell, t_gb, hline(cell, MET2, t_gb, gb[2], gb[1]))
     trunk(cell, t_gb, y_p - 100, above(sinks["top"], 0) + TRACK)
-    label(cell, MET2, "TAIL", (tail[0] + tail[2]) // 2, (tail[1] + tail[3]) // 2)
 
     # collapse clamp under the cascode wells, its inputs on its left
     cy = y_w - 30010
@@ -934,11 +969,16 @@ def build():
     for name, pad in (("CMS", latch["cms"]), ("VBP", latch["vbp"])):
         via1(cell, (pad[0], pad[1], pad[0] + TRUNK, pad[3]))
         label(cell, MET2, name, pad[0] + TRUNK // 2, (pad[1] + pad[3]) // 2)
-    # the R range's nets: the replica's drains and B gate, and the clamp's pull-down gate
-    foot = pair["feet"]["FA"][0]
-    label(cell, MET2, "FA", (foot[0] + foot[2]) // 2, (foot[1] + foot[3]) // 2)
-    label(cell, MET1, "FB", *middle(pair["fb"]))
-    label(cell, MET1, "GB", *middle(pair["gb"]))
+    # the replica row's nets, the range's among them, and the clamp's pull-down gate
+    columns = dict(pair["columns"])
+    bars = dict(pair["bars"])
+    for name in ("FA", "FB"):
+        label(cell, MET1, name, *middle(columns[name]))
+    for name in ("VCM", "GB"):
+        label(cell, MET1, name, *middle(bars[name]))
+    for name in ("TAIL", "dA2", "dB2", "dA3", "dB3", "VC2", "VC3", "GB2", "GB3"):
+        stack = pair["stacks"][name][0]
+        label(cell, MET3, name, stack[2] + 1000, lanes[name] + TRUNK // 2)
     label(cell, MET2, "CLD", latch["cld"][0] + 500, (latch["cld"][1] + latch["cld"][3]) // 2)
     label(cell, MET1, "VDD", *middle(vdd_ring["right"]))
     label(cell, MET1, "VSS", *middle(nmos_ring["left"]))

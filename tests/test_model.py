@@ -171,6 +171,16 @@ class Blocks(unittest.TestCase):
         with self.assertRaisesRegex(bench.Failed, "touches vcm"):
             bench.subckt("part", ("vss",), [device], foreign=("vcm", "tail"))
 
+    def test_range_fingers_in_no_block(self):
+        fingers = [("x20", ["da2", "vc2", "tail", "vss"], "nfet_01v8", {"w": 8.0, "l": 16.0}),
+                   ("x21", ["tail", "gb3", "db3", "vss"], "nfet_01v8", {"w": 8.0, "l": 16.0})]
+        self.assertEqual([bench.group_of(device) for device in fingers], ["range_fingers", "range_fingers"])
+        self.assertEqual(bench.source_of("xdut.xsplit.xcore.x21", {"x21": fingers[1]}), "range")
+        text = (ROOT / "cells" / "cgm_core.spice").read_text() + (ROOT / "cells" / "rref.spice").read_text()
+        cells, g = bench.blocks(bench.read_subckt(text, "cgm_core"))
+        self.assertEqual(len(g["range_fingers"]), 12)
+        self.assertNotIn("xp2a1", cells)
+
     def test_incomplete_core_has_no_blocks(self):
         core = bench.read_subckt((CASES / "core_small.spice").read_text(), "cgm_core")
         with self.assertRaisesRegex(bench.Failed, "the core lacks"):

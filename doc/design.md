@@ -261,13 +261,25 @@ mismatch samples, and at ss_cold_low, 1.6 uA 2.09 % against 1.96 %
 ## Layout
 
 The core is drawn by `layout/cgm_core.py` with gdstk and takes
-157.21 x 91.88 um (14 444 um2). The folding units form one row at the
+354.31 x 99.48 um (35 247 um2). The folding units form one row at the
 bottom, A B D B A with a dummy finger at each end, over their resistor
 columns with the same heads and straps and a dummy segment at each side.
-The top of their n-well is the edge that every NMOS row sees. The replica
-pair sits over the units' centre, 12 um above that edge, as two islands,
-A|B and B|A, so that every finger has one diffusion end 0.29 um from its
-gate and the other 16.58 um, with a dummy on its own diffusion at each side.
+The top of their n-well is the edge that every NMOS row sees, and a well
+shelf carries it on to the right under the whole replica row.
+
+The replica row starts at the units' left, 14 um above that edge, and holds
+the pair and the R range's twelve extra fingers as eight islands, each A|B
+or B|A on a shared TAIL strip, so that every finger has one diffusion end
+0.29 um from its gate and the other 16.58 um. From the left the islands are
+set 3, set 3, set 2, the pair, the pair, set 2, set 3 and set 3, so the
+code 01 pair sits in the middle and each code's fingers are common-centroid
+about the row's centre, with a dummy on its own diffusion at each end. The
+row is about 300 um long and sets the core's width. Every net of the row
+rises in met1 to a met3 lane of its own, so no metal crosses a gate: TAIL,
+FA, FB and the A gates below the row, the range's drains and the B gates
+above it. The range's drain and gate switches stay in
+`cells/cgm_range.spice`, which is not drawn.
+
 The summer mirror and the Iref sinks are rows of 7/14 fingers, one finger an
 island, between dummies, so that the R_ref sink, the FB sink and the input
 diode share their row's centre. The cascode wells sit on FA and FB, with
@@ -276,11 +288,13 @@ with dummy ends.
 
 Every matched group has the same diffusion ends, the same distance to each
 well edge and the same metal over its gates on both sides. The matching
-bench (bench/matching.py, in the core's configuration) reads these from
-the GDS and compares the drawn ends with the sa/sb that cells/cgm_core.spice
-gives each matched device, so that the schematic runs carry the kit's
-stress terms. Magic's extraction writes no SA/SB, so the extracted runs do
-not, and signoff/pending says so.
+bench (bench/matching.py, in the core's configuration) reads these from the
+GDS and compares the drawn ends with the sa/sb that cells/cgm_core.spice
+gives each matched device, so that the schematic runs carry the kit's stress
+terms. The R range's two sets are matched groups of their own (pair2 and
+pair3, A fingers against B fingers) with rows like the pair's. Magic's
+extraction writes no SA/SB, so the extracted runs do not, and
+signoff/pending says so.
 
 ![cgm_core layout](cgm_core_layout.png)
 

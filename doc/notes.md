@@ -608,3 +608,28 @@ gmin and source stepping and falls back to a 200 us transient, once for the
 op and again inside each of the two noise analyses. A nodeset at the
 model's own VG0 and VCM did not help. The R range will add benches, so the
 next change to CI has to win this time back first.
+
+## The R range's fingers drawn in the core
+
+Moving the range's twelve replica fingers from cgm_range into the core's
+replica row met these failures, each fixed before the commit:
+
+- The model bench stopped with "the block summer touches tail": the new
+  fingers belong to no group, so they fell into the summer block, which may
+  not touch TAIL. They are now the group range_fingers, which no block holds,
+  since they are off at code 01 where the blocks run.
+- DRC found the VCM line along the A heads 80 nm from the TAIL lane in met3
+  (0.3 um). The lanes under the row moved 300 nm down.
+- VC3's via stack then sat 100 nm from the share's IREF line in met1, so the
+  row now stands 14 um over the well edge instead of 13.6 um.
+- The via stacks on the row's two end strips came 185 nm from the dummies'
+  plates, which are wide metal and need 0.28 um. Those two stacks now start
+  at the strip's inner edge.
+- Magic's nwell.4 check flagged the 200 um of well shelf right of the units
+  as holding no tap, although it abuts the units' well. An li-only n-tap bar
+  now runs along it, started at the units' ring tap, because a gap of 0.23 um
+  between the two nsdm layers broke nsdm.1 (0.38 um).
+- The planted fault pair_finger_at_end no longer applied, since the row is
+  drawn by a new function, and pair_gates_swapped applied only with fuzz.
+  Both were regenerated with their first comment lines; the first still
+  reads 16.29 um on pair_sa_sb with LVS matching.
