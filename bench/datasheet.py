@@ -198,6 +198,100 @@ def key(run, rows, size):
     return table(["Key parameter", "Min", "Typ", "Max", "Unit"], lines)
 
 
+CODES = (("01", 1, ""), ("10", 2, "range_"), ("11", 3, "range_"))
+
+
+def place(where):
+    """A values.csv place ('tt iref=2u rsel=3, sigma of 30 samples') as its corner and conditions."""
+    head = where.split(",")[0].split()
+    return head[0], {name: value for name, _, value in (word.partition("=") for word in head[1:])}
+
+
+def code_values(rows, name, rsel, corner=None, iref=None):
+    """A row's values at one code, and at one corner and Iref if given; a run with no rsel is at code 01."""
+    found = []
+    for where, value in rows.get(name, []):
+        at_corner, conditions = place(where)
+        if float(conditions.get("rsel", 1)) != rsel:
+            continue
+        if corner and at_corner != corner or iref and conditions.get("iref") != iref:
+            continue
+        found.append(value)
+    if not found:
+        raise Missing(f"the run has no {name} at code rsel={rsel}" + (f", {corner}, {iref}" if corner else ""))
+    return found
+
+
+def folder_conditions(name):
+    return dict(re.findall(r"([a-z]+)_([0-9.]+u?)(?=_|$)", name))
+
+
+def start_times(run, rsel):
+    """Power-up times to within 1 % after a 1 us ramp from either rail, at every corner run at this code."""
+    times = []
+    for folder in sorted((run / "spec" / "startup").glob("*")):
+        conditions = folder_conditions(folder.name)
+        if float(conditions.get("rsel", 1)) == rsel and conditions.get("ramp") == "1u" and conditions.get("rail") in ("0.0", "1.0"):
+            times.append(read_printed(run, "startup", folder.name, "post.log")["settle_time_us"])
+    if not times:
+        raise Missing(f"the run has no start-up at code rsel={rsel}")
+    return times
+
+
+def codes(run, rows):
+    """Each built code at tt, 2 uA, with the worst over the corners where the code's rows ran."""
+    columns = []
+    for code, rsel, prefix in CODES:
+        folder = "tt_iref_2u" + ("" if rsel == 1 else f"_rsel_{rsel:.1f}")
+        gm = read_printed(run, "gm", folder, "run.log")
+        outputs = [value for n in (1, 2, 4, 8) for value in code_values(rows, f"{prefix}gm_x{n}", rsel)]
+        sigma = code_values(rows, "gm_sigma_x1" if rsel == 1 else "range_sigma_x1", rsel, "tt", "2u")[0]
+        columns.append([
+            number(1e6 * (1 + gm["err_x1_pct"] / 100) / gm["r"]),
+            f"{number(min(outputs))} to {number(max(outputs))}",
+            number(gm["it_ua"]),
+            number(sigma),
+            number(min(code_values(rows, f"{prefix}loop_pm", rsel))),
+            number(min(code_values(rows, f"{prefix}loop_gain_margin", rsel))),
+            number(max(start_times(run, rsel))),
+            number(code_values(rows, f"{prefix}idd_core", rsel, "tt", "2u")[0]),
+        ])
+    labels = ["gm of one client unit, tt, 2 uA (uS)", "gm x R / N - 1, outputs x1 to x8, every corner (%)",
+              "I_T, the current of IOUT1, tt, 2 uA (uA)", "sigma of the x1 gm error, tt, 2 uA, 30 samples (%)",
+              "loop phase margin, least (deg)", "loop gain margin, least (dB)",
+              "power-up to within 1 % after a 1 us ramp, longest (us)", "core supply current, tt, 2 uA (uA)"]
+    lines = [[label] + [column[k] for column in columns] for k, label in enumerate(labels)]
+    return table(["At code", *(code for code, _, _ in CODES)], lines)
+
+
+def folder_figures(run, bench, keep):
+    """The printed figures of every run of a bench whose folder's conditions pass keep."""
+    found = []
+    for folder in sorted((run / "spec" / bench).glob("*")):
+        if keep(folder_conditions(folder.name)):
+            found.append({**read_printed(run, bench, folder.name, "run.log"), **read_printed(run, bench, folder.name, "post.log")})
+    if not found:
+        raise Missing(f"the run has no {bench} run that fits")
+    return found
+
+
+def transitions(run):
+    """Code changes and a pin held at VDD/2, worst over the runs."""
+    outputs = [f"settle_{name}_pct" for name in ("x1", "x2", "x4", "x8")]
+    lines = []
+    for change, label in (("1.0", "code 00 to 11 (00 runs as 01)"), ("2.0", "code 11 to 01")):
+        runs = folder_figures(run, "code_change", lambda found: found.get("change") == change)
+        lines.append([label, number(max(max(found[name] for name in outputs) for found in runs)),
+                      number(max(found["settle_time_us"] for found in runs)),
+                      number(1e3 * max(found["clamp_v"] for found in runs)), ""])
+    runs = folder_figures(run, "mid_rail", lambda found: True)
+    lines.append(["RSEL1 or RSEL0 at VDD/2 for 50 us, then driven", number(max(max(found[name] for name in outputs) for found in runs)),
+                  number(max(found["settle_time_us"] for found in runs)), number(1e3 * max(found["clamp_v"] for found in runs)),
+                  number(max(found["crowbar_ua"] for found in runs))])
+    return table(["Event", "error 20 us after (%)", "back within 1 % (us)", "clamp's CLD, highest (mV)",
+                  "Schmitt inputs' draw (uA)"], lines)
+
+
 def unit(run):
     found = read_printed(run, "gm", "tt_iref_2u", "run.log")
     return (f"a gate capacitance of {number(found['unit_cgg_ff'])} fF a side, a gm of {number(found['unit_gm_us'])} uS "
@@ -222,6 +316,8 @@ def ports(run):
         ["IOUT2, IOUT4", "out", "as IOUT1", "2 I_T and 4 I_T into clients of two and four units"],
         ["IOUT8", "out", f"{number(fit['work_x8_v'])} V (compliance {number(fit['compliance_x8_v'])} V)",
          "8 I_T into a client of eight units"],
+        ["RSEL1, RSEL0", "in", "0 or VDD", "R range code from a register on VDD; Schmitt inputs, pulled low by "
+         "about Iref/10; code 00 is not built and runs as 01"],
     ]
     return table(["Port", "Dir", "Voltage at tt, 2 uA", "Use"], lines)
 
@@ -240,6 +336,8 @@ def main(argv):
             "unit": unit(run),
             "load": load(run),
             "ports": ports(run),
+            "codes": codes(run, rows),
+            "transitions": transitions(run),
             "characteristics": characteristics(run, rows),
             "budget 2u": budget(run, "2u"),
             "budget 2.4u": budget(run, "2.4u"),

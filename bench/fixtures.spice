@@ -11,10 +11,14 @@
 .param rsel_1={floor(rsel / 2)}
 .param rsel_0={rsel - 2 * floor(rsel / 2)}
 
-* static code from a register on the same supply
+* static code from a register on the same supply: a kit inverter drives each pin
 .subckt code_pins RSEL1 RSEL0 VDD VSS
-e1 RSEL1 VSS VDD VSS {rsel_1}
-e0 RSEL0 VSS VDD VSS {rsel_0}
+e1 D1 VSS VDD VSS {1 - rsel_1}
+e0 D0 VSS VDD VSS {1 - rsel_0}
+xp1 RSEL1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 RSEL1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp0 RSEL0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0 RSEL0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends code_pins
 
 * one replica unit a side, fingered as the replica is drawn

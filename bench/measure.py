@@ -217,13 +217,31 @@ def settle_error(reference, forced, ramp_end):
     return figures
 
 
+def settle_time(reference, forced, ramp_end, limit):
+    """Time from the ramp's end until every output stays within limit % of its final value, read
+    where the worst error last falls through the limit; infinite if the run ends outside."""
+    final = final_values(reference)
+    after = window(forced, ramp_end)
+    error = 100 * np.max(np.abs(after[:, 1:] - final) / np.abs(final), axis=1)
+    outside = np.nonzero(error > limit)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(error) - 1:
+        return math.inf
+    share = (error[last] - limit) / (error[last] - error[last + 1])
+    return after[last, 0] + share * (after[last + 1, 0] - after[last, 0]) - ramp_end
+
+
 def measure_settle(reference_path, forced_path, half_path, ramp_end, limit):
     """Settle figures of the run at half the step, and their step check against the full-step run."""
     reference = read_currents(reference_path)
     full = settle_error(reference, read_currents(forced_path), ramp_end)
-    half = settle_error(reference, read_currents(half_path), ramp_end)
+    forced = read_currents(half_path)
+    half = settle_error(reference, forced, ramp_end)
     names = [f"settle_{name}_pct" for name in OUTPUTS]
-    return {**half, "step_ratio": max(step_ratio(full[name], half[name], high=limit) for name in names)}
+    return {**half, "step_ratio": max(step_ratio(full[name], half[name], high=limit) for name in names),
+            "settle_time_us": 1e6 * settle_time(reference, forced, ramp_end, limit)}
 
 
 # Steady-state ripple
@@ -366,10 +384,12 @@ def main(argv):
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
 
-    # An infinite step ratio is printed as inf, which signoff reads as no value, so its row fails.
+    # An infinite figure is printed as inf, which signoff reads as no value, so its row fails.
+    reasons = {"step_ratio": "the figure at half the step has no margin to its limit",
+               "settle_time_us": "the run ends outside the band"}
     for name, value in figures.items():
         if not (isinstance(value, int) or math.isfinite(value)):
-            print(f"measure.py: {name} is {value}: the figure at half the step has no margin to its limit", file=sys.stderr)
+            print(f"measure.py: {name} is {value}: {reasons.get(name, 'not finite')}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0

@@ -8,7 +8,7 @@ xp IN ENB OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 xd OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gate_switch
 
-.subckt cgm_range RSEL1 RSEL0 IREF VCM GB FA FB TAIL VG0 CLD VC2 VC3 GB2 GB3 dA2 dB2 dA3 dB3 VG2 VG3 VDD VSS
+.subckt cgm_range RSEL1 RSEL0 IREF VCM GB FA FB VG0 CLD VC2 VC3 GB2 GB3 dA2 dB2 dA3 dB3 VG2 VG3 VDD VSS
 xlogic RSEL1 RSEL0 T2 T2B T3 T3B IREF VDD VSS rsel_logic
 
 * switched gate nets

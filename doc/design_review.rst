@@ -448,8 +448,9 @@ Nothing of the plan is built; its parts stand in ``signoff/pending``.
        -10.7 %); code 00 read +29 % with 137 uA of core current.
      - high
      - The slave must switch with the tail's quarters, so that the sources
-       carry I_tail/4 at every code.
-     - not built (``rsel_codes``)
+       carry I_tail/4 at every code. Built: the slave grows with the tail.
+     - ``range_gm_x1`` to ``range_gm_x8``; the planted fault
+       ``range_slave_unswitched`` leaves the slave at one quarter
    * - R2
      - Code 00, even with R1 repaired: ff_hot, 1.6 uA gives +10.5 % (x1)
        at 105 uA a unit, the folding sources 0.63 V and the VCM feed 0.08 V
@@ -478,8 +479,9 @@ Nothing of the plan is built; its parts stand in ``signoff/pending``.
      - high
      - Check 01 to 11 and 10 to 11 first; otherwise restart the loop from
        its zero state on a code change, since power-up settles in 8 to
-       13 us.
-     - not built (``rsel_code_change``)
+       13 us. Built without a restart: the changes settle and the clamp
+       stays clear (R16).
+     - ``code_change_x1`` to ``code_change_x8``, ``code_change_clamp``
    * - R5
      - Sigma at tt, 1.6 uA (schematic, seeds 1 to 30): 1.24 % at code 01,
        1.86 % at code 10, 2.22 % at code 11 (worst sample -5.13 %), about
@@ -488,8 +490,9 @@ Nothing of the plan is built; its parts stand in ``signoff/pending``.
      - medium-high
      - Scale the share with the sinks, or switch in more folding
        degeneration at codes 10 and 11, where the sources have 0.21 V of
-       headroom at fs_hot_low.
-     - not built (``rsel_codes``)
+       headroom at fs_hot_low. Built: the Iref split scales the share with
+       the sinks.
+     - ``range_sigma_x1`` to ``range_sigma_x8``
    * - R6
      - Core current at code 00 with R1 repaired: 73.7 to 76.0 uA at tt
        against 80 uA.
@@ -501,7 +504,8 @@ Nothing of the plan is built; its parts stand in ``signoff/pending``.
        feed in out_bank and cm_bias, which are neither drawn nor extracted.
      - medium
      - Move the switched parts into the drawn core, or draw those blocks.
-     - not built (``rsel_layout``)
+       Open: the built range sits in cgm_range, out_bank and cm_bias.
+     - ``rsel_layout`` in ``signoff/pending``
    * - R8
      - The code 00 replica, a single A|B island, is not common-centroid; a
        0.1 mV gradient offset is 0.2 % at Vd = 49 mV.
@@ -515,8 +519,11 @@ Nothing of the plan is built; its parts stand in ``signoff/pending``.
        Not simulated.
      - medium
      - Schmitt-trigger inputs of kit devices and non-overlapping enables,
-       then the 50 us mid-rail row at every corner.
-     - not built (``rsel_mid_rail``)
+       then the 50 us mid-rail row at every corner. Built with Schmitt
+       inputs; each switch's gate and pull-down take a code line and its
+       complement, without a non-overlap delay (R19).
+     - ``mid_rail_x1`` to ``mid_rail_x8``, ``mid_rail_clamp``,
+       ``mid_rail_current``
    * - R10
      - The plan leaves out the error model; the model bench finds its groups
        by their nets, which switched gates and split sinks change. A swap of
@@ -524,22 +531,24 @@ Nothing of the plan is built; its parts stand in ``signoff/pending``.
      - medium
      - A code input to the model with share and unit-count terms; a subtler
        planted fault, such as the slave left unswitched, which only the
-       other codes catch.
-     - not built (``rsel_model``, ``rsel_fault``)
+       other codes catch. The fault is built; the model is not.
+     - ``range_slave_unswitched``; ``rsel_model`` in ``signoff/pending``
    * - R11
      - The loop margins at codes 00 and 11 were not run; the bank's larger
        transconductance at code 00 raises the loop gain's shelf against
        today's 12.0 dB of gain margin.
      - medium
-     - The loop bench at every code and corner.
-     - not built (``rsel_codes``)
+     - The loop bench at every code and corner. Run: codes 10 and 11 fell
+       short of 10 dB of gain margin (R18).
+     - ``range_loop_pm``, ``range_loop_gain_margin``
    * - R12
      - The series NMOS drain switches, gate at VDD with FA 0.41 to 0.61 V
        under VDD, work as cascodes rather than switches; at DC harmless
        (code 11, fs_hot_low: -0.73 %).
      - low
-     - Describe them as such, or use transmission gates.
-     - not built
+     - Describe them as such, or use transmission gates. Built as
+       pfet_01v8_lvt 4/0.35 switches with their gates at VSS when on.
+     - ``range_gm_x1`` to ``range_gm_x8``
    * - R13
      - The curvature that the plan feared stays small: gm error at ss_cold,
        2.4 uA is +0.29, +1.03, +0.91 and +0.06 % at codes 00 to 11, and
@@ -548,3 +557,111 @@ Nothing of the plan is built; its parts stand in ``signoff/pending``.
      - note
      - None.
      - none
+
+
+Review of the R range's design
+------------------------------
+
+The design that the plan's review led to was reviewed once more before it
+was built, by a reviewer given the specification, the draft cells and
+benches (commit a4731f7 of a scratch branch) and the R range's rows. That
+draft set u = 1, 2 and 4 with the replica's fingers, the bank's tail, the
+folding and VCM slaves and cm_bias's stack, and ran every copy of IREF at
+0.75 Iref at codes 10 and 11 through a third of the input diode switched
+onto IREF. The review ran the gm bench at codes 10 and 11 at all eight
+corners and 1.6 and 2.4 uA, the startup bench at code 11 at ss_cold, a
+code-change deck (01 to 00 to 11 to 01, kit inverters with 10 ns edges) at
+tt, ff_hot and ss_cold, a mid-rail deck at tt, the logic alone at three
+corners, and 30 samples at code 11, tt, 1.6 uA; all on the extracted core
+with the other blocks as schematic. It did not run the supply, loop, idd or
+compliance benches at codes 10 and 11. R18 and R19 came from the runs made
+while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R14
+     - At code 11, sf_hot_high, 2.4 uA the bank's tail cascode had 0.0137 V
+       and the summer's output cascode 0.0116 V of headroom (0.041 and
+       0.070 V at code 01), since VG0 and TAIL fall with the unit current
+       while VBNT and VBNC fell only as far as 0.75 Iref takes them. gm at
+       code 11 also rose with Iref: +3.64 % at ss_cold, 2.4 uA (+1.04 % at
+       code 01), curvature at a Vd that stayed at 0.75 Iref R_ref.
+     - high
+     - A second third of the input diode at code 11, so every copy of IREF
+       runs at 0.6 Iref there: 0.048 and 0.049 V of headroom at
+       sf_hot_high, 2.4 uA, and +2.0 % at ss_cold, 2.4 uA (gm bench,
+       extracted core).
+     - ``range_gm_x1`` to ``range_gm_x8``; the headroom rows run at code 01
+       only
+   * - R15
+     - The six added replica fingers a side sit in cgm_range, which is not
+       drawn: at code 11 three quarters of the replica carries no drawn
+       stress, well or gradient context, so its sigma is optimistic.
+     - medium
+     - Draw them in the core's pair row with dummies and their drawn sa/sb.
+       Done: eight A|B and B|A islands, each code's set common-centroid
+       about the row's centre, every finger at SA/SB 0.29/16.58 and 14 um
+       from the well edge. The switches stay undrawn.
+     - ``pair2_*`` and ``pair3_*`` rows of the core's matching bench;
+       ``rsel_layout`` in ``signoff/pending``
+   * - R16
+     - Code changes with kit inverters: the clamp's latch stays under
+       10.4 mV and every output is within 1 % about 5 us after each change
+       (tt, 2 uA; ff_hot and ss_cold, 1.6 uA); at 01 to 11, ff_hot, FA and
+       FB rise to 1.76 and 1.82 V and VG0 dips to 0.454 V. Not run at half
+       the step.
+     - note
+     - The code change bench reruns at half the step.
+     - ``code_change_step``
+   * - R17
+     - Schmitt inputs with 0.42/2 legs: thresholds 1.14 and 0.46 V at tt,
+       and at sf_hot_high the upper one only 0.175 V above VDD/2; 2.66 uA
+       of extra supply current with a pin at VDD/2 (tt) and up to 4.9 uA at
+       ff_hot; an open pin has no level.
+     - low
+     - NMOS legs 0.42/4 and PMOS legs 0.42/2 put the thresholds at 1.20 and
+       0.47 V (tt) and 1.04 and 0.41 V (sf_hot_high), with 1.4 and 2.4 uA
+       at VDD/2 (tt, ff_hot); a 0.5/20 pull-down on IREF holds an open pin
+       low at about Iref/10.
+     - ``mid_rail_current``, ``mid_rail_clamp``
+   * - R18
+     - The loop bench at codes 10 and 11 read 8.4 and 7.2 dB of gain margin
+       at fs_hot_low, 1.6 uA (10 dB needed): the common-mode shelf of the
+       loop gain rises with the tail, and VG0's capacitance did not grow
+       with it. 10 pF more on VG0 gave 15.0 dB at code 11, tt, 2 uA.
+     - high
+     - About 6 pF on VG0 at codes 10 and 11 and 4 pF more at code 11,
+       switched on the plates' channel side: 12.2 and 11.7 dB at
+       fs_hot_low, 1.6 uA.
+     - ``range_loop_gain_margin``
+   * - R19
+     - Each gate switch's transmission gate and pull-down are driven by a
+       code line and its complement, so both conduct for the length of one
+       inverter edge when the code changes. No non-overlap delay was built.
+     - low
+     - None built: the code change rows hold with it; a non-overlap delay
+       was not tried.
+     - ``code_change_x1`` to ``code_change_x8``
+   * - R20
+     - Code 00 still gives code 01's 50 uS a unit with no sign to the user.
+     - note
+     - Said in the datasheet's ports and R range sections and in the
+       README; a status output was not added.
+     - ``rsel_code_00`` in ``signoff/pending``
+   * - R21
+     - Code 01 against the commit before the range (f5b40a5): the x1 gm
+       error moves by at most 0.0035 pp (ss_cold, sf_hot_high, ff_hot,
+       2.4 uA), and VBPC, VBNC, VIREF and I_T agree to four digits. The
+       loop's phase margin at fs_hot_low, 1.6 uA falls from 101.4 to
+       99.1 deg and its gain margin from 13.75 to 13.69 dB, from the
+       junctions that the range hangs on FA, FB, TAIL and VG0.
+     - note
+     - None.
+     - the code 01 rows

@@ -16,7 +16,25 @@ gm_x1,ss_cold iref=2u,-1.5,%,schematic
 gm_x1,ff_hot iref=2u,0.75,%,schematic
 gm_sigma_x1,"tt iref=2u, sigma of 30 samples",1.25,%,schematic
 gm_sigma_x1,"tt iref=2u, sigma of 30 samples",1.5,%,schematic
+range_gm_x1,tt iref=2u rsel=2,0.5,%,schematic
+range_gm_x1,tt iref=2u rsel=3,2.5,%,schematic
+range_gm_x1,ss_cold iref=1.6u rsel=3,-0.75,%,schematic
+range_sigma_x1,"tt iref=2u rsel=3, sigma of 30 samples",1.75,%,schematic
 """,
+    "run/spec/startup/tt_iref_2u_rail_0.0_ramp_1u/post.log": "settle_time_us = 8.5\n",
+    "run/spec/startup/tt_iref_2u_rail_0.45_ramp_1u/post.log": "settle_time_us = 30\n",
+    "run/spec/startup/ss_cold_iref_1.6u_rail_1.0_ramp_1u_rsel_3.0/post.log": "settle_time_us = 12.25\n",
+    "run/spec/startup/ff_hot_iref_1.6u_rail_0.0_ramp_1u_rsel_3.0/post.log": "settle_time_us = 9\n",
+    "run/spec/startup/tt_iref_2u_rail_1.0_ramp_1m/post.log": "settle_time_us = 40\n",
+    "run/spec/code_change/tt_change_1.0_iref_1.6u/run.log": "clamp_v = 1.5e-4\n",
+    "run/spec/code_change/tt_change_1.0_iref_1.6u/post.log":
+        "settle_x1_pct = 0.02\nsettle_x2_pct = 0.03\nsettle_x4_pct = 0.01\nsettle_x8_pct = 0.01\nsettle_time_us = 5\n",
+    "run/spec/code_change/ff_hot_change_1.0_iref_1.6u/run.log": "clamp_v = 2.5e-4\n",
+    "run/spec/code_change/ff_hot_change_1.0_iref_1.6u/post.log":
+        "settle_x1_pct = 0.04\nsettle_x2_pct = 0.01\nsettle_x4_pct = 0.01\nsettle_x8_pct = 0.01\nsettle_time_us = 4\n",
+    "run/spec/code_change/tt_change_2.0_iref_1.6u/run.log": "clamp_v = 1e-4\n",
+    "run/spec/code_change/tt_change_2.0_iref_1.6u/post.log":
+        "settle_x1_pct = 0.05\nsettle_x2_pct = 0.05\nsettle_x4_pct = 0.05\nsettle_x8_pct = 0.05\nsettle_time_us = 6.5\n",
     "run/spec/model/tt_iref_2u/command.log": """term_loop_pct = 0.0307406
 model_x1_pct = -1.5e-2
 a note = not a figure
@@ -67,6 +85,37 @@ class Rows(unittest.TestCase):
             datasheet.read_rows(CASES / "garbled")
         with self.assertRaisesRegex(datasheet.Missing, "No such file"):
             datasheet.read_rows(CASES / "absent")
+
+
+class Codes(unittest.TestCase):
+    def setUp(self):
+        self.rows = datasheet.read_rows(CASES / "run")
+
+    def test_values_by_code(self):
+        self.assertEqual(datasheet.code_values(self.rows, "range_gm_x1", 3), [2.5, -0.75])
+        self.assertEqual(datasheet.code_values(self.rows, "range_gm_x1", 2), [0.5])
+        self.assertEqual(datasheet.code_values(self.rows, "gm_x1", 1), [0.25, -1.5, 0.75])
+        self.assertEqual(datasheet.code_values(self.rows, "range_sigma_x1", 3, "tt", "2u"), [1.75])
+
+    def test_a_code_or_place_not_run_fails(self):
+        with self.assertRaisesRegex(datasheet.Missing, "no range_gm_x1 at code rsel=1"):
+            datasheet.code_values(self.rows, "range_gm_x1", 1)
+        with self.assertRaisesRegex(datasheet.Missing, "no range_gm_x1"):
+            datasheet.code_values(self.rows, "range_gm_x1", 3, "ff_hot", "2u")
+
+    def test_start_times_take_the_code_and_a_1_us_ramp_from_a_rail(self):
+        self.assertEqual(datasheet.start_times(CASES / "run", 1), [8.5])
+        self.assertEqual(sorted(datasheet.start_times(CASES / "run", 3)), [9, 12.25])
+        with self.assertRaisesRegex(datasheet.Missing, "no start-up at code rsel=2"):
+            datasheet.start_times(CASES / "run", 2)
+
+
+    def test_changes_take_the_worst_of_their_runs(self):
+        lines = datasheet.folder_figures(CASES / "run", "code_change", lambda found: found.get("change") == "1.0")
+        self.assertEqual(sorted(found["settle_time_us"] for found in lines), [4, 5])
+        self.assertEqual(max(found["clamp_v"] for found in lines), 2.5e-4)
+        with self.assertRaisesRegex(datasheet.Missing, "no mid_rail run"):
+            datasheet.transitions(CASES / "run")
 
 
 class Tables(unittest.TestCase):

@@ -262,7 +262,26 @@ class SettleTest(unittest.TestCase):
                     self.assertAlmostEqual(figures[f"settle_{name}_pct"], value, delta=1e-5)
                 self.assertAlmostEqual(figures["overshoot_pct"], overshoot, delta=1e-5)
                 self.assertEqual(figures["step_ratio"], 0)
-                self.assertEqual(len(figures), 6)
+                # the worst output, |a| = 0.5, falls through 20 % at 5 us x ln(50 / 20)
+                self.assertAlmostEqual(figures["settle_time_us"], 5 * math.log(2.5), delta=0.02)
+                self.assertEqual(len(figures), 7)
+
+    def test_settle_time_in_either_order(self):
+        # 5 us x ln(100 |a| / 20) for the largest |a|, wherever it sits
+        for amplitudes in ([0.9, 0.3, -0.3, 0.25], [0.25, -0.3, 0.3, -0.9]):
+            with self.subTest(amplitudes=amplitudes):
+                figures = self.settle(self.write("forced.txt", *forced_run(amplitudes)))
+                self.assertAlmostEqual(figures["settle_time_us"], 5 * math.log(4.5), delta=0.02)
+
+    def test_settled_at_the_ramp_reads_zero(self):
+        figures = self.settle(self.write("forced.txt", *forced_run([0.1, 0.1, -0.1, 0.05])))
+        self.assertEqual(figures["settle_time_us"], 0)
+
+    def test_latched_run_never_settles(self):
+        time = np.linspace(0, 100e-6, 201)
+        currents = np.outer(np.ones_like(time), FINALS * 1.3)
+        self.assertEqual(measure.settle_time(np.column_stack([time, currents]) * [1, 1 / 1.3, 1 / 1.3, 1 / 1.3, 1 / 1.3],
+                                             np.column_stack([time, currents]), RAMP_END, LIMIT), math.inf)
 
     def test_negative_currents_read_alike(self):
         time, currents = reference_run()

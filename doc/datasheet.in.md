@@ -51,6 +51,31 @@ lower load resistance sees a figure between the two.
 
 <!-- ports -->
 
+## R range
+
+RSEL1 and RSEL0 choose each client unit's gm: 50, 25 or 12.5 uS for codes
+01, 10 and 11, that is R_ref of 20, 40 and 80 kOhm. The block does not
+switch R_ref: it runs the replica at one, two or four client units, so each
+unit gets 1/(u R_ref) at its own current density, and a client of N units
+still gets N times that. Code 00 (100 uS) is not built; the block runs as at
+code 01 there. The clients' loads must scale with the unit current (3.2 and
+8 times the code 01 load at codes 10 and 11) to keep the same swing. The
+table gives each code from the same run; code 01 runs every row, and codes
+10 and 11 run the gm, supply, loop, sigma and current rows at every corner
+and the start-up rows at ss_cold and ff_hot, 1.6 uA.
+
+<!-- codes -->
+
+The code may change while the block runs, from kit inverters with 10 ns
+edges (tt, ff_hot and ss_cold, 1.6 uA), and a pin may sit at VDD/2 from
+power-up until its driver comes up (tt and ff_hot, 1.6 uA; the Schmitt
+inputs read such a pin as a 1, so at code 01 a held RSEL1 runs the block at
+code 11 until it is driven). The table gives the worst of those runs
+against each new code's own power-up; the clamp sets when CLD rises to
+about VDD/2.
+
+<!-- transitions -->
+
 ## Operating conditions
 
 | Condition | Min | Typ | Max | Unit |

@@ -173,6 +173,82 @@ and 2.4 uA the shelf rises just above 0 dB and the last crossing moves to
 1.06 to 1.16 MHz, with 135 to 138 degrees. The gain margin is at least
 12.0 dB (ff_hot, 2.4 uA).
 
+## Programmable R range
+
+RSEL1 and RSEL0 choose each client unit's gm: 50, 25 and 12.5 uS at codes
+01, 10 and 11, as if R_ref were 20, 40 and 80 kOhm. We do not switch
+R_ref. A switch in series with it would add its own process- and
+temperature-dependent resistance to the target, and a tapped string would
+move Vd, and with it curvature and the pair's offset, by a factor of eight.
+Instead the code sets how many client units the replica is. The loop holds
+the replica's chord at 1/R_ref whatever its size, so a replica of u units
+gives each unit 1/(u R_ref) at the unit's own current density, and a client
+of N units still gets N times that.
+
+| Code | u | Replica fingers a side | Tail units | Iref copies | Unit current, tt, 2 uA |
+|---|---|---|---|---|---|
+| 01 | 1 | 2 | 1 | Iref | 10.4 uA |
+| 10 | 2 | 4 | 2 | 0.75 Iref | 3.25 uA |
+| 11 | 4 | 8 | 4 | 0.6 Iref | 1.30 uA |
+
+The unit currents are from the gm bench at tt, 2 uA (signoff sim on commit
+25e554d's cells, extracted core, the other blocks schematic). The unit
+current falls faster than gm because the unit moves toward weak inversion,
+where gm/ID is higher.
+
+What switches with the code, all from two thermometer lines T2 (codes 10
+and 11) and T3 (code 11):
+
+- Replica: two more 8/16 fingers a side on T2 and four more on T3, drawn in
+  the core's pair row. Their gates take VCM and GB through transmission
+  gates and are held at VSS when off; their drains reach FA and FB through
+  pfet_01v8_lvt 4/0.35 switches, so an off finger's junction stays off FA
+  and FB. FA sits only 1.1 V above ground at ss_cold, 1.62 V, which is why
+  the switches are low-Vt PMOS with their gates at VSS when on.
+- Bank: one more tail unit on T2 and two more on T3, and the folding
+  diode's slave and cm_bias's slave grow by a quarter each with every tail
+  unit. The slaves must follow the tail: left at one quarter, the folding
+  sources follow one unit while the pair takes u units' worth, and the
+  branches starve (the planted fault ``range_slave_unswitched`` reads -26
+  and -47 % at codes 10 and 11, tt, 1.6 uA).
+- cm_bias's stack grows by a unit with every tail unit, on switched copies
+  of VCM, so that VCM recharges the clients' gates at u times the unit's
+  current after a start from VDD.
+- Iref split: a third of the input diode (two 2.33/14 in series) joins
+  IREF at codes 10 and 11, and another third at code 11. Every copy of
+  IREF then runs at 0.75 or 0.6 Iref: both sinks, so Vd falls and holds
+  curvature as the unit moves toward weak inversion; the folding diode's
+  share and the clamp's senses, so their weight against the FB sink stays;
+  cm_bias's feed, which replaces what the R_ref sink draws; and casc_bias,
+  whose cascode gates then fall with VG0 and TAIL. The sinks' ratio, which
+  sets gm x R, stays a ratio of equal devices; the split's own size only
+  sets how far Vd falls. At 0.75 Iref at code 11 the tail's and the
+  summer's cascodes kept only 0.012 to 0.014 V at sf_hot_high, 2.4 uA, and
+  gm read +3.6 % at ss_cold, 2.4 uA; 0.6 Iref gives 0.048 V and +2.0 %.
+- VG0 capacitance: the loop gain's shelf goes as gm_T/(2 C_VG0), and the
+  tail's gm grows with u while the added quarters add little capacitance.
+  Codes 10 and 11 read 8.4 and 7.2 dB of gain margin at fs_hot_low until
+  about 6 pF (three 20/12 NMOS plates) joined VG0 on T2 and 4 pF more on
+  T3; with them 12.2 and 11.7 dB. The plates switch on their channel side,
+  where a 2/0.15 switch has full gate drive; while off, the channel side is
+  held at VG0, so the plate holds no charge.
+- Clamp: one more pull-down leg for each added tail unit, so the clamp
+  pulls a sixteenth of the tail at every code.
+
+The inputs are 6-transistor Schmitt triggers (NMOS legs 0.42/4, PMOS legs
+0.42/2), so a pin held near VDD/2 by a driver that is not up yet leaves
+every switch fully on or fully off; their thresholds are 1.20 and 0.47 V at
+tt. A 0.5/20 NMOS on IREF pulls each pin low with about Iref/10, so an open
+pin reads 0. Code 00 is decoded as 01: it is not built (see the pending
+list), because a half-unit replica needs four times the core current within
+the same 1.62 V.
+
+The replica's added fingers are drawn in the core's pair row (see Layout).
+The rest of the range, the switches, the Iref split, the VG0 plates, the
+clamp's legs and the logic, lives in cells/cgm_range.spice and
+cells/rsel_logic.spice, and the added tail, slave and stack units in
+out_bank and cm_bias; none of these is drawn yet.
+
 ## Error model
 
 `model/cgm_model.py` predicts the x1 copy pair's gm x R error from the

@@ -596,6 +596,33 @@ Four failures came up while the next R range design was emulated for codes
 - A 0.5/26.67 nfet has no model: the kit's nfet bins end at L = 20 um, so
   long devices are built as series stacks.
 
+## The R range as built
+
+Five failures came up while the R range was built (signoff sim runs on
+the extracted core with the other blocks schematic, commits between
+f5b40a5 and 25e554d):
+
+- Gain margin at codes 10 and 11: 8.4 and 7.2 dB at fs_hot_low, 1.6 uA,
+  against 10 dB. The loop gain's common-mode shelf goes as gm_T/(2 C_VG0);
+  the tail's gm grew with u but VG0's capacitance hardly did. Switched
+  plates on VG0 (about 6 pF at codes 10 and 11, 4 pF more at code 11) give
+  12.2 and 11.7 dB.
+- Headroom and curvature at code 11 with every Iref copy at 0.75 Iref: the
+  tail's and the summer's NMOS cascodes kept 0.0137 and 0.0116 V at
+  sf_hot_high, 2.4 uA, and gm read +3.64 % at ss_cold, 2.4 uA. A second
+  third of the input diode at code 11 (0.6 Iref) lowers VBNT, VBNC and Vd
+  together: 0.048 V, 0.049 V and +2.0 %.
+- The gm bench's VDSsat probes named FA, FB and GB inside the core
+  (xdut.xsplit.xcore.FA). Once they became the core's ports those names
+  were new, unconnected nodes, and the operating point failed with a
+  singular matrix at GB. The probes now name the nets one level up.
+- The model bench sorts every noise source by its instance path and failed
+  on the range's devices ("no noise source holds xdut.xsplit.xrange.xca1").
+  They are now their own source, "range".
+- The pins' 0.42/20 pull-downs fall in an nfet_01v8 bin whose Pclm is
+  negative at ss, 0 C; ngspice stops at the first time point (timestep too
+  small). 0.5/20, as the clamp's senses already use, runs.
+
 ## CI time near its 30 minutes
 
 With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,

@@ -1,9 +1,19 @@
 # Programmable R range: the plan
 
 This is the design that RSEL1 and RSEL0 were to add to cgm_bias, as it went to
-its design review. Nothing of it is built. Code 01 is today's block, and every
-figure there must stay as it is. The review's findings (R1 to R13) are in the
-design review, and the direction they leave is at the end of this note.
+its design review, and the emulation that followed. Code 01 is today's block,
+and every figure there must stay as it is. The review's findings (R1 to R13)
+are in the design review, and the direction they leave is at the end of this
+note.
+
+What was built differs from both: codes 01, 10 and 11 with the replica, the
+tail and its slaves switched as planned, but every copy of IREF scaled by
+switching part of the input diode onto IREF (0.75 and 0.6 Iref at codes 10
+and 11) instead of splitting the sinks, no switched folding degeneration,
+and switched capacitance on VG0 for the loop's gain margin. The design
+document's section "Programmable R range" describes it, and the design
+review's section "Review of the R range's design" holds its review
+(R14 to R21). Code 00 is still not built.
 
 ## What the code does
 
