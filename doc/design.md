@@ -383,7 +383,12 @@ and the R_ref meter. The chip's reference is a kit PMOS mirror on the same
 supply, fed by a behavioural sink. The decks include `cells/cgm_bias.spice`,
 whose `cgm_bias_split` carries the summer output (SUM) and the VG0 net on
 separate ports. `cgm_bias` ties them together, and the loop bench opens them
-with its Tian probe.
+with its Tian probe. Every deck takes the R range's code as `rsel` (0 to 3,
+01 by default): kit inverters drive RSEL1 and RSEL0 to that code, the
+client loads grow with it (3.25 and 8 times at codes 10 and 11, the unit
+current's fall at tt) so that their drop stays 0.25 V, and the R_ref meter
+reads u times the drawn R_ref, so that every gm x R / N figure is against
+the code's own R.
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -391,7 +396,9 @@ with its Tian probe.
 | gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, node voltages, headroom_pair .. headroom_feeds, unit_cgg_ff, unit_gm_us, unit_ft_mhz |
 | supply | the same at 1.62 and 1.98 V | change_x1_pct .. change_x8_pct |
 | loop | AC with a Tian probe between SUM and the whole VG0 net | pm_deg, crossover_hz, gain_margin_db |
-| startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, overshoot_pct, step_ratio, ref_gm_err_pct, ripple_x1_pct .. ripple_x8_pct, switch_leak_pa, hold_error_mv |
+| startup | a reference power-up, then VG0 held at rail x VDD through the ramp | settle_x1_pct .. settle_x8_pct, settle_time_us, overshoot_pct, step_ratio, ref_gm_err_pct, ripple_x1_pct .. ripple_x8_pct, switch_leak_pa, hold_error_mv |
+| code_change | a reference power-up at the new code, then a power-up at the old one with the code changed at 80 us by kit inverters with 10 ns edges | settle_x1_pct .. settle_x8_pct, settle_time_us, step_ratio, clamp_v, ref_gm_err_pct |
+| mid_rail | a reference power-up at the code, then one pin held at VDD/2 through 10 kOhm until 51 us, then driven | settle_x1_pct .. settle_x8_pct, settle_time_us, step_ratio, clamp_v, crowbar_ua, extra_ua |
 | idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua, step_ratio |
 | compliance | operating points with IOUT1, then IOUT8, forced below the working voltage | work_x1_v, work_x8_v, compliance_x1_v, compliance_x8_v, margin_x1_v, margin_x8_v |
 | model | command bench: the bank and the blocks it feeds swept in VG0, the replica pair, the summer and the copy pair alone at the model's own balance, the closed loop for the transistors' figure, and .noise | diff_x1_pp, tail_diff_pct, term_*_pct, sigma_*_pct, kcl_residual_pct, loop_dc_gain_db, noise_x1_*, noise_x8_* |
