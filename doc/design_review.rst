@@ -598,8 +598,8 @@ while building.
        runs at 0.6 Iref there: 0.048 and 0.049 V of headroom at
        sf_hot_high, 2.4 uA, and +2.0 % at ss_cold, 2.4 uA (gm bench,
        extracted core).
-     - ``range_gm_x1`` to ``range_gm_x8``; the headroom rows run at code 01
-       only
+     - ``range_gm_x1`` to ``range_gm_x8``, ``range_headroom_pair`` to
+       ``range_headroom_feeds``
    * - R15
      - The six added replica fingers a side sit in cgm_range, which is not
        drawn: at code 11 three quarters of the replica carries no drawn
