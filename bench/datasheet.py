@@ -18,7 +18,8 @@ SOURCES = (("pair", "replica pair"), ("rref", "R_ref"), ("iref", "Iref mirror an
            ("folding", "folding sources and their resistors"), ("summer", "PMOS cascodes and summer mirror"),
            ("clamp", "collapse clamp"), ("bank", "output bank"), ("bias", "cascode and VCM bias"),
            ("range", "R range switches and logic"),
-           ("reference", "reference current (bench)"), ("clients", "copy pairs and loads (bench)"))
+           ("reference", "reference current (bench)"), ("pins", "RSEL pins' drivers (bench)"),
+           ("clients", "copy pairs and loads (bench)"))
 
 
 class Missing(Exception):

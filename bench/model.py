@@ -136,7 +136,7 @@ SOURCES = {"pair": ("pair_a", "pair_b"), "range": ("range_fingers",), "rref": ("
            "summer": ("cascode_a", "cascode_b", "mirror_in_bottom", "mirror_in_top", "mirror_in_cascode",
                       "mirror_out_bottom", "mirror_out_top", "mirror_out_cascode")}
 BLOCKS = {"xdut.xsplit.xbank.": "bank", "xdut.xsplit.xbias.": "bias", "xdut.xsplit.xcm.": "bias",
-          "xdut.xsplit.xrange.": "range", "xref.": "reference", "xfix.": "clients"}
+          "xdut.xsplit.xrange.": "range", "xref.": "reference", "xcode.": "pins", "xfix.": "clients"}
 
 
 def source_of(path, core):
