@@ -232,18 +232,27 @@ def start_times(run, rsel):
     times = []
     for folder in sorted((run / "spec" / "startup").glob("*")):
         conditions = folder_conditions(folder.name)
-        if float(conditions.get("rsel", 1)) == rsel and conditions.get("ramp") == "1u" and conditions.get("rail") in ("0.0", "1.0"):
+        if float(conditions.get("rsel", 1)) == rsel and conditions.get("ramp") == "1u" and float(conditions.get("rail", -1)) in (0, 1):
             times.append(read_printed(run, "startup", folder.name, "post.log")["settle_time_us"])
     if not times:
         raise Missing(f"the run has no start-up at code rsel={rsel}")
     return times
 
 
+def start_cell(run, rsel):
+    """The longest power-up at a code, or a note where CI runs none there."""
+    try:
+        return number(max(start_times(run, rsel)))
+    except Missing:
+        return "not run (make crossings)"
+
+
 def codes(run, rows):
     """Each built code at tt, 2 uA, with the worst over the corners where the code's rows ran."""
     columns = []
     for code, rsel, prefix in CODES:
-        folder = "tt_iref_2u" + ("" if rsel == 1 else f"_rsel_{rsel:.1f}")
+        folders = ["tt_iref_2u"] if rsel == 1 else [f"tt_iref_2u_rsel_{rsel}", f"tt_iref_2u_rsel_{rsel:.1f}"]
+        folder = next((name for name in folders if (run / "spec" / "gm" / name).is_dir()), folders[0])
         gm = read_printed(run, "gm", folder, "run.log")
         outputs = [value for n in (1, 2, 4, 8) for value in code_values(rows, f"{prefix}gm_x{n}", rsel)]
         sigma = code_values(rows, "gm_sigma_x1" if rsel == 1 else "range_sigma_x1", rsel, "tt", "2u")[0]
@@ -254,7 +263,7 @@ def codes(run, rows):
             number(sigma),
             number(min(code_values(rows, f"{prefix}loop_pm", rsel))),
             number(min(code_values(rows, f"{prefix}loop_gain_margin", rsel))),
-            number(max(start_times(run, rsel))),
+            start_cell(run, rsel),
             number(code_values(rows, f"{prefix}idd_core", rsel, "tt", "2u")[0]),
         ])
     labels = ["gm of one client unit, tt, 2 uA (uS)", "gm x R / N - 1, outputs x1 to x8, every corner (%)",
@@ -280,8 +289,8 @@ def transitions(run):
     """Code changes and a pin held at VDD/2, worst over the runs."""
     outputs = [f"settle_{name}_pct" for name in ("x1", "x2", "x4", "x8")]
     lines = []
-    for change, label in (("1.0", "code 00 to 11 (00 runs as 01)"), ("2.0", "code 11 to 01")):
-        runs = folder_figures(run, "code_change", lambda found: found.get("change") == change)
+    for change, label in ((1, "code 00 to 11 (00 runs as 01)"), (2, "code 11 to 01")):
+        runs = folder_figures(run, "code_change", lambda found: float(found.get("change", -1)) == change)
         lines.append([label, number(max(max(found[name] for name in outputs) for found in runs)),
                       number(max(found["settle_time_us"] for found in runs)),
                       number(1e3 * max(found["clamp_v"] for found in runs)), ""])

@@ -563,19 +563,19 @@ Review of the R range's design
 ------------------------------
 
 The design that the plan's review led to was reviewed once more before it
-was built, by a reviewer given the specification, the draft cells and
-benches (commit a4731f7 of a scratch branch) and the R range's rows. That
-draft set u = 1, 2 and 4 with the replica's fingers, the bank's tail, the
-folding and VCM slaves and cm_bias's stack, and ran every copy of IREF at
-0.75 Iref at codes 10 and 11 through a third of the input diode switched
-onto IREF. The review ran the gm bench at codes 10 and 11 at all eight
-corners and 1.6 and 2.4 uA, the startup bench at code 11 at ss_cold, a
-code-change deck (01 to 00 to 11 to 01, kit inverters with 10 ns edges) at
-tt, ff_hot and ss_cold, a mid-rail deck at tt, the logic alone at three
-corners, and 30 samples at code 11, tt, 1.6 uA; all on the extracted core
-with the other blocks as schematic. It did not run the supply, loop, idd or
-compliance benches at codes 10 and 11. R18 and R19 came from the runs made
-while building.
+was built, with the specification, the draft cells and benches (commit
+a4731f7 of a scratch branch) and the R range's rows as its only inputs.
+That draft set u = 1, 2 and 4 with the replica's fingers, the bank's tail,
+the folding and VCM slaves and cm_bias's stack, and ran every copy of IREF
+at 0.75 Iref at codes 10 and 11 through a third of the input diode
+switched onto IREF. Runs made for the review: the gm bench at codes 10 and
+11 at all eight corners and 1.6 and 2.4 uA, the startup bench at code 11
+at ss_cold, a code-change deck (01 to 00 to 11 to 01, kit inverters with
+10 ns edges) at tt, ff_hot and ss_cold, a mid-rail deck at tt, the logic
+alone at three corners, and 30 samples at code 11, tt, 1.6 uA; all on the
+extracted core with the other blocks as schematic. The supply, loop, idd
+and compliance benches were not run for it at codes 10 and 11. R18 and R19
+came from the runs made while building.
 
 .. list-table::
    :header-rows: 1
@@ -658,10 +658,14 @@ while building.
    * - R21
      - Code 01 against the commit before the range (f5b40a5): the x1 gm
        error moves by at most 0.0035 pp (ss_cold, sf_hot_high, ff_hot,
-       2.4 uA), and VBPC, VBNC, VIREF and I_T agree to four digits. The
-       loop's phase margin at fs_hot_low, 1.6 uA falls from 101.4 to
-       99.1 deg and its gain margin from 13.75 to 13.69 dB, from the
-       junctions that the range hangs on FA, FB, TAIL and VG0.
-     - note
-     - None.
-     - the code 01 rows
+       2.4 uA), and VBPC, VBNC, VIREF and I_T agree to four digits. But in
+       the whole run the least phase margin falls from 96.8 to 92.5 deg
+       (ss_cold, 2.4 uA) and the worst start-up error from 0.028 to
+       0.37 % (ss_hot_low, 1.6 uA, VG0 from VDD), where code 01 was to
+       stay as it was. Without the VG0 capacitors that start-up reads
+       0.057 %: held at VG0 while off, their depletion capacitance still
+       loads VG0.
+     - medium
+     - Open: float the capacitors' channel side while off, or switch them
+       on their gate side.
+     - ``rsel_code01_margins`` in ``signoff/pending``

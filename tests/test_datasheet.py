@@ -111,7 +111,7 @@ class Codes(unittest.TestCase):
 
 
     def test_changes_take_the_worst_of_their_runs(self):
-        lines = datasheet.folder_figures(CASES / "run", "code_change", lambda found: found.get("change") == "1.0")
+        lines = datasheet.folder_figures(CASES / "run", "code_change", lambda found: float(found.get("change", -1)) == 1)
         self.assertEqual(sorted(found["settle_time_us"] for found in lines), [4, 5])
         self.assertEqual(max(found["clamp_v"] for found in lines), 2.5e-4)
         with self.assertRaisesRegex(datasheet.Missing, "no mid_rail run"):

@@ -14,6 +14,12 @@ from that product. A cascoded mirror bank copies the tail current to
 outputs of 1, 2, 4 and 8 units, and each output feeds a client pair made of
 N replica units, so the client's gm is N/R_ref.
 
+Two static inputs, RSEL1 and RSEL0, choose the gm of a client unit: 50, 25
+or 12.5 uS at codes 01, 10 and 11, as if R_ref were 20, 40 or 80 kOhm. The
+block does not switch R_ref; it makes the replica one, two or four client
+units, with the tail and its slaves to match, so each unit gets
+1/(u R_ref). Code 00 (100 uS) is not built and runs as code 01.
+
 ```
  IREF ──► Iref mirror ──► sinks: R_ref, FB, the diode's Iref share, clamp senses
                                   │
@@ -32,68 +38,108 @@ N replica units, so the client's gm is N/R_ref.
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/`: `cgm_core`
-(replica pair, R_ref, Iref mirror and sinks, folding units, cascodes,
-summer mirror, collapse clamp), `rref`, `casc_bias`, `cm_bias`, `out_bank`,
-and the wiring-only top levels `cgm_bias_split` and `cgm_bias`. The core is
-drawn by `layout/cgm_core.py` and simulated extracted; the other blocks stay
-schematic. The design is explained in `doc/design.md`, the reviews are in
+(replica pair with the R range's extra fingers, R_ref, Iref mirror and
+sinks, folding units, cascodes, summer mirror, collapse clamp), `rref`,
+`casc_bias`, `cm_bias`, `out_bank`, `cgm_range` (the R range's switches,
+Iref split, VG0 capacitors and clamp legs), `rsel_logic` (Schmitt inputs
+and the code lines), and the wiring-only top levels `cgm_bias_split` and
+`cgm_bias`. The core is drawn by `layout/cgm_core.py` and simulated
+extracted; the other blocks stay schematic. The design is explained in `doc/design.md`, the reviews are in
 `doc/design_review.rst`, the failures met on the way in `doc/notes.md`, and
 the runs at every crossing of the ranges in `doc/crossings.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on commit 479a9bb (29 min 7 s
-on 8 cores, a clean clone with `../shared` beside it and an empty HOME).
+Every figure below comes from the `.ci/run` on commit cd6b23f (81 min 32 s on
+8 cores, a clean clone with `../shared` beside it and an empty HOME).
 The rows are judged on cgm_bias with its core and R_ref extracted from their
-layout by Magic and the bank, bias blocks and client pairs as schematic.
-signoff labels these rows "met on the schematic", because the top level has
-no layout of its own. The worst is taken over tt, ss_cold and ff_hot, the
-project corners ss_hot_low, tt_hot_low, ss_cold_low, fs_hot_low (fs, 85 C,
-1.62 V, res low) and sf_hot_high (sf, 85 C, 1.62 V, res high), and Iref of
-1.6, 2 and 2.4 uA. Both configurations end `SIGNOFF PASS`.
+layout by Magic and the bank, bias blocks, the R range's switches and logic
+and the client pairs as schematic. signoff labels these rows "met on the
+schematic", because the top level has no layout of its own. The worst is
+taken over tt, ss_cold and ff_hot, the project corners ss_hot_low,
+tt_hot_low, ss_cold_low, fs_hot_low (fs, 85 C, 1.62 V, res low) and
+sf_hot_high (sf, 85 C, 1.62 V, res high), and Iref of 1.6, 2 and 2.4 uA.
+cgm_core ends `SIGNOFF PASS` and cgm_bias `SIGNOFF PASS`.
+
+At code 01, the block as it was before the R range:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | gm x R / N - 1, x1 .. x8 (gm bench) | ±5 % | +1.04 % | ss_cold, 2.4 uA |
 | total gm x R / 15 - 1 after power-up (function bench) | ±5 % | +1.02 % | ss_cold, 2.4 uA |
-| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.68 % (x1) | tt, 1.6 uA |
-| sigma of the x1 gm error, stretch | at most 1.5 % | 1.68 %, missed | tt, 1.6 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.63 % (x1) | tt, 1.6 uA |
+| sigma of the x1 gm error, stretch | at most 1.5 % | 1.63 %, missed | tt, 1.6 uA |
 | supply change 1.62 to 1.98 V, x1 .. x8 | ±1 % | -0.58 % | fs_hot_low, 2.4 uA |
-| loop phase margin | at least 55 deg | 96.8 deg | ss_cold, 2.4 uA |
-| loop phase margin, 10 mismatch samples | at least 55 deg | 100.0 deg | ff_hot, 1.6 uA |
-| loop gain margin | at least 10 dB | 12.0 dB | ff_hot, 2.4 uA |
-| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.028 % | ss_hot_low, 1.6 uA, 1 us ramp |
-| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.028 % | ss_hot_low, 1.6 uA |
-| the same, 10 mismatch samples | at most 1 % | 0.00011 % | ff_hot, 1.6 uA |
-| ripple of each output at rest | at most 0.1 % | 2.9e-8 % | sf_hot_high, 2 uA |
-| step check (change at half the step over a tenth of the margin) | at most 1 | 0.0026 | ss_hot_low, 1.6 uA |
-| core supply current, typical | at most 40 uA | 37.3 uA | tt, 2.4 uA |
+| loop phase margin | at least 55 deg | 92.5 deg | ss_cold, 2.4 uA |
+| loop phase margin, 10 mismatch samples | at least 55 deg | 97.7 deg | ff_hot, 1.6 uA |
+| loop gain margin | at least 10 dB | 12.4 dB | fs_hot_low, 2 uA |
+| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.37 % | ss_hot_low, 1.6 uA, 1 us ramp, from VDD |
+| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.37 % | ss_hot_low, 1.6 uA |
+| the same, 10 mismatch samples | at most 1 % | 0.00028 % | ff_hot, 1.6 uA |
+| ripple of each output at rest | at most 0.1 % | 4.0e-5 % | sf_hot_high, 1.6 uA |
+| step check (change at half the step over a tenth of the margin) | at most 1 | 0.091 | ff_hot, 1.6 uA, 1 ms ramp |
+| core supply current, typical | at most 40 uA | 37.5 uA | tt, 2.4 uA |
 | least VDS - VDSsat of any matched group | at least 0.02 V | 0.041 V (bank) | sf_hot_high, 2.4 uA |
 | output working voltage above its compliance, x1 and x8 | at least 0.02 V | 0.202 V | sf_hot_high, 2.4 uA |
-| model against transistors, x1 gm error | ±1 pp | +0.010 pp | ss_cold, 2.4 uA |
-| model's tail current against the transistors' | ±0.5 % | -0.028 % | fs_hot_low, 1.6 uA |
-| model's current accounting at the summer | ±0.05 % | +0.0002 % | ff_hot, 1.6 uA |
-| model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.009 % | fs_hot_low, 1.6 uA |
+| model against transistors, x1 gm error | ±1 pp | +0.014 pp | sf_hot_high, 2.4 uA
+| model's tail current against the transistors' | ±0.5 % | +0.025 % | sf_hot_high, 1.6 uA
+| model's current accounting at the summer | ±0.05 % | +0.0002 % | ff_hot, 1.6 uA
+| model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.009 % | fs_hot_low, 1.6 uA
+
+At codes 10 and 11 (25 and 12.5 uS a unit), the R range's own rows:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| gm x R / N - 1, x1 .. x8, with R the code's R_ref | ±5 % | +2.00 % | code 11, ss_cold, 2.4 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 2.01 % (x1) | code 11, tt, 1.6 uA |
+| supply change 1.62 to 1.98 V | ±1 % | +0.32 % | code 11, ss_cold, 2.4 uA |
+| loop phase margin | at least 55 deg | 85.4 deg | code 11, ss_cold, 2.4 uA |
+| loop gain margin | at least 10 dB | 11.4 dB | code 11, fs_hot_low, 1.6 uA |
+| least VDS - VDSsat of any matched group | at least 0.02 V | 0.048 V (bank) | code 11, sf_hot_high, 2.4 uA |
+| core supply current, typical | at most 40 uA | 26.2 uA | code 10, tt, 2.4 uA |
+| start-up error 20 us after a 1 us ramp, VG0 from 0 or VDD (code 11, ss_cold and ff_hot, 1.6 uA) | at most 1 % | 0.23 % | ss_cold, from VDD |
+| error 20 us after a code change, 00 to 11 and 11 to 01 (tt, ff_hot, ss_cold, 1.6 uA) | at most 1 % | 0.069 % | ss_cold, 11 to 01 |
+| the collapse clamp's CLD during a code change | at most 0.5 V | 0.26 mV | ff_hot, 11 to 01 |
+| error 20 us after an RSEL pin held at VDD/2 for 50 us is driven (codes 01 and 11, tt and ff_hot, 1.6 uA) | at most 1 % | 0.052 % | tt, code 01, RSEL1 held |
+| the Schmitt inputs' draw with a pin at VDD/2 | at most 10 uA | 0.28 uA | ff_hot, code 01, RSEL0 held |
+| step checks of the three transients above | at most 1 | 0.035 | start-up, code 11, ss_cold |
+
+Code 00 is not built, and the range's start-up rows for code 10 and at the
+other corners, like its code changes and held pins at the other corners,
+run only in `make crossings`, which has not been run on this design.
 
 The core's own configuration checks its sink ratio, which sets gm x R, on
 the extracted core alone: 0.99995 at its worst corner (limit 0.995 to
 1.005). Its matching bench reads no difference of diffusion ends, well
-distance or metal between the sides of any matched group, the pair 12 um
-from the nearest well, and no difference between the drawn SA/SB and the
+distance or metal between the sides of any matched group, the pair and the
+range's two sets of fingers among them, the replica row 14 um from the
+nearest well, and no difference between the drawn SA/SB and the
 schematic's. It has no DRC error in the kit's KLayout deck or in Magic's
-full rules, and its LVS matches. cgm_bias catches its three planted
-faults: a missing x8 unit, on gm_x8 (-5.70 to -7.10 %), an FB sink drawn
-13.6 um long instead of 14 um, whose model Iref term reads 2.87 to 2.90 %,
-and a slip in the error model that takes the replica's chord over half of
-Vd, on model_agreement (-50.05 to -50.79 pp), each at every point. cgm_core catches its own three: a shorted R_ref segment and the
-replica pair's gates swapped in the core's schematic by LVS, and a pair
-finger moved to a diffusion end by the matching row. The runs at every
-crossing of the ranges, fs and sf among them, are recorded in
-`doc/crossings.md`. `signoff/pending` lists what is still open: the
-stretch row above, the extraction's missing SA/SB (a 'tool:' row), a
-margin that the design review found and no row measures yet, and the
-programmable R range (RSEL1, RSEL0), whose plan, design review and
-schematic emulation are in `doc/rsel_plan.md` but which is not built.
+full rules, and its LVS matches. cgm_bias catches its four planted faults:
+a missing x8 unit, on gm_x8 (-5.70 to -7.10 %), an FB sink drawn 13.6 um
+long instead of 14 um, whose model Iref term reads 2.87 to 2.90 %, a slip in the
+error model that takes the replica's chord over half of Vd, on
+model_agreement (-50.04 to -50.79 pp), each at every point, and the folding diode's
+slave left at one quarter at every code, on range_gm_x1 (down to -59.4 %
+at code 11, ss_hot_low, 1.6 uA; 45 of the 48 points outside, code 10 at
+three of them inside). cgm_core catches its own three: a shorted R_ref
+segment and the replica pair's gates swapped in the core's schematic by
+LVS, and a pair finger moved to a diffusion end by the matching row. The
+runs at every crossing of the ranges, fs and sf among them, are recorded
+for code 01 in `doc/crossings.md`. `signoff/pending` lists what is still
+open: the stretch row above, the extraction's missing SA/SB (a 'tool:'
+row), a margin that the design review found and no row measures yet, code
+00, the R range's undrawn switches, the model at codes 10 and 11, and the
+crossings at every code.
+
+Against the run before the R range (commit 479a9bb), two code 01 figures
+moved the wrong way while staying inside their limits, where the R range
+was to leave code 01 as it was: the least phase margin fell from 96.8 to
+92.5 deg, and the start-up error at ss_hot_low, 1.6 uA from VDD from 0.028
+to 0.37 %. The VG0 capacitors, held at VG0 while off, account for most of
+the second: without them the same run reads 0.057 %. Both stand in
+`signoff/pending`. Sigma moved from 1.68 to 1.63 % with the mismatch draws
+of the added devices, and the least gain margin from 12.0 to 12.4 dB.
 
 The error model predicts the x1 copy pair's gm from the blocks, each run
 alone (the replica pair, the summer, the bank with the blocks it feeds, and
@@ -107,12 +153,17 @@ noise by source and the curves, all from the same run.
 
 ![cgm_core layout](doc/cgm_core_layout.png)
 
-The core takes 157.21 x 91.88 um (14 444 um2, of which R_ref is 367 um2).
+The core takes 354.31 x 99.48 um (35 247 um2, of which R_ref is 367 um2).
 `layout/cgm_core.py` draws it and writes `build/gds/cgm_core.gds`, which is
-not committed. Every matched group is drawn with the same diffusion ends,
-well distances and metal on its two sides, and the replica pair 12 um from
-every well; the core's matching bench reads these from the GDS, and the
-schematic carries each matched device's drawn SA and SB.
+not committed. The replica row holds the pair and the R range's twelve
+extra fingers as eight A|B and B|A islands, the code 01 pair in the middle
+and each code's set common-centroid about it; the row is about 300 um long
+and sets the core's width, and the space under it right of the folding
+units is free for the range's switches, which are not drawn yet. Every
+matched group is drawn with the same diffusion ends, well distances and
+metal on its two sides, and the replica row 14 um from every well; the
+core's matching bench reads these from the GDS, and the schematic carries
+each matched device's drawn SA and SB.
 
 ## Ports
 
@@ -122,6 +173,7 @@ schematic carries each matched device's drawn SA and SB.
 | IREF | in | 2 uA ±20 %, sourced into the pin by the chip's reference; the pin sits at 0.72 to 0.84 V |
 | VCM | out | common-mode bias for the client pairs' gates, no DC load; up to 15 pair units (about 40 pF) |
 | IOUT1, IOUT2, IOUT4, IOUT8 | out | cascoded sinks of N x I_T into the client pairs' common sources |
+| RSEL1, RSEL0 | in | R range code, static CMOS levels from a register on VDD; Schmitt inputs, each pulled low by about Iref/10; 01 is 50 uS a unit, 10 is 25 uS, 11 is 12.5 uS; 00 is not built and runs as 01 |
 
 I_T is 10.4 uA at tt and spreads from 7.6 uA (ss_cold) to 18.2 uA (ss, 85 C,
 1.62 V, res low) in the gm bench of the same run, since gm, not current, is held. A client
@@ -157,15 +209,14 @@ After `make test`, `make datasheet RUN="..."` writes `doc/datasheet.md`
 from its template and the run just made, named by RUN.
 
 `.ci/run` installs the Python packages, checks that the machine's tools
-are on PATH and runs `make test`. On a clean clone of commit 479a9bb, with
-`../shared` beside it and an empty HOME, it took 29 min 7 s on 8 cores and
-gave every figure above. Every value that does not come from the model bench
-is the same, byte for byte, as in the run on commit e798945 (24 min 54 s),
-before the model was rebuilt on block runs; the model bench and its planted
-slip account for the difference in time. A second run on commit aa86949,
-after the model bench's step sorting became its own function and the R
-range's plan and review were recorded, took 29 min 18 s and gave the same
-values file, byte for byte, and so did a third on commit 7d09745, after
-the model's loop term moved from the bench into the model, in 29 min 54 s.
-That is within 6 s of the 30 minutes that CI is allowed (see the notes on
-CI time).
+are on PATH and runs `make test`. On a clean clone of commit cd6b23f, with
+`../shared` beside it and an empty HOME, it took 81 min 32 s on 8 cores and gave
+every figure above. That is far over the 30 minutes that CI aims at; the
+start-up bench takes most of it (see the notes on CI time with the R
+range), and it stands in `signoff/pending`.
+
+Every bench takes the R range's code as `rsel` (0 to 3, 1 by default), for
+example `signoff sim signoff/cgm_bias.toml gm --corner tt --at iref=2u
+--at rsel=3`; the client loads and the R_ref meter follow the code.
+`make crossings` runs the shortest benches at every crossing at codes 01,
+10 and 11, with the code changes and the held pins.

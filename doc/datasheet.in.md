@@ -177,13 +177,15 @@ thermal noise in this run and no flicker noise, as the kit models them.
 
 ## Layout
 
-The core (replica pair, R_ref, Iref mirror and sinks, folding sources,
-cascodes, summer mirror and collapse clamp) is drawn by
-`layout/cgm_core.py`. It measures <!-- area -->, from the bounding box of
-its GDS. The pair is a common-centroid ABBA array with dummies, the Iref
-sinks share one row with the input diode in the middle, and R_ref is
-straight segments joined in metal. The output bank and bias blocks are not
-drawn yet.
+The core (replica pair with the R range's extra fingers, R_ref, Iref
+mirror and sinks, folding sources, cascodes, summer mirror and collapse
+clamp) is drawn by `layout/cgm_core.py`. It measures <!-- area -->, from
+the bounding box of its GDS. The replica row is eight A|B and B|A islands
+with dummies at its ends, the code 01 pair in the middle and each code's
+extra fingers common-centroid about it; the Iref sinks share one row with
+the input diode in the middle, and R_ref is straight segments joined in
+metal. The R range's switches and logic, the output bank and the bias
+blocks are not drawn yet.
 
 ![cgm_core layout](cgm_core_layout.png)
 

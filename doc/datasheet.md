@@ -2,21 +2,21 @@
 
 *This file is written by `bench/datasheet.py` from `doc/datasheet.in.md` and
 the figures of one signoff run; edit the template, not this file. Figures
-come from the `.ci/run` on commit 479a9bb (a clean clone with ../shared beside it, empty HOME, 29 min 7 s on 8 cores). In that run the core and R_ref are extracted from
+come from the `.ci/run` on commit cd6b23f (a clean clone with ../shared beside it, empty HOME, 81 min 32 s on 8 cores). In that run the core and R_ref are extracted from
 their layout (capacitance only), and the bank, bias blocks and client pairs
 are schematic.*
 
 | Key parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| gm x R / N - 1, every output | −0.452 | 0.00636 | 1.04 | % |
-| sigma of gm x R under mismatch (tt) |  | 1.42 | 1.68 | % |
-| change of gm x R over the supply range | −0.584 | −0.0765 | −0.0193 | % |
-| loop phase margin | 96.8 | 101 |  | deg |
-| output error 20 us after a supply ramp |  |  | 0.0281 | % |
-| core supply current (tt) | 32.2 | 34.7 | 37.3 | uA |
+| gm x R / N - 1, every output | −0.46 | 0.00554 | 1.04 | % |
+| sigma of gm x R under mismatch (tt) |  | 1.39 | 1.63 | % |
+| change of gm x R over the supply range | −0.583 | −0.0765 | −0.0193 | % |
+| loop phase margin | 92.5 | 98.3 |  | deg |
+| output error 20 us after a supply ramp |  |  | 0.371 | % |
+| core supply current (tt) | 32.3 | 34.9 | 37.5 | uA |
 | I_T, the current of IOUT1 | 7.63 | 10.4 | 18.2 | uA |
-| output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I_T |
-| drawn area of the core |  | 14444 |  | um2 |
+| output noise of IOUT1, 1 kHz to 10 MHz |  | 0.17 | 0.186 | % of I_T |
+| drawn area of the core |  | 35247 |  | um2 |
 
 cgm_bias is a constant-transconductance bias generator for SKY130 at 1.8 V.
 It sets the tail currents of the CML and TIA differential pairs that it
@@ -67,6 +67,45 @@ lower load resistance sees a figure between the two.
 | IOUT1 | out | 0.531 V (compliance 0.211 V) | cascoded sink of I_T into a one-unit client's common source |
 | IOUT2, IOUT4 | out | as IOUT1 | 2 I_T and 4 I_T into clients of two and four units |
 | IOUT8 | out | 0.531 V (compliance 0.211 V) | 8 I_T into a client of eight units |
+| RSEL1, RSEL0 | in | 0 or VDD | R range code from a register on VDD; Schmitt inputs, pulled low by about Iref/10; code 00 is not built and runs as 01 |
+
+## R range
+
+RSEL1 and RSEL0 choose each client unit's gm: 50, 25 or 12.5 uS for codes
+01, 10 and 11, that is R_ref of 20, 40 and 80 kOhm. The block does not
+switch R_ref: it runs the replica at one, two or four client units, so each
+unit gets 1/(u R_ref) at its own current density, and a client of N units
+still gets N times that. Code 00 (100 uS) is not built; the block runs as at
+code 01 there. The clients' loads must scale with the unit current (3.2 and
+8 times the code 01 load at codes 10 and 11) to keep the same swing. The
+table gives each code from the same run; code 01 runs every row, and codes
+10 and 11 run the gm, supply, loop, sigma and current rows at every corner
+and the start-up rows at ss_cold and ff_hot, 1.6 uA.
+
+| At code | 01 | 10 | 11 |
+|---|---|---|---|
+| gm of one client unit, tt, 2 uA (uS) | 48.9 | 24.5 | 12.2 |
+| gm x R / N - 1, outputs x1 to x8, every corner (%) | −0.46 to 1.04 | −0.544 to 1.82 | −0.654 to 2 |
+| I_T, the current of IOUT1, tt, 2 uA (uA) | 10.4 | 3.25 | 1.28 |
+| sigma of the x1 gm error, tt, 2 uA, 30 samples (%) | 1.39 | 1.56 | 1.74 |
+| loop phase margin, least (deg) | 92.5 | 88 | 85.4 |
+| loop gain margin, least (dB) | 12.4 | 11.7 | 11.4 |
+| power-up to within 1 % after a 1 us ramp, longest (us) | 18.6 | not run (make crossings) | 18.4 |
+| core supply current, tt, 2 uA (uA) | 34.9 | 24.1 | 19.6 |
+
+The code may change while the block runs, from kit inverters with 10 ns
+edges (tt, ff_hot and ss_cold, 1.6 uA), and a pin may sit at VDD/2 from
+power-up until its driver comes up (tt and ff_hot, 1.6 uA; the Schmitt
+inputs read such a pin as a 1, so at code 01 a held RSEL1 runs the block at
+code 11 until it is driven). The table gives the worst of those runs
+against each new code's own power-up; the clamp sets when CLD rises to
+about VDD/2.
+
+| Event | error 20 us after (%) | back within 1 % (us) | clamp's CLD, highest (mV) | Schmitt inputs' draw (uA) |
+|---|---|---|---|---|
+| code 00 to 11 (00 runs as 01) | 0.0173 | 6.47 | 0.104 |  |
+| code 11 to 01 | 0.0686 | 6.36 | 0.261 |  |
+| RSEL1 or RSEL0 at VDD/2 for 50 us, then driven | 0.0523 | 6.35 | 0.259 | 0.281 |
 
 ## Operating conditions
 
@@ -92,19 +131,19 @@ tt at 2 uA.
 
 | Parameter | Min | Typ | Max | Unit | Over |
 |---|---|---|---|---|---|
-| gm x R / N - 1, outputs x1 to x8 (gm bench) | −0.452 | 0.00636 | 1.04 | % | every corner, 1.6 to 2.4 uA |
-| sigma of that error under mismatch, 30 samples |  | 1.42 | 1.68 | % | tt, 1.6 to 2.4 uA |
-| change of gm x R from 1.62 to 1.98 V | −0.584 | −0.0765 | −0.0193 | % | every corner, 1.6 to 2.4 uA |
-| loop phase margin | 96.8 | 101 |  | deg | every corner, 1.6 to 2.4 uA |
-| loop gain margin | 12 | 13.1 |  | dB | every corner, 1.6 to 2.4 uA |
+| gm x R / N - 1, outputs x1 to x8 (gm bench) | −0.46 | 0.00554 | 1.04 | % | every corner, 1.6 to 2.4 uA |
+| sigma of that error under mismatch, 30 samples |  | 1.39 | 1.63 | % | tt, 1.6 to 2.4 uA |
+| change of gm x R from 1.62 to 1.98 V | −0.583 | −0.0765 | −0.0193 | % | every corner, 1.6 to 2.4 uA |
+| loop phase margin | 92.5 | 98.3 |  | deg | every corner, 1.6 to 2.4 uA |
+| loop gain margin | 12.4 | 13.9 |  | dB | every corner, 1.6 to 2.4 uA |
 | loop DC gain (model bench) | 49.8 | 67 |  | dB | every corner, 1.6 to 2.4 uA |
-| error 20 us after a 1 us or 1 ms supply ramp |  |  | 0.0283 | % | every corner and start |
-| core supply current | 32.2 | 34.7 | 37.3 | uA | tt, 1.6 to 2.4 uA |
+| error 20 us after a 1 us or 1 ms supply ramp |  |  | 0.373 | % | every corner and start |
+| core supply current | 32.3 | 34.9 | 37.5 | uA | tt, 1.6 to 2.4 uA |
 | output current of IOUT1, I_T | 7.63 | 10.4 | 18.2 | uA | every corner, 1.6 to 2.4 uA |
 | VCM | 1.22 | 1.37 | 1.47 | V | every corner, 1.6 to 2.4 uA |
-| integrated output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I | every corner, 1.6 to 2.4 uA |
-| resulting gm noise, 1 kHz to 10 MHz |  | 0.091 | 0.105 | % | every corner, 1.6 to 2.4 uA |
-| model minus transistors, x1 gm error | −0.00803 | 0.00327 | 0.01 | pp | every corner, 1.6 to 2.4 uA |
+| integrated output noise of IOUT1, 1 kHz to 10 MHz |  | 0.17 | 0.186 | % of I | every corner, 1.6 to 2.4 uA |
+| resulting gm noise, 1 kHz to 10 MHz |  | 0.0859 | 0.099 | % | every corner, 1.6 to 2.4 uA |
+| model minus transistors, x1 gm error | −0.000214 | 0.004 | 0.0144 | pp | every corner, 1.6 to 2.4 uA |
 | IOUT1 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
 | IOUT8 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
 
@@ -142,12 +181,12 @@ At 2 uA:
 | large-Vd curvature | +0.543 | +1.121 | +0.165 | +0.139 | +0.150 | +0.317 | +0.145 | +0.675 |
 | copy pair against replica (common mode, drain voltage) | +0.044 | +0.040 | +0.040 | +0.119 | +0.121 | +0.056 | +0.210 | +0.064 |
 | real load against short circuit | −0.633 | −0.646 | −0.638 | −0.734 | −0.716 | −0.669 | −0.742 | −0.613 |
-| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.002 | +0.001 | +0.001 | +0.003 |
+| output unit against tail unit | +0.001 | +0.001 | 0 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 |
 | R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| **model, sum of the terms** | **+0.010** | **+0.560** | **−0.339** | **−0.354** | **−0.322** | **−0.230** | **−0.215** | **+0.181** |
-| transistors (same run) | +0.006 | +0.553 | −0.338 | −0.353 | −0.321 | −0.232 | −0.213 | +0.176 |
-| model minus transistors (pp) | +0.003 | +0.007 | −0.001 | −0.001 | −0.001 | +0.002 | −0.002 | +0.004 |
-| tail current, model against transistors (%) | −0.001 | −0.001 | −0.004 | −0.009 | −0.008 | −0.002 | −0.015 | 0 |
+| **model, sum of the terms** | **+0.010** | **+0.560** | **−0.339** | **−0.355** | **−0.322** | **−0.230** | **−0.216** | **+0.179** |
+| transistors (same run) | +0.006 | +0.552 | −0.348 | −0.360 | −0.328 | −0.233 | −0.220 | +0.166 |
+| model minus transistors (pp) | +0.004 | +0.008 | +0.009 | +0.005 | +0.006 | +0.003 | +0.004 | +0.013 |
+| tail current, model against transistors (%) | +0.001 | +0.001 | +0.019 | +0.007 | +0.010 | 0 | 0 | +0.021 |
 
 At 2.4 uA, where Vd and with it the curvature is largest:
 
@@ -162,12 +201,12 @@ At 2.4 uA, where Vd and with it the curvature is largest:
 | large-Vd curvature | +0.782 | +1.607 | +0.238 | +0.200 | +0.216 | +0.456 | +0.209 | +0.969 |
 | copy pair against replica (common mode, drain voltage) | +0.051 | +0.047 | +0.049 | +0.177 | +0.174 | +0.068 | +0.314 | +0.077 |
 | real load against short circuit | −0.635 | −0.649 | −0.639 | −0.733 | −0.716 | −0.669 | −0.744 | −0.615 |
-| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.002 | +0.002 | +0.001 | +0.001 | +0.005 |
+| output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.004 |
 | R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| **model, sum of the terms** | **+0.245** | **+1.046** | **−0.280** | **−0.237** | **−0.206** | **−0.089** | **+0.009** | **+0.487** |
-| transistors (same run) | +0.241 | +1.036 | −0.281 | −0.238 | −0.207 | −0.092 | +0.011 | +0.481 |
-| model minus transistors (pp) | +0.005 | +0.010 | +0.001 | +0.001 | +0.001 | +0.003 | −0.002 | +0.007 |
-| tail current, model against transistors (%) | −0.001 | 0 | −0.002 | −0.006 | −0.005 | −0.001 | −0.016 | +0.001 |
+| **model, sum of the terms** | **+0.245** | **+1.046** | **−0.280** | **−0.237** | **−0.207** | **−0.089** | **+0.009** | **+0.485** |
+| transistors (same run) | +0.240 | +1.036 | −0.289 | −0.243 | −0.213 | −0.093 | +0.005 | +0.471 |
+| model minus transistors (pp) | +0.005 | +0.011 | +0.009 | +0.006 | +0.007 | +0.004 | +0.003 | +0.014 |
+| tail current, model against transistors (%) | +0.001 | +0.001 | +0.018 | +0.007 | +0.010 | 0 | −0.003 | +0.018 |
 
 The large-Vd curvature and the real load are the two terms that matter,
 and they nearly cancel at tt. The curvature grows with Iref and is largest
@@ -199,7 +238,7 @@ the skewed crossing that has its own 30-sample rows:
 | output unit against tail unit | 0.4 | 0.4 | 0.4 | 0.38 |
 | R_ref against the client's resistor | 0.3 | 0.3 | 0.3 | 0.32 |
 | **model, root sum of squares** | **1.76** | **1.47** | **1.28** | **2.09** |
-| transistors, 30 samples | 1.68 | 1.42 | 1.24 | 1.96 |
+| transistors, 30 samples | 1.63 | 1.39 | 1.23 | 1.89 |
 
 The folding sources lead the sigma budget, then the pair's offset against
 Vd, and both fall as Iref grows. Thirty samples give the transistors' sigma
@@ -214,19 +253,21 @@ and summed by source:
 
 | Source (% of the output current, 1 kHz to 10 MHz) | IOUT1 | IOUT8 |
 |---|---|---|
-| replica pair | 0.11 | 0.11 |
-| R_ref | 0.049 | 0.049 |
-| Iref mirror and sinks | 0.049 | 0.049 |
-| folding sources and their resistors | 0.058 | 0.058 |
-| PMOS cascodes and summer mirror | 0.048 | 0.048 |
-| collapse clamp | 0.025 | 0.025 |
-| output bank | 0.095 | 0.063 |
-| cascode and VCM bias | 0.015 | 0.015 |
-| reference current (bench) | 0.0079 | 0.0079 |
-| copy pairs and loads (bench) | 0.0016 | 0.0015 |
-| **total** | **0.18** | **0.166** |
+| replica pair | 0.1 | 0.1 |
+| R_ref | 0.046 | 0.046 |
+| Iref mirror and sinks | 0.045 | 0.045 |
+| folding sources and their resistors | 0.054 | 0.054 |
+| PMOS cascodes and summer mirror | 0.045 | 0.045 |
+| collapse clamp | 0.023 | 0.023 |
+| output bank | 0.091 | 0.058 |
+| cascode and VCM bias | 0.013 | 0.013 |
+| R range switches and logic | 0.0009 | 0.0009 |
+| reference current (bench) | 0.0068 | 0.0068 |
+| RSEL pins' drivers (bench) | 8.1e−06 | 8.1e−06 |
+| copy pairs and loads (bench) | 0.0021 | 0.002 |
+| **total** | **0.17** | **0.155** |
 | spot noise at 1 kHz (pA/rtHz) | 60.4 | 470 |
-| spot noise at 1 MHz (pA/rtHz) | 5.29 | 37.8 |
+| spot noise at 1 MHz (pA/rtHz) | 4.96 | 34.9 |
 
 The core's noise moves VG0 and so every output by the same fraction, while
 each output's own bank units add noise of their own, which is why IOUT8
@@ -241,13 +282,15 @@ thermal noise in this run and no flicker noise, as the kit models them.
 
 ## Layout
 
-The core (replica pair, R_ref, Iref mirror and sinks, folding sources,
-cascodes, summer mirror and collapse clamp) is drawn by
-`layout/cgm_core.py`. It measures 157.2 x 91.9 um (14 444 um2), from the bounding box of
-its GDS. The pair is a common-centroid ABBA array with dummies, the Iref
-sinks share one row with the input diode in the middle, and R_ref is
-straight segments joined in metal. The output bank and bias blocks are not
-drawn yet.
+The core (replica pair with the R range's extra fingers, R_ref, Iref
+mirror and sinks, folding sources, cascodes, summer mirror and collapse
+clamp) is drawn by `layout/cgm_core.py`. It measures 354.3 x 99.5 um (35 247 um2), from
+the bounding box of its GDS. The replica row is eight A|B and B|A islands
+with dummies at its ends, the code 01 pair in the middle and each code's
+extra fingers common-centroid about it; the Iref sinks share one row with
+the input diode in the middle, and R_ref is straight segments joined in
+metal. The R range's switches and logic, the output bank and the bias
+blocks are not drawn yet.
 
 ![cgm_core layout](cgm_core_layout.png)
 

@@ -209,8 +209,9 @@ and 11) and T3 (code 11):
   diode's slave and cm_bias's slave grow by a quarter each with every tail
   unit. The slaves must follow the tail: left at one quarter, the folding
   sources follow one unit while the pair takes u units' worth, and the
-  branches starve (the planted fault ``range_slave_unswitched`` reads -26
-  and -47 % at codes 10 and 11, tt, 1.6 uA).
+  branches starve (the planted fault ``range_slave_unswitched`` reads down
+  to -59.4 % at code 11, ss_hot_low, 1.6 uA, in the `.ci/run` on commit
+  1445ad0, with 45 of its 48 points outside 5 %).
 - cm_bias's stack grows by a unit with every tail unit, on switched copies
   of VCM, so that VCM recharges the clients' gates at u times the unit's
   current after a start from VDD.
@@ -229,9 +230,13 @@ and 11) and T3 (code 11):
   tail's gm grows with u while the added quarters add little capacitance.
   Codes 10 and 11 read 8.4 and 7.2 dB of gain margin at fs_hot_low until
   about 6 pF (three 20/12 NMOS plates) joined VG0 on T2 and 4 pF more on
-  T3; with them 12.2 and 11.7 dB. The plates switch on their channel side,
-  where a 2/0.15 switch has full gate drive; while off, the channel side is
-  held at VG0, so the plate holds no charge.
+  T3; with them 12.2 and 11.7 dB (loop bench, 1.6 uA), and at least 11.4 dB
+  over every corner and Iref in the `.ci/run` on commit 1445ad0. The plates
+  switch on their channel side, where a 2/0.15 switch has full gate drive;
+  while off, the channel side is held at VG0, so the plate holds no charge.
+  Held there, though, their depletion capacitance still loads VG0 at code
+  01 and slows its start-up from VDD (see the notes, "Code 01 slower with
+  the R range").
 - Clamp: one more pull-down leg for each added tail unit, so the clamp
   pulls a sixteenth of the tail at every code.
 

@@ -623,6 +623,20 @@ f5b40a5 and 25e554d):
   negative at ss, 0 C; ngspice stops at the first time point (timestep too
   small). 0.5/20, as the clamp's senses already use, runs.
 
+## Code 01 slower with the R range
+
+With the R range in, the whole run's code 01 figures stay inside their
+limits but two move the wrong way against commit 479a9bb: the least phase
+margin from 96.8 to 92.5 deg (ss_cold, 2.4 uA) and the worst start-up
+error from 0.028 to 0.37 % (ss_hot_low, 1.6 uA, VG0 released from VDD).
+A startup run at that corner with the VG0 capacitors taken out reads
+0.057 % (settled in 17.1 us against 18.6 us): the capacitors' channel side
+is held at VG0 while off, which still leaves their depletion capacitance on
+VG0, and VG0 takes longer to come down from the supply. Left floating
+instead, the plates load VG0 only through a junction in series; that was
+dropped while a fatal model bin elsewhere stopped ngspice at ss_cold and
+is the next thing to try. Open in the pending list.
+
 ## CI time near its 30 minutes
 
 With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,
@@ -660,3 +674,30 @@ replica row met these failures, each fixed before the commit:
   drawn by a new function, and pair_gates_swapped applied only with fuzz.
   Both were regenerated with their first comment lines; the first still
   reads 16.29 um on pair_sa_sb with LVS matching.
+
+## CI time with the R range
+
+The R range adds 48 gm, supply and loop runs, 180 mismatch samples, six
+idd runs, four start-ups, six code changes and eight held pins to CI, and
+about 130 devices to every run, most of them off at code 01. Before adding
+them we doubled the start-up bench's step limits (37 and 185 ns, the
+figures now from the runs at 18.5 and 92.5 ns, the old full step); the
+step ratios stay at or under 0.091, and a start-up run there takes half
+the time points (14 900 against 29 100 at tt, 2 uA, 1 us ramp). The added
+devices cost about 38 % more time per Newton iteration, so a start-up run
+takes about 20 % less than before, not half.
+
+On this machine the whole `.ci/run` took 80 min 44 s (commit 1445ad0,
+which failed only on the model bench, whose noise run did not know the
+benches' new pin drivers) and commit cd6b23f took 81 min 32 s. The 154 start-up runs take
+about 40 minutes of that on 8 cores, the gm bench's 342 runs about 10, the
+faults 7. This is far over the 30 minutes that CI aims at. We did not run
+the whole CI of the commit before the R range on this machine, so how much
+of the gap is the machine is not known: one start-up run of commit f5b40a5
+(tt, 2 uA, 1 us ramp, one thread) took 87 s beside two other jobs and
+194 s beside a running CI, and 144 such runs on 8 cores at the second rate
+would take 58 minutes alone. Either way the start-up bench is the place to
+win time: its three transients a run share nothing between the six rail
+and ramp cases of a corner, and the VG0 capacitors' fix (float them while
+off) should give back some of the per-iteration cost.
+
