@@ -211,9 +211,12 @@ from its template and the run just made, named by RUN.
 `.ci/run` installs the Python packages, checks that the machine's tools
 are on PATH and runs `make test`. On a clean clone of commit cd6b23f, with
 `../shared` beside it and an empty HOME, it took 81 min 32 s on 8 cores and gave
-every figure above. That is far over the 30 minutes that CI aims at; the
-start-up bench takes most of it (see the notes on CI time with the R
-range), and it stands in `signoff/pending`.
+every figure above, with `SIGNOFF PASS` on both configurations. The commit
+after it changed only the datasheet's generator, its tests and the
+documents; its unit tests pass, and its whole CI was not run. The 81 min
+32 s are far over the 30 minutes that CI aims at; the start-up bench takes
+most of it (see the notes on CI time with the R range), and the time
+stands in `signoff/pending`.
 
 Every bench takes the R range's code as `rsel` (0 to 3, 1 by default), for
 example `signoff sim signoff/cgm_bias.toml gm --corner tt --at iref=2u
