@@ -159,9 +159,9 @@ xmb RB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58
 xkr1 CL RA nkr VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkr2 nkr RB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* set: Iref/20 into 2 x 4/8 of gate, about 0.5 pF, only while the tail draws current
-* 1/2.5 copies the 4/1 VBP diode at Iref/2; 4/1 on CMS is off in the zero state
-xkp1 nkp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* set: Iref/5 into 2 x 4/8 of gate, about 0.5 pF, only while the tail draws current
+* 4/2.5 copies the 4/1 VBP diode at Iref/2; 4/1 on CMS is off in the zero state
+xkp1 nkp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkp2 CL CMS nkp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcd1 VSS CL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcd2 VSS CL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

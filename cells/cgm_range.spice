@@ -8,6 +8,14 @@ xp IN ENB OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 xd OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gate_switch
 
+* plate switch: the same at four times the width, for the VG0 plates
+* 4/0.5 and 8/0.5: at most 2.2 kOhm with VG0 at 0.46 to 0.62 V, so 6 pF behind it act up to 12 MHz
+.subckt plate_switch IN OUT EN ENB VDD VSS
+xn IN EN OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp IN ENB OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends plate_switch
+
 .subckt cgm_range RSEL1 RSEL0 IREF VCM GB FA FB VG0 CLD VC2 VC3 GB2 GB3 dA2 dB2 dA3 dB3 VG2 VG3 VDD VSS
 xlogic RSEL1 RSEL0 T2 T2B T3 T3B IREF VDD VSS rsel_logic
 
@@ -42,22 +50,20 @@ xe3 ne3 IREF ne4 VSS sky130_fd_pr__nfet_01v8 w=2.33 l=14 ad=0.6757 as=0.6757 pd=
 xe4 ne4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.33 l=14 ad=0.6757 as=0.6757 pd=6.24 ps=6.24
 xet IREF T3 ne3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VG0 capacitance, switched at its channel side
+* VG0 capacitance, switched at its gate side
 * The loop gain's common-mode shelf falls with VG0's capacitance and rises with the tail, so
 * the bigger tail at codes 10 and 11 needs more of it: without, the gain margin read 8.4 and
-* 7.2 dB at fs_hot_low. About 6 pF at codes 10 and 11 and 4 pF more at code 11. The plates
-* switch on their channel side, where a 2/0.15 switch has its full gate drive. While off, the
-* channel side is held at VG0, so the plate holds no charge and loads VG0 only through its
-* junctions.
-xca1 X2 VG0 X2 VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xca2 X2 VG0 X2 VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xca3 X2 VG0 X2 VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs2 X2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xch2 X2 T2B VG0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb1 X3 VG0 X3 VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcb2 X3 VG0 X3 VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs3 X3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xch3 X3 T3B VG0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 7.2 dB at fs_hot_low. About 6 pF at codes 10 and 11 and 4 pF more at code 11. The plates'
+* gates reach VG0 only through their switches and are held at VSS while off, because an off
+* plate with its gate on VG0 still loaded VG0 with its depletion capacitance and slowed the
+* start from VDD at code 01.
+xsp2 VG0 PC2 T2 T2B VDD VSS plate_switch
+xsp3 VG0 PC3 T3 T3B VDD VSS plate_switch
+xca1 VSS PC2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xca2 VSS PC2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xca3 VSS PC2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcb1 VSS PC3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcb2 VSS PC3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * collapse clamp: one more pull-down leg for each added tail unit
 xk3a VG0 CLD nk3a VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -638,8 +638,8 @@ came from the runs made while building.
        with it. 10 pF more on VG0 gave 15.0 dB at code 11, tt, 2 uA.
      - high
      - About 6 pF on VG0 at codes 10 and 11 and 4 pF more at code 11,
-       switched on the plates' channel side: 12.2 and 11.7 dB at
-       fs_hot_low, 1.6 uA.
+       switched at the plates' gates (R22): 11.5 dB at fs_hot_low, 1.6 uA,
+       at both codes.
      - ``range_loop_gain_margin``
    * - R19
      - Each gate switch's transmission gate and pull-down are driven by a
@@ -666,6 +666,11 @@ came from the runs made while building.
        0.057 %: held at VG0 while off, their depletion capacitance still
        loads VG0.
      - medium
-     - Open: float the capacitors' channel side while off, or switch them
-       on their gate side.
+     - The capacitors now switch at their gates (R22).
      - ``rsel_code01_margins`` in ``signoff/pending``
+   * - R22
+     - From VDD under mismatch at 1.6 uA, 9 of 60 samples at code 01 and 14
+       of 30 at code 11 missed 1 % at 20 us.
+     - high
+     - Plates switched at their gates; latch set at Iref/5.
+     - ``start_vdd_mismatch_*``, ``range_start_vdd_mismatch_*``

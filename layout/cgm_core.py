@@ -719,7 +719,7 @@ def clamp(cell, cx, cy, devices):
     p_invert = island(cell, cx + 2000, y, 420, 1000, "bb", split=True)     # xh3 xh1 0.42/1
     p_keep = island(cell, p_invert["diffusion"][2] + 600, y, 420, 2000, "b")   # xkf 0.42/2
     p_set = island(cell, p_keep["diffusion"][2] + 600, y, 4000, 1000, "b")  # xkp2 4/1, off on CMS in the zero state
-    p_feed = island(cell, p_set["diffusion"][2] + DIFF_SPACE, y, 1000, 2500, "b")   # xkp1 1/2.5, Iref/20 from VBP
+    p_feed = island(cell, p_set["diffusion"][2] + DIFF_SPACE, y, 4000, 2500, "b")   # xkp1 4/2.5, Iref/5 from VBP
     implant(cell, (p_invert["diffusion"][0], y, p_feed["diffusion"][2], y + 4000), "p")
     for found, names in ((p_invert, ("xh3", "xh1")), (p_keep, ("xkf",)), (p_set, ("xkp2",)), (p_feed, ("xkp1",))):
         record(devices, found, names)

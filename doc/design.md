@@ -104,9 +104,11 @@ floats where it is. The collapse clamp is a latch on node CL:
   Iref/10 by its sink, so a branch reads dead only some 0.15 V under its
   cascode's turn-on. In a normal power-up the branches run weak for a few us
   while the sources catch up with the tail, but never that far down. The set
-  current is Iref/20 through xkp2, whose gate is the cm_bias feed diode, so
+  current is Iref/5 through xkp2, whose gate is the cm_bias feed diode, so
   it is zero until the tail draws current. It charges about 0.5 pF to the
-  inverter's threshold.
+  inverter's threshold, in about 1.4 us at Iref = 1.6 uA. In operation the
+  same Iref/5 flows to ground through the dead senses' pull-downs, which
+  hold CL low.
 - Once set, xkf holds it against the deliberately weak dead-sense NOR.
 - It is reset only when both branches carry more than about Iref/2 (xra, xrb
   and the series pair xkr1, xkr2).
@@ -121,6 +123,23 @@ every plain power-up once VDD was above 0.4 V. Below about 0.3 V of supply
 its inverters have no defined state, and in a slow ramp it can sit set
 there. That is harmless, because the pull-down draws nothing from VG0 at
 such a supply, and the latch resets by 0.35 V.
+
+The start from VDD is the slowest. At ff_hot, 1.6 uA and code 01 it runs
+like this (startup bench on the extracted core, probed in a copy of its
+deck): the bias nets and VCM reach 90 % of their level 3.3 to 3.7 us after
+the ramp, the tail then outgrows the folding sources and both branches die,
+the latch sets about 1 us later and pulls VG0 down for 1 us, and the loop
+brings the last 70 mV in by itself, which takes another 7.5 us. That last
+part is slow because, with the tail at about twice its working current,
+the summer's restoring current is only 0.1 to 0.2 uA. The pair's iA - iB
+grows about as the square root of the tail, while the slaved folding units
+follow the tail in full, so a few percent of difference between the A and
+B units' response eats much of it. Over 30 mismatch samples at that corner
+the start takes 12.6 to 17.7 us against 14.7 us without mismatch, and most
+of the spread is in that last part (the slowest sample releases VG0 0.24 us
+later and then needs 2.7 us more). The latch's set feed is a 4/2.5 copy of
+VBP, four times the first design's 1/2.5, so the set is four times faster
+and its current's mismatch half as large.
 
 ## Sizing
 
@@ -230,13 +249,11 @@ and 11) and T3 (code 11):
   tail's gm grows with u while the added quarters add little capacitance.
   Codes 10 and 11 read 8.4 and 7.2 dB of gain margin at fs_hot_low until
   about 6 pF (three 20/12 NMOS plates) joined VG0 on T2 and 4 pF more on
-  T3; with them 12.2 and 11.7 dB (loop bench, 1.6 uA), and at least 11.4 dB
-  over every corner and Iref in the `.ci/run` on commit 1445ad0. The plates
-  switch on their channel side, where a 2/0.15 switch has full gate drive;
-  while off, the channel side is held at VG0, so the plate holds no charge.
-  Held there, though, their depletion capacitance still loads VG0 at code
-  01 and slows its start-up from VDD (see the notes, "Code 01 slower with
-  the R range").
+  T3. The plates' gates reach VG0 through their own transmission gates
+  (4/0.5 and 8/0.5, at most 2.2 kOhm at the codes' VG0 of 0.46 to 0.62 V)
+  and are held at VSS while off. The first plates were switched on their
+  channel side, which left their gates and their depletion capacitance on
+  VG0 at code 01, and the start from VDD took 1.5 us longer at ff_hot, 1.6 uA.
 - Clamp: one more pull-down leg for each added tail unit, so the clamp
   pulls a sixteenth of the tail at every code.
 
@@ -504,6 +521,10 @@ and the function and idd benches.
 
 The rows start_mismatch_x1 .. x8, start_mismatch_step and loop_pm_mismatch
 draw 10 mismatch samples at ff_hot and 1.6 uA (1 us ramp from 0 for the
-start-up). For a row whose corners name one non-typical corner, signoff
-draws the samples at that corner, with seeds 1 to 10. Every sample must
-hold.
+start-up). A start from 0 hardly depends on mismatch, so the start from VDD
+has rows of its own with 30 samples: start_vdd_mismatch_x1 .. x8 and
+start_vdd_mismatch_step at code 01 (ff_hot and ss_hot_low), and
+range_start_vdd_mismatch_x1 .. x8 and range_start_vdd_mismatch_step at code
+11 (sf_hot_high), all at 1.6 uA with a 1 us ramp. For a row whose corners
+name non-typical corners, signoff draws the samples at each of them, with
+seeds 1 to N. Every sample must hold.

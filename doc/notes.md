@@ -634,8 +634,55 @@ A startup run at that corner with the VG0 capacitors taken out reads
 is held at VG0 while off, which still leaves their depletion capacitance on
 VG0, and VG0 takes longer to come down from the supply. Left floating
 instead, the plates load VG0 only through a junction in series; that was
-dropped while a fatal model bin elsewhere stopped ngspice at ss_cold and
-is the next thing to try. Open in the pending list.
+dropped while a fatal model bin elsewhere stopped ngspice at ss_cold. The
+plates now switch at their gates (see "Start from VDD under mismatch").
+
+## Start from VDD under mismatch
+
+The start-up rows under mismatch started VG0 from 0 only, where every
+sample settles. From VDD, with 30 samples a corner at 1.6 uA and a 1 us
+ramp, 9 of 60 samples at code 01 (ff_hot and ss_hot_low) were still more
+than 1 % off 20 us after the ramp, the worst by 4.17 % (ss_hot_low, seed
+18), and 14 of 30 at code 11 (sf_hot_high), the worst by 1.77 % (startup
+bench on commit 3342a1c with the rows start_vdd_mismatch and
+range_start_vdd_mismatch added, extracted core). The same seeds failed at
+both code 01 corners.
+
+Cause: without mismatch the start from VDD already took 18.5 us at ff_hot.
+It waits for the bias nets and VCM, then for the collapse clamp's latch,
+whose 1/2.5 feed set it with Iref/20 about 3 us after FA and FB fell
+under 0.9 V, and last for the loop to creep back from the clamp's release, where
+its restoring current is only 0.1 to 0.2 uA. Mismatch moved the latch's
+set time (the feed runs in weak inversion) and the creep (a few percent of
+difference between the A and B folding units' response to the tail eats
+the restoring current). At code 01 the five VG0 plates of the R range,
+held off with their gates on VG0, added their depletion capacitance to
+VG0.
+
+Three attempts, each on the failing seeds (copies of the bench's deck
+with the same draws):
+
+1. The plates' gates on the bank's switched gate nets VG2 and VG3 alone:
+   seed 18 at ff_hot read 0.61 % instead of 3.03 %, and settled 1.8 us
+   sooner. Not enough alone.
+2. The plates on their own switched gate nets and the latch's feed at
+   4/2.5 (Iref/5): every sample of the three rows within 1 %, the worst
+   0.23 % (ss_hot_low, seed 14, 17.6 us) at code 01 and 0.21 % (seed 12,
+   18.0 us) at code 11 (startup bench, extracted core). Built.
+3. On top of 2, the bank cascodes' bias VBNT fed at twice the current, so
+   that the tail turns on sooner: at ss_hot_low, seed 20 (schematic core)
+   FA and FB stopped between 0.94 and 1.0 V with both branches under
+   0.5 uA, which the dead senses do not read as dead, and VG0 crept down
+   for 53 us with the latch never set. Dropped. This is the small pull-back
+   that signoff/pending lists.
+
+A faster latch does not set in a normal power-up: CL peaked at 0.033 to
+0.11 V in the reference runs at all eight corners, 1.6 and 2.4 uA, codes
+01 and 11 (schematic core). The larger feed adds Iref/5 - Iref/20 to the
+core current, since it flows through the dead senses' pull-downs in
+operation: idd_core reads 37.63 uA at tt, 2.4 uA against 37.5 uA. The gain
+margin at code 01, which the plates' depletion capacitance had raised,
+falls to 11.07 dB (fs_hot_low, 2 uA) from 12.4 dB.
 
 ## CI time near its 30 minutes
 
