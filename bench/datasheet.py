@@ -114,6 +114,7 @@ def characteristics(run, rows):
     sigma = [value for name in ("gm_sigma_x1", "gm_sigma_x2", "gm_sigma_x4", "gm_sigma_x8") for value in values(rows, name)]
     supply = [value for name in ("supply_x1", "supply_x2", "supply_x4", "supply_x8") for value in values(rows, name)]
     start = [value for name in ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8") for value in values(rows, name)]
+    from_vdd, where = mismatch_start(rows, 1)
     figures = {(corner, iref): model(run, corner, iref) for corner in CORNERS for iref in IREFS}
     pick = lambda name: [found[name] for found in figures.values()]
     typical = figures[("tt", "2u")]
@@ -125,7 +126,8 @@ def characteristics(run, rows):
         spread("loop phase margin", values(rows, "loop_pm"), at(rows, "loop_pm", "tt iref=2u"), "deg", high=False),
         spread("loop gain margin", values(rows, "loop_gain_margin"), at(rows, "loop_gain_margin", "tt iref=2u"), "dB", high=False),
         spread("loop DC gain (model bench)", pick("loop_dc_gain_db"), typical["loop_dc_gain_db"], "dB", high=False),
-        ["error 20 us after a 1 us or 1 ms supply ramp", "", "", number(max(start)), "%", "every corner and start"],
+        ["error 20 us after a 1 us or 1 ms supply ramp, without mismatch", "", "", number(max(start)), "%", "every corner and start"],
+        ["the same from VDD under mismatch", "", "", number(from_vdd), "%", where],
         spread("core supply current", values(rows, "idd_core"), at(rows, "idd_core", "tt iref=2u"), "uA", "tt, 1.6 to 2.4 uA"),
         spread("output current of IOUT1, I_T", pick("iout1_ua"), typical["iout1_ua"], "uA"),
         spread("VCM", pick("vcm_v"), typical["vcm_v"], "V"),
@@ -189,7 +191,8 @@ def key(run, rows, size):
         ["change of gm x R over the supply range", number(min(supply)), number(at(rows, "supply_x1", "tt iref=2u")),
          number(max(supply)), "%"],
         ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
-        ["output error 20 us after a supply ramp", "", "", number(max(start)), "%"],
+        ["output error 20 us after a supply ramp, without mismatch", "", "", number(max(start)), "%"],
+        ["the same from VDD under mismatch", "", "", number(mismatch_start(rows, 1)[0]), "%"],
         ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
          number(max(values(rows, "idd_core"))), "uA"],
         ["I_T, the current of IOUT1", number(min(currents)), number(typical["iout1_ua"]), number(max(currents)), "uA"],
@@ -228,15 +231,43 @@ def folder_conditions(name):
 
 
 def start_times(run, rsel):
-    """Power-up times to within 1 % after a 1 us ramp from either rail, at every corner run at this code."""
+    """Power-up times to within 1 % after a 1 us ramp from either rail, at every corner run at this code,
+    without mismatch."""
     times = []
     for folder in sorted((run / "spec" / "startup").glob("*")):
         conditions = folder_conditions(folder.name)
+        if "sample" in conditions:
+            continue
         if float(conditions.get("rsel", 1)) == rsel and conditions.get("ramp") == "1u" and float(conditions.get("rail", -1)) in (0, 1):
             times.append(read_printed(run, "startup", folder.name, "post.log")["settle_time_us"])
     if not times:
         raise Missing(f"the run has no start-up at code rsel={rsel}")
     return times
+
+
+def mismatch_start(rows, rsel):
+    """The worst error of any output 20 us after a start from VDD over the mismatch samples at a code,
+    and where those samples ran."""
+    prefix = "" if rsel == 1 else "range_"
+    found = [(where, value) for n in (1, 2, 4, 8) for where, value in rows.get(f"{prefix}start_vdd_mismatch_x{n}", [])
+             if float(place(where)[1].get("rsel", 1)) == rsel]
+    if not found:
+        raise Missing(f"the run has no start from VDD under mismatch at code rsel={rsel}")
+    places = [place(where) for where, _ in found]
+    corners = [corner for corner in CORNERS if any(at_corner == corner for at_corner, _ in places)]
+    irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
+    samples = len({where for where, _ in found}) // len(corners)
+    where = f"{' and '.join(corners)}, {' and '.join(iref[:-1] + ' uA' for iref in irefs)}, {samples} samples each"
+    return max(value for _, value in found), where
+
+
+def mismatch_cell(rows, rsel):
+    """The worst start from VDD under mismatch at a code, or a note where CI runs none there."""
+    try:
+        value, where = mismatch_start(rows, rsel)
+    except Missing:
+        return "not run"
+    return f"{number(value)} ({where})"
 
 
 def start_cell(run, rsel):
@@ -264,12 +295,14 @@ def codes(run, rows):
             number(min(code_values(rows, f"{prefix}loop_pm", rsel))),
             number(min(code_values(rows, f"{prefix}loop_gain_margin", rsel))),
             start_cell(run, rsel),
+            mismatch_cell(rows, rsel),
             number(code_values(rows, f"{prefix}idd_core", rsel, "tt", "2u")[0]),
         ])
     labels = ["gm of one client unit, tt, 2 uA (uS)", "gm x R / N - 1, outputs x1 to x8, every corner (%)",
               "I_T, the current of IOUT1, tt, 2 uA (uA)", "sigma of the x1 gm error, tt, 2 uA, 30 samples (%)",
               "loop phase margin, least (deg)", "loop gain margin, least (dB)",
-              "power-up to within 1 % after a 1 us ramp, longest (us)", "core supply current, tt, 2 uA (uA)"]
+              "power-up to within 1 % after a 1 us ramp, longest, without mismatch (us)",
+              "error 20 us after a 1 us ramp from VDD under mismatch, worst (%)", "core supply current, tt, 2 uA (uA)"]
     lines = [[label] + [column[k] for column in columns] for k, label in enumerate(labels)]
     return table(["At code", *(code for code, _, _ in CODES)], lines)
 

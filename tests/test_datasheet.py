@@ -20,12 +20,23 @@ range_gm_x1,tt iref=2u rsel=2,0.5,%,schematic
 range_gm_x1,tt iref=2u rsel=3,2.5,%,schematic
 range_gm_x1,ss_cold iref=1.6u rsel=3,-0.75,%,schematic
 range_sigma_x1,"tt iref=2u rsel=3, sigma of 30 samples",1.75,%,schematic
+start_vdd_mismatch_x1,ff_hot iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 1,0.5,%,schematic
+start_vdd_mismatch_x1,ss_hot_low iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 1,0.25,%,schematic
+start_vdd_mismatch_x1,ff_hot iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.125,%,schematic
+start_vdd_mismatch_x1,ss_hot_low iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.0625,%,schematic
+start_vdd_mismatch_x8,ff_hot iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 1,0.375,%,schematic
+start_vdd_mismatch_x8,ss_hot_low iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 1,0.75,%,schematic
+start_vdd_mismatch_x8,ff_hot iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.0625,%,schematic
+start_vdd_mismatch_x8,ss_hot_low iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.125,%,schematic
+range_start_vdd_mismatch_x1,sf_hot_high iref=1.6u rail=1.0 ramp=1u rsel=3.0 sample 1,1.5,%,schematic
+range_start_vdd_mismatch_x1,sf_hot_high iref=1.6u rail=1.0 ramp=1u rsel=3.0 sample 2,2.5,%,schematic
 """,
     "run/spec/startup/tt_iref_2u_rail_0.0_ramp_1u/post.log": "settle_time_us = 8.5\n",
     "run/spec/startup/tt_iref_2u_rail_0.45_ramp_1u/post.log": "settle_time_us = 30\n",
     "run/spec/startup/ss_cold_iref_1.6u_rail_1.0_ramp_1u_rsel_3.0/post.log": "settle_time_us = 12.25\n",
     "run/spec/startup/ff_hot_iref_1.6u_rail_0.0_ramp_1u_rsel_3.0/post.log": "settle_time_us = 9\n",
     "run/spec/startup/tt_iref_2u_rail_1.0_ramp_1m/post.log": "settle_time_us = 40\n",
+    "run/spec/startup/ff_hot_iref_1.6u_rail_1.0_ramp_1u_rsel_1.0_sample_1/post.log": "settle_time_us = 50\n",
     "run/spec/code_change/tt_change_1.0_iref_1.6u/run.log": "clamp_v = 1.5e-4\n",
     "run/spec/code_change/tt_change_1.0_iref_1.6u/post.log":
         "settle_x1_pct = 0.02\nsettle_x2_pct = 0.03\nsettle_x4_pct = 0.01\nsettle_x8_pct = 0.01\nsettle_time_us = 5\n",
@@ -109,6 +120,28 @@ class Codes(unittest.TestCase):
         with self.assertRaisesRegex(datasheet.Missing, "no start-up at code rsel=2"):
             datasheet.start_times(CASES / "run", 2)
 
+
+    def test_start_from_vdd_under_mismatch_takes_the_worst_sample_of_any_output(self):
+        self.assertEqual(datasheet.mismatch_start(self.rows, 1), (0.75, "ff_hot and ss_hot_low, 1.6 uA, 2 samples each"))
+        self.assertEqual(datasheet.mismatch_start(self.rows, 3), (2.5, "sf_hot_high, 1.6 uA, 2 samples each"))
+        self.assertEqual(datasheet.mismatch_cell(self.rows, 3), "2.5 (sf_hot_high, 1.6 uA, 2 samples each)")
+
+    def test_start_from_vdd_in_both_orders(self):
+        places = [f"{corner} iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample {k}" for corner in ("ss_hot_low", "ff_hot") for k in (1, 2)]
+        for numbers in ([0.25, 0.5, 0.125, 0.0625], [0.0625, 0.125, 0.5, 0.25]):
+            rows = {"start_vdd_mismatch_x2": list(zip(places, numbers))}
+            self.assertEqual(datasheet.mismatch_start(rows, 1), (0.5, "ff_hot and ss_hot_low, 1.6 uA, 2 samples each"))
+
+    def test_start_from_vdd_not_run_fails_or_says_so(self):
+        with self.assertRaisesRegex(datasheet.Missing, "no start from VDD under mismatch at code rsel=2"):
+            datasheet.mismatch_start(self.rows, 2)
+        self.assertEqual(datasheet.mismatch_cell(self.rows, 2), "not run")
+        with self.assertRaisesRegex(datasheet.Missing, "no start from VDD under mismatch at code rsel=1"):
+            datasheet.mismatch_start({}, 1)
+
+    def test_start_from_vdd_with_a_garbled_place_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.mismatch_start({"start_vdd_mismatch_x1": [("ff_hot iref=1.6u rsel=one sample 1", 0.5)]}, 1)
 
     def test_changes_take_the_worst_of_their_runs(self):
         lines = datasheet.folder_figures(CASES / "run", "code_change", lambda found: float(found.get("change", -1)) == 1)
