@@ -50,7 +50,7 @@ the runs at every crossing of the ranges in `doc/crossings.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on commit cd6b23f (81 min 32 s on
+Every figure below comes from the `.ci/run` on commit c786ab0 (134 min 3 s on
 8 cores, a clean clone with `../shared` beside it and an empty HOME).
 The rows are judged on cgm_bias with its core and R_ref extracted from their
 layout by Magic and the bank, bias blocks, the R range's switches and logic
@@ -67,22 +67,23 @@ At code 01, the block as it was before the R range:
 |---|---|---|---|
 | gm x R / N - 1, x1 .. x8 (gm bench) | ±5 % | +1.04 % | ss_cold, 2.4 uA |
 | total gm x R / 15 - 1 after power-up (function bench) | ±5 % | +1.02 % | ss_cold, 2.4 uA |
-| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.63 % (x1) | tt, 1.6 uA |
-| sigma of the x1 gm error, stretch | at most 1.5 % | 1.63 %, missed | tt, 1.6 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.69 % (x1) | tt, 1.6 uA |
+| sigma of the x1 gm error, stretch | at most 1.5 % | 1.69 %, missed | tt, 1.6 uA |
 | supply change 1.62 to 1.98 V, x1 .. x8 | ±1 % | -0.58 % | fs_hot_low, 2.4 uA |
-| loop phase margin | at least 55 deg | 92.5 deg | ss_cold, 2.4 uA |
-| loop phase margin, 10 mismatch samples | at least 55 deg | 97.7 deg | ff_hot, 1.6 uA |
-| loop gain margin | at least 10 dB | 12.4 dB | fs_hot_low, 2 uA |
-| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.37 % | ss_hot_low, 1.6 uA, 1 us ramp, from VDD |
-| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.37 % | ss_hot_low, 1.6 uA |
-| the same, 10 mismatch samples | at most 1 % | 0.00028 % | ff_hot, 1.6 uA |
+| loop phase margin | at least 55 deg | 95.2 deg | ss_cold, 2.4 uA |
+| loop phase margin, 10 mismatch samples | at least 55 deg | 99.9 deg | ff_hot, 1.6 uA |
+| loop gain margin | at least 10 dB | 11.1 dB | fs_hot_low, 2 uA |
+| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.0097 % | fs_hot_low, 2.4 uA, 1 us ramp, from VDD |
+| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.0070 % | fs_hot_low, 1.6 uA |
+| the same from 0, 10 mismatch samples | at most 1 % | 0.00048 % | ff_hot, 1.6 uA |
+| the same from VDD, 30 mismatch samples (ff_hot and ss_hot_low, 1.6 uA) | at most 1 % | 0.23 % | ss_hot_low, sample 14 |
 | ripple of each output at rest | at most 0.1 % | 4.0e-5 % | sf_hot_high, 1.6 uA |
-| step check (change at half the step over a tenth of the margin) | at most 1 | 0.091 | ff_hot, 1.6 uA, 1 ms ramp |
-| core supply current, typical | at most 40 uA | 37.5 uA | tt, 2.4 uA |
+| step check (change at half the step over a tenth of the margin) | at most 1 | 0.0039 | ff_hot, 1.6 uA, from VDD, sample 26 |
+| core supply current, typical | at most 40 uA | 37.6 uA | tt, 2.4 uA |
 | least VDS - VDSsat of any matched group | at least 0.02 V | 0.041 V (bank) | sf_hot_high, 2.4 uA |
 | output working voltage above its compliance, x1 and x8 | at least 0.02 V | 0.202 V | sf_hot_high, 2.4 uA |
-| model against transistors, x1 gm error | ±1 pp | +0.014 pp | sf_hot_high, 2.4 uA
-| model's tail current against the transistors' | ±0.5 % | +0.025 % | sf_hot_high, 1.6 uA
+| model against transistors, x1 gm error | ±1 pp | +0.010 pp | ss_cold, 2.4 uA
+| model's tail current against the transistors' | ±0.5 % | -0.024 % | fs_hot_low, 1.6 uA
 | model's current accounting at the summer | ±0.05 % | +0.0002 % | ff_hot, 1.6 uA
 | model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.009 % | fs_hot_low, 1.6 uA
 
@@ -91,18 +92,19 @@ At codes 10 and 11 (25 and 12.5 uS a unit), the R range's own rows:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | gm x R / N - 1, x1 .. x8, with R the code's R_ref | ±5 % | +2.00 % | code 11, ss_cold, 2.4 uA |
-| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 2.01 % (x1) | code 11, tt, 1.6 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 2.04 % (x1) | code 11, tt, 1.6 uA |
 | supply change 1.62 to 1.98 V | ±1 % | +0.32 % | code 11, ss_cold, 2.4 uA |
-| loop phase margin | at least 55 deg | 85.4 deg | code 11, ss_cold, 2.4 uA |
-| loop gain margin | at least 10 dB | 11.4 dB | code 11, fs_hot_low, 1.6 uA |
+| loop phase margin | at least 55 deg | 85.6 deg | code 11, ss_cold, 2.4 uA |
+| loop gain margin | at least 10 dB | 11.5 dB | code 10, fs_hot_low, 1.6 uA |
 | least VDS - VDSsat of any matched group | at least 0.02 V | 0.048 V (bank) | code 11, sf_hot_high, 2.4 uA |
-| core supply current, typical | at most 40 uA | 26.2 uA | code 10, tt, 2.4 uA |
-| start-up error 20 us after a 1 us ramp, VG0 from 0 or VDD (code 11, ss_cold and ff_hot, 1.6 uA) | at most 1 % | 0.23 % | ss_cold, from VDD |
-| error 20 us after a code change, 00 to 11 and 11 to 01 (tt, ff_hot, ss_cold, 1.6 uA) | at most 1 % | 0.069 % | ss_cold, 11 to 01 |
-| the collapse clamp's CLD during a code change | at most 0.5 V | 0.26 mV | ff_hot, 11 to 01 |
+| core supply current, typical | at most 40 uA | 26.3 uA | code 10, tt, 2.4 uA |
+| start-up error 20 us after a 1 us ramp, VG0 from 0 or VDD (code 11, ss_cold and ff_hot, 1.6 uA) | at most 1 % | 0.013 % | ss_cold, from VDD |
+| the same from VDD, 30 mismatch samples (code 11, sf_hot_high, 1.6 uA) | at most 1 % | 0.21 % | sample 12 |
+| error 20 us after a code change, 00 to 11 and 11 to 01 (tt, ff_hot, ss_cold, 1.6 uA) | at most 1 % | 0.068 % | ss_cold, 11 to 01 |
+| the collapse clamp's CLD during a code change | at most 0.5 V | 0.24 mV | ff_hot, 11 to 01 |
 | error 20 us after an RSEL pin held at VDD/2 for 50 us is driven (codes 01 and 11, tt and ff_hot, 1.6 uA) | at most 1 % | 0.052 % | tt, code 01, RSEL1 held |
 | the Schmitt inputs' draw with a pin at VDD/2 | at most 10 uA | 0.28 uA | ff_hot, code 01, RSEL0 held |
-| step checks of the three transients above | at most 1 | 0.035 | start-up, code 11, ss_cold |
+| step checks of the transients above | at most 1 | 0.0088 | code change 00 to 11, ss_cold |
 
 Code 00 is not built, and the range's start-up rows for code 10 and at the
 other corners, like its code changes and held pins at the other corners,
@@ -135,11 +137,10 @@ crossings at every code.
 Against the run before the R range (commit 479a9bb), two code 01 figures
 moved the wrong way while staying inside their limits, where the R range
 was to leave code 01 as it was: the least phase margin fell from 96.8 to
-92.5 deg, and the start-up error at ss_hot_low, 1.6 uA from VDD from 0.028
-to 0.37 %. The VG0 capacitors, held at VG0 while off, account for most of
-the second: without them the same run reads 0.057 %. Both stand in
-`signoff/pending`. Sigma moved from 1.68 to 1.63 % with the mismatch draws
-of the added devices, and the least gain margin from 12.0 to 12.4 dB.
+95.2 deg, and the least gain margin from 12.0 to 11.1 dB. Both stand in
+`signoff/pending`. The start from VDD without mismatch reads 0.0097 % at
+worst against 0.028 % before. Sigma moved from 1.68 to 1.69 % with the
+mismatch draws of the added devices.
 
 The error model predicts the x1 copy pair's gm from the blocks, each run
 alone (the replica pair, the summer, the bank with the blocks it feeds, and
@@ -209,14 +210,16 @@ After `make test`, `make datasheet RUN="..."` writes `doc/datasheet.md`
 from its template and the run just made, named by RUN.
 
 `.ci/run` installs the Python packages, checks that the machine's tools
-are on PATH and runs `make test`. On a clean clone of commit cd6b23f, with
-`../shared` beside it and an empty HOME, it took 81 min 32 s on 8 cores and gave
+are on PATH and runs `make test`. On a clean clone of commit c786ab0, with
+`../shared` beside it and an empty HOME, it took 134 min 3 s on 8 cores and gave
 every figure above, with `SIGNOFF PASS` on both configurations. The commit
-after it changed only the datasheet's generator, its tests and the
-documents; its unit tests pass, and its whole CI was not run. The 81 min
-32 s are far over the 30 minutes that CI aims at; the start-up bench takes
-most of it (see the notes on CI time with the R range), and the time
-stands in `signoff/pending`.
+after it changed only the documents, two of the plots and the text of
+`signoff/pending`; its unit tests pass, and its whole CI
+was not run. The 134 min are far over the 30 minutes that CI aims at: the
+start-up bench takes about 63 minutes of them, and the model and
+compliance benches lose time to operating points that converge only by
+ngspice's transient fallback (see the notes on CI time with the R range).
+The time stands in `signoff/pending`.
 
 Every bench takes the R range's code as `rsel` (0 to 3, 1 by default), for
 example `signoff sim signoff/cgm_bias.toml gm --corner tt --at iref=2u

@@ -194,8 +194,10 @@ blocks are not drawn yet.
 ## Curves
 
 The plots are made by `make plots` from the runs that `make records`
-leaves in `build/records`, last made on commit e798945, each with the core
-schematic on the left and extracted on the right. The two sides agree to
+leaves in `build/records`, each with the core schematic on the left and
+extracted on the right, all at code 01. The gm and loop plots were last
+made on commit e798945, before the R range; the start-up and noise plots
+on commit c786ab0, from the same runs at ff_hot and tt only. The two sides agree to
 within the line width, except for the loop's phase above about 50 MHz,
 where the extracted wiring adds its capacitance to FA, FB and VG0, and for
 the hot, low-supply corners at 2 to 2.4 uA in the gm plot. There the

@@ -684,6 +684,17 @@ operation: idd_core reads 37.63 uA at tt, 2.4 uA against 37.5 uA. The gain
 margin at code 01, which the plates' depletion capacitance had raised,
 falls to 11.07 dB (fs_hot_low, 2 uA) from 12.4 dB.
 
+The `.ci/run` on commit c786ab0 reads the same worst figures on the three
+rows, 0.23 % (ss_hot_low, sample 14) and 0.21 % (sf_hot_high, sample 12),
+with step checks at or under 0.005, and 0.0097 % at worst for the start
+from VDD without mismatch (fs_hot_low, 2.4 uA).
+The output noise of IOUT1 from 1 kHz to 10 MHz is back at its figures
+before the R range, 0.18 % typical and 0.197 % at most (model bench, same
+run), against 0.17 and 0.186 % with the plates on VG0 (commit cd6b23f).
+Its spot noise at 1 kHz is unchanged (60.4 pA/rtHz at tt, 2 uA) and at
+1 MHz rises from 4.96 to 5.39 pA/rtHz, so the plates had filtered only the
+high end, which we read as their capacitance on VG0.
+
 ## CI time near its 30 minutes
 
 With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,
@@ -748,3 +759,20 @@ win time: its three transients a run share nothing between the six rail
 and ramp cases of a corner, and the VG0 capacitors' fix (float them while
 off) should give back some of the per-iteration cost.
 
+The `.ci/run` on commit c786ab0, with the starts from VDD under mismatch
+and the plates switched at their gates, took 134 min 3 s on this machine.
+Its start-up bench ran 248 runs in about 503 run-minutes (63 minutes on 8
+cores), 175 of them in the 90 starts from VDD under mismatch. The faults
+took 23 minutes against 7, and the compliance bench 106 run-minutes: with
+the plate switches and the latch's larger feed, the closed loop's
+operating point fails gmin and source stepping at more points and falls
+back to the 200 us transient. At tt_hot_low, 2 uA (copies of the model
+bench's closed-loop deck, extracted core, one thread each beside other
+jobs) the closed-loop run took 36 s with two transient fallbacks; with the
+five plates and their switches removed it took 11 s, and with the feed back
+at 1/2.5 11 s, neither with a fallback. The whole model bench there took
+36 s on commit 3342a1c and 4 min 48 s on commit c786ab0, beside other
+jobs. The compliance bench at ff_hot, 2 uA fell back 32 times in the CI
+run (1039 s) and not at all on commit 3342a1c. The three copies read the
+same x1 gm error to within 0.002 pp, so the time goes to the solver, and a start that helps it
+(a nodeset on the latch, or fewer fallbacks) is the next step for CI time.
