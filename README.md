@@ -108,7 +108,13 @@ At codes 10 and 11 (25 and 12.5 uS a unit), the R range's own rows:
 
 Code 00 is not built, and the range's start-up rows for code 10 and at the
 other corners, like its code changes and held pins at the other corners,
-run only in `make crossings`, which has not been run on this design.
+run only in `make crossings`, which has not been run on this design. Only
+the start from VDD at 1.6 uA has run at all 40 crossings, at codes 01 and
+11 (startup bench on commit c786ab0, extracted core): at worst 0.074 %
+without mismatch (code 11, sf, 0 C, 1.62 V, res high), and with 30
+mismatch samples at the slowest crossing of each code 0.58 % (code 01, ss,
+85 C, 1.98 V, res low) and 0.39 % (code 11), within 1 % but nearer to it
+than the rows in CI, which do not run those crossings.
 
 The core's own configuration checks its sink ratio, which sets gm x R, on
 the extracted core alone: 0.99995 at its worst corner (limit 0.995 to

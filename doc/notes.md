@@ -695,6 +695,18 @@ Its spot noise at 1 kHz is unchanged (60.4 pA/rtHz at tt, 2 uA) and at
 1 MHz rises from 4.96 to 5.39 pA/rtHz, so the plates had filtered only the
 high end, which we read as their capacitance on VG0.
 
+The rows' corners were the slowest of the sign-off corners before the fix;
+at the crossings other corners are slower. A start from VDD at 1.6 uA with
+a 1 us ramp at all 40 crossings, codes 01 and 11 (startup bench on commit
+c786ab0 with the crossings as corners, extracted core, no mismatch), holds
+everywhere: at worst 0.012 % at code 01 (ss, 85 C, 1.98 V, res low, 15.7
+us to 1 %) and 0.074 % at code 11 (sf, 0 C, 1.62 V, res high, 16.7 us).
+Thirty mismatch samples at each of those two crossings read 0.58 % at
+worst at code 01 (sample 14, back within 1 % 19.1 us after the ramp) and
+0.39 % at code 11 (sample 12, 18.4 us), with step checks at or under 0.02.
+Both hold, but with less margin than the rows in CI show (0.23 and 0.21 %),
+and CI runs neither crossing: `signoff/pending` lists it.
+
 ## CI time near its 30 minutes
 
 With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,
