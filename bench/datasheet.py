@@ -192,7 +192,8 @@ def key(run, rows, size):
          number(max(supply)), "%"],
         ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
         ["output error 20 us after a supply ramp, without mismatch", "", "", number(max(start)), "%"],
-        ["the same from VDD under mismatch", "", "", number(mismatch_start(rows, 1)[0]), "%"],
+        [f"the same from VDD under mismatch, at ff_hot and ss_hot_low; {UNMET_STARTS[1]}", "", "",
+         number(mismatch_start(rows, 1)[0]), "%"],
         ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
          number(max(values(rows, "idd_core"))), "uA"],
         ["I_T, the current of IOUT1", number(min(currents)), number(typical["iout1_ua"]), number(max(currents)), "uA"],
@@ -245,6 +246,10 @@ def start_times(run, rsel):
     return times
 
 
+# where the start from VDD under mismatch is known to miss outside CI's rows, by code (signoff/pending, pullback_margin)
+UNMET_STARTS = {1: "fails in some samples at fs_hot_low"}
+
+
 def mismatch_start(rows, rsel):
     """The worst error of any output 20 us after a start from VDD over the mismatch samples at a code,
     and where those samples ran."""
@@ -267,7 +272,8 @@ def mismatch_cell(rows, rsel):
         value, where = mismatch_start(rows, rsel)
     except Missing:
         return "not run"
-    return f"{number(value)} ({where})"
+    unmet = f"; {UNMET_STARTS[rsel]}" if rsel in UNMET_STARTS else ""
+    return f"{number(value)} ({where}){unmet}"
 
 
 def start_cell(run, rsel):

@@ -125,6 +125,8 @@ class Codes(unittest.TestCase):
         self.assertEqual(datasheet.mismatch_start(self.rows, 1), (0.75, "ff_hot and ss_hot_low, 1.6 uA, 2 samples each"))
         self.assertEqual(datasheet.mismatch_start(self.rows, 3), (2.5, "sf_hot_high, 1.6 uA, 2 samples each"))
         self.assertEqual(datasheet.mismatch_cell(self.rows, 3), "2.5 (sf_hot_high, 1.6 uA, 2 samples each)")
+        self.assertEqual(datasheet.mismatch_cell(self.rows, 1),
+                         "0.75 (ff_hot and ss_hot_low, 1.6 uA, 2 samples each); fails in some samples at fs_hot_low")
 
     def test_start_from_vdd_in_both_orders(self):
         places = [f"{corner} iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample {k}" for corner in ("ss_hot_low", "ff_hot") for k in (1, 2)]

@@ -13,7 +13,7 @@ are schematic.*
 | change of gm x R over the supply range | −0.585 | −0.0765 | −0.0193 | % |
 | loop phase margin | 95.2 | 102 |  | deg |
 | output error 20 us after a supply ramp, without mismatch |  |  | 0.0097 | % |
-| the same from VDD under mismatch |  |  | 0.23 | % |
+| the same from VDD under mismatch, at ff_hot and ss_hot_low; fails in some samples at fs_hot_low |  |  | 0.23 | % |
 | core supply current (tt) | 32.4 | 35 | 37.6 | uA |
 | I_T, the current of IOUT1 | 7.63 | 10.4 | 18.2 | uA |
 | output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I_T |
@@ -92,7 +92,7 @@ and the start-up rows at ss_cold and ff_hot, 1.6 uA.
 | loop phase margin, least (deg) | 95.2 | 88.5 | 85.6 |
 | loop gain margin, least (dB) | 11.1 | 11.5 | 11.5 |
 | power-up to within 1 % after a 1 us ramp, longest, without mismatch (us) | 14.8 | not run (make crossings) | 15.1 |
-| error 20 us after a 1 us ramp from VDD under mismatch, worst (%) | 0.23 (ff_hot and ss_hot_low, 1.6 uA, 30 samples each) | not run | 0.209 (sf_hot_high, 1.6 uA, 30 samples each) |
+| error 20 us after a 1 us ramp from VDD under mismatch, worst (%) | 0.23 (ff_hot and ss_hot_low, 1.6 uA, 30 samples each); fails in some samples at fs_hot_low | not run | 0.209 (sf_hot_high, 1.6 uA, 30 samples each) |
 | core supply current, tt, 2 uA (uA) | 35 | 24.2 | 19.7 |
 
 The code may change while the block runs, from kit inverters with 10 ns
@@ -153,8 +153,10 @@ tt at 2 uA.
 The start-up figure is the largest error of any output from 20 us after
 the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
 between them until the ramp ends. The start from VDD is the slowest and
-the one that mismatch moves most, so it is also run under mismatch at the
-corners where it is slowest, with a 1 us ramp. The output compliance is the lowest
+the one that mismatch moves most, so it is also run under mismatch at
+ff_hot and ss_hot_low, with a 1 us ramp. At fs_hot_low, 1.6 uA, a start
+from VDD in which the collapse clamp's latch does not set fails the 1 % in
+some mismatch samples. The output compliance is the lowest
 voltage on IOUTN that keeps its current within 1 % of its value at the
 client's working point, found by the compliance bench. The supply current
 counts what the block draws from VDD, without the output currents and the
