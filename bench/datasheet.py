@@ -115,6 +115,7 @@ def characteristics(run, rows):
     supply = [value for name in ("supply_x1", "supply_x2", "supply_x4", "supply_x8") for value in values(rows, name)]
     start = [value for name in ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8") for value in values(rows, name)]
     from_vdd, where = mismatch_start(rows, 1)
+    unclamped, unclamped_where = unclamped_start(rows)
     figures = {(corner, iref): model(run, corner, iref) for corner in CORNERS for iref in IREFS}
     pick = lambda name: [found[name] for found in figures.values()]
     typical = figures[("tt", "2u")]
@@ -128,6 +129,7 @@ def characteristics(run, rows):
         spread("loop DC gain (model bench)", pick("loop_dc_gain_db"), typical["loop_dc_gain_db"], "dB", high=False),
         ["error 20 us after a 1 us or 1 ms supply ramp, without mismatch", "", "", number(max(start)), "%", "every corner and start"],
         ["the same from VDD under mismatch", "", "", number(from_vdd), "%", where],
+        ["the same from VDD with the collapse clamp held off", "", "", number(unclamped), "%", unclamped_where],
         spread("core supply current", values(rows, "idd_core"), at(rows, "idd_core", "tt iref=2u"), "uA", "tt, 1.6 to 2.4 uA"),
         spread("output current of IOUT1, I_T", pick("iout1_ua"), typical["iout1_ua"], "uA"),
         spread("VCM", pick("vcm_v"), typical["vcm_v"], "V"),
@@ -192,8 +194,7 @@ def key(run, rows, size):
          number(max(supply)), "%"],
         ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
         ["output error 20 us after a supply ramp, without mismatch", "", "", number(max(start)), "%"],
-        [f"the same from VDD under mismatch, at ff_hot and ss_hot_low; {UNMET_STARTS[1]}", "", "",
-         number(mismatch_start(rows, 1)[0]), "%"],
+        ["the same from VDD under mismatch", "", "", number(mismatch_start(rows, 1)[0]), "%"],
         ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
          number(max(values(rows, "idd_core"))), "uA"],
         ["I_T, the current of IOUT1", number(min(currents)), number(typical["iout1_ua"]), number(max(currents)), "uA"],
@@ -237,7 +238,7 @@ def start_times(run, rsel):
     times = []
     for folder in sorted((run / "spec" / "startup").glob("*")):
         conditions = folder_conditions(folder.name)
-        if "sample" in conditions:
+        if "sample" in conditions or float(conditions.get("clamp", 1)) == 0:
             continue
         if float(conditions.get("rsel", 1)) == rsel and conditions.get("ramp") == "1u" and float(conditions.get("rail", -1)) in (0, 1):
             times.append(read_printed(run, "startup", folder.name, "post.log")["settle_time_us"])
@@ -246,8 +247,9 @@ def start_times(run, rsel):
     return times
 
 
-# where the start from VDD under mismatch is known to miss outside CI's rows, by code (signoff/pending, pullback_margin)
-UNMET_STARTS = {1: "fails in some samples at fs_hot_low"}
+def listed(words):
+    """Words as an English list: 'a', 'a and b', 'a, b and c'."""
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
 def mismatch_start(rows, rsel):
@@ -262,8 +264,20 @@ def mismatch_start(rows, rsel):
     corners = [corner for corner in CORNERS if any(at_corner == corner for at_corner, _ in places)]
     irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
     samples = len({where for where, _ in found}) // len(corners)
-    where = f"{' and '.join(corners)}, {' and '.join(iref[:-1] + ' uA' for iref in irefs)}, {samples} samples each"
+    where = f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}, {samples} samples each"
     return max(value for _, value in found), where
+
+
+def unclamped_start(rows):
+    """The worst error of any output 20 us after a start from VDD with the collapse clamp held off, and
+    where it ran."""
+    found = [(where, value) for n in (1, 2, 4, 8) for where, value in rows.get(f"start_vdd_unclamped_x{n}", [])]
+    if not found:
+        raise Missing("the run has no start from VDD with the clamp held off")
+    places = [place(where) for where, _ in found]
+    corners = [corner for corner in CORNERS if any(at_corner == corner for at_corner, _ in places)]
+    irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
+    return max(value for _, value in found), f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}"
 
 
 def mismatch_cell(rows, rsel):
@@ -272,8 +286,7 @@ def mismatch_cell(rows, rsel):
         value, where = mismatch_start(rows, rsel)
     except Missing:
         return "not run"
-    unmet = f"; {UNMET_STARTS[rsel]}" if rsel in UNMET_STARTS else ""
-    return f"{number(value)} ({where}){unmet}"
+    return f"{number(value)} ({where})"
 
 
 def start_cell(run, rsel):

@@ -3,6 +3,7 @@
 .param ramp=1u
 .param rail=0
 .param forced=0
+.param clamp=1
 * Step limits: the figures come from the run at half of these, 18.5 and 92.5 ns, which
 * halving down to 2.5 ns showed converged. No event time of the deck is a whole number of
 * steps: a 40 ns limit once landed 4e-16 s short of the 1 ms ramp's end, and ngspice stopped
@@ -22,6 +23,10 @@ vddb VDDB 0 pwl(0 0 {tramp} {vdd})
 xref IREF VDD 0 chip_ref
 xcode RSEL1 RSEL0 VDD 0 code_pins
 xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
+
+* clamp=0 holds the collapse clamp's latch output CLD at VSS, so that the start shows what
+* the loop does without the clamp
+rclamp xdut.xsplit.CLD 0 {clamp > 0.5 ? 1e15 : 1}
 
 * kit transmission gate holds VG0 at rail x VDD until the ramp ends, with 10 ns edges,
 * and stays open in the reference run

@@ -403,9 +403,8 @@ It ran no start-up transient and no mismatch sample.
        -0.16 uA (about 11 % of Iref) at tt, 85 C, 1.62 V, 1.6 uA with I_T
        near 40 uA, in the committed design too.
      - should fix
-     - Open. The start-up rows from 0, 0.45, 0.55 and 1 of VDD hold at every
-       corner, but no row measures this margin.
-     - ``start_x*``, ``start_mid_x8``
+     - The slave-limit bleed (R23) takes over where it is least.
+     - ``start_x*``, ``start_mid_x8``, ``start_vdd_unclamped_*``
    * - V3
      - Loop: gain margin 11.28 dB at worst (ff_hot, 2.4 uA), phase margin
        99.2 degrees (sf, 85 C, 1.62 V, res low, 1.6 uA).
@@ -674,3 +673,9 @@ came from the runs made while building.
      - high
      - Plates switched at their gates; latch set at Iref/5.
      - ``start_vdd_mismatch_*``, ``range_start_vdd_mismatch_*``
+   * - R23
+     - From VDD at fs_hot_low, 1.6 uA, a sample whose latch did not set was
+       165 % off at 20 us; the summer's own pull-back was 0.09 uA.
+     - high
+     - Slave-limit bleed, after two helper reviews.
+     - ``start_vdd_unclamped_*``

@@ -707,6 +707,79 @@ worst at code 01 (sample 14, back within 1 % 19.1 us after the ramp) and
 Both hold, but with less margin than the rows in CI show (0.23 and 0.21 %),
 and CI runs neither crossing: `signoff/pending` lists it.
 
+## Start from VDD resting on the clamp's latch
+
+A start from VDD at fs_hot_low, 1.6 uA, code 01, finished in time only if
+the collapse clamp's latch set on the way down. In a mismatch sample whose
+latch sets late, FA and FB passed under its set level for less time than
+the set takes, and IOUT1 was still 165 % off 20 us after a 1 us ramp. Our
+own samples never drew such a latch. With the clamp held off (a bench
+switch, `clamp=0`, ties CLD to VSS) the same start read 185 % at 20 us and
+took 30.6 us (startup bench, schematic, commit 61cafb0).
+
+Cause: past about 2.5 times its working current the tail outruns the
+folding sources. The slave SLV collapses, both branches starve, both
+cascodes all but cut off, and the summer's own restoring current is only
+the difference of two nearly dead branches. A DC sweep of VG0 with the
+summer output tied to it and the latch held reset (fs_hot_low, 1.6 uA,
+schematic) reads 0.09 uA at VG0 = 0.85 V and under 0.3 uA from 0.72 to
+0.92 V. From VDD, VG0 falls fast to about 1 V (through xca, backwards) and
+then creeps through that range unless the latch sets.
+
+Three attempts (schematic; each design was reviewed by a helper first, and
+the first review's findings led to the third):
+
+1. A constant bleed of Iref/4 from VG0, with a twin sink on FB so that the
+   balance iA - iB = Iref holds. The B cascode then carries Iref/4 less than
+   A, FB sits 5 mV off FA and gm x R moved by -0.4 to -1 %; with xcb
+   narrowed to 7.5/1 the error came back within 0.3 pp, but the start with
+   the clamp held off still read 2.08 % (fs_hot_low) and 2.78 %
+   (tt_hot_low) at 20 us. The review found the quarter-width sinks in
+   another model bin, at 0.21 Iref.
+2. The same at Iref/2, built from four 7/14 units in series, with the twin
+   on FB (cascodes as 2 x 5/1 and 5/1) or on MB (cascodes unchanged): the
+   start with the clamp held off read 0.10 and 0.52 % at fs_hot_low. But the
+   mirror then carries nothing in the zero state, so every normal start
+   overshot by 40 % and took 15.4 to 18.6 us instead of 10.5 to 10.8 us,
+   and the code 01 gain margin fell by 0.4 to 0.7 dB. Dropped.
+3. Built: a bleed that acts only once SLV has collapsed. xbs, a 16/1 lvt
+   PMOS from VG0 with its gate on SLV, passes about 1.5 Iref from a sink
+   (2 x 5.25/7 on IREF) out of VG0. At rest it is held off by its
+   threshold, since VG0 sits at most 0.08 V over SLV (ss, 0 C, 1.62 V). A
+   4/1 with its body on its source turned on 20 mV sooner but leaked up to
+   1.04 nA at rest (fs_hot_low, 2.4 uA, where the lvt threshold is 0.16 V),
+   worth about 0.04 pp of gm x R; 2/2 leaked 0.24 nA. With the body on VDD
+   the threshold rises by about 0.23 V, and 16/1 buys back the turn-on:
+   the leakage at rest is under 10 pA at every project corner tried
+   (closed-loop operating point, fs_hot_low, tt_hot_low, ss_hot_low and
+   ss_cold_low, 2.4 uA), and the DC sweep above now reads 0.63 uA at
+   0.76 V and at least 2.37 uA from 0.78 to 0.92 V, with its zero crossing
+   where it was. A body on VDD also keeps the
+   switch's drain junction reverse biased; on its source, the floating
+   sink node coupled up to 0.55 V during the ramp and forward biased it
+   onto VG0 (second review).
+
+On this commit's extracted core (startup bench, 1.6 uA, 1 us ramp, code
+01) the start from VDD with the clamp held off reads 0.0063 % at 20 us at
+fs_hot_low (within 1 % at 13.2 us), 0.010 % at tt_hot_low (15.4 us) and
+0.020 % at ss_hot_low (16.2 us). With the clamp active the figures are the
+same to four digits. Starts from 0 take 11.5 to 11.7 us there (same run).
+On the schematic a start from 0 at fs_hot_low took 11.3 us with the first
+bleed prototype against 10.8 us without it; the switch stays off through
+it (SLV at least 0.13 V over VG0, second review), and we did not find the
+cause. The loop's gain margin at fs_hot_low, 2.4 uA moves from 12.49 to
+12.48 dB (loop bench, schematic, with a 1 Iref sink).
+
+Thirty mismatch samples of the same start with the clamp held off
+(fs_hot_low, same bench and core) read 0.0091 % at worst at 20 us and
+settle within 1 % 11.5 to 14.5 us after the ramp, so no sample rests on the
+latch. At codes 10 and 11 the bleed does not carry the start alone: with
+the clamp held off it reads 0.047 and 8.29 % at code 10 and 247 and 413 %
+at code 11 (fs_hot_low and tt_hot_low), because the switch lets go while
+the tail is still far above those codes' smaller working current; with the
+clamp active the same four starts read at most 0.029 % (within 1 % by 15.8
+us). `signoff/pending` lists it.
+
 ## CI time near its 30 minutes
 
 With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,
