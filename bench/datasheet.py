@@ -115,7 +115,6 @@ def characteristics(run, rows):
     supply = [value for name in ("supply_x1", "supply_x2", "supply_x4", "supply_x8") for value in values(rows, name)]
     start = [value for name in ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8") for value in values(rows, name)]
     from_vdd, where = mismatch_start(rows, 1)
-    unclamped, unclamped_where = unclamped_start(rows)
     figures = {(corner, iref): model(run, corner, iref) for corner in CORNERS for iref in IREFS}
     pick = lambda name: [found[name] for found in figures.values()]
     typical = figures[("tt", "2u")]
@@ -129,7 +128,6 @@ def characteristics(run, rows):
         spread("loop DC gain (model bench)", pick("loop_dc_gain_db"), typical["loop_dc_gain_db"], "dB", high=False),
         ["error 20 us after a 1 us or 1 ms supply ramp, without mismatch", "", "", number(max(start)), "%", "every corner and start"],
         ["the same from VDD under mismatch", "", "", number(from_vdd), "%", where],
-        ["the same from VDD with the collapse clamp held off", "", "", number(unclamped), "%", unclamped_where],
         spread("core supply current", values(rows, "idd_core"), at(rows, "idd_core", "tt iref=2u"), "uA", "tt, 1.6 to 2.4 uA"),
         spread("output current of IOUT1, I_T", pick("iout1_ua"), typical["iout1_ua"], "uA"),
         spread("VCM", pick("vcm_v"), typical["vcm_v"], "V"),
@@ -194,7 +192,8 @@ def key(run, rows, size):
          number(max(supply)), "%"],
         ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
         ["output error 20 us after a supply ramp, without mismatch", "", "", number(max(start)), "%"],
-        ["the same from VDD under mismatch", "", "", number(mismatch_start(rows, 1)[0]), "%"],
+        [f"the same from VDD under mismatch, at ff_hot and ss_hot_low; {UNMET_STARTS[1]}", "", "",
+         number(mismatch_start(rows, 1)[0]), "%"],
         ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
          number(max(values(rows, "idd_core"))), "uA"],
         ["I_T, the current of IOUT1", number(min(currents)), number(typical["iout1_ua"]), number(max(currents)), "uA"],
@@ -234,7 +233,7 @@ def folder_conditions(name):
 
 def start_times(run, rsel):
     """Power-up times to within 1 % after a 1 us ramp from either rail, at every corner run at this code,
-    without mismatch."""
+    without mismatch and with the collapse clamp in place."""
     times = []
     for folder in sorted((run / "spec" / "startup").glob("*")):
         conditions = folder_conditions(folder.name)
@@ -247,9 +246,8 @@ def start_times(run, rsel):
     return times
 
 
-def listed(words):
-    """Words as an English list: 'a', 'a and b', 'a, b and c'."""
-    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+# where the start from VDD under mismatch is known to miss outside CI's rows, by code (signoff/pending, pullback_margin)
+UNMET_STARTS = {1: "fails in some samples at fs_hot_low"}
 
 
 def mismatch_start(rows, rsel):
@@ -264,20 +262,8 @@ def mismatch_start(rows, rsel):
     corners = [corner for corner in CORNERS if any(at_corner == corner for at_corner, _ in places)]
     irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
     samples = len({where for where, _ in found}) // len(corners)
-    where = f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}, {samples} samples each"
+    where = f"{' and '.join(corners)}, {' and '.join(iref[:-1] + ' uA' for iref in irefs)}, {samples} samples each"
     return max(value for _, value in found), where
-
-
-def unclamped_start(rows):
-    """The worst error of any output 20 us after a start from VDD with the collapse clamp held off, and
-    where it ran."""
-    found = [(where, value) for n in (1, 2, 4, 8) for where, value in rows.get(f"start_vdd_unclamped_x{n}", [])]
-    if not found:
-        raise Missing("the run has no start from VDD with the clamp held off")
-    places = [place(where) for where, _ in found]
-    corners = [corner for corner in CORNERS if any(at_corner == corner for at_corner, _ in places)]
-    irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
-    return max(value for _, value in found), f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}"
 
 
 def mismatch_cell(rows, rsel):
@@ -286,7 +272,8 @@ def mismatch_cell(rows, rsel):
         value, where = mismatch_start(rows, rsel)
     except Missing:
         return "not run"
-    return f"{number(value)} ({where})"
+    unmet = f"; {UNMET_STARTS[rsel]}" if rsel in UNMET_STARTS else ""
+    return f"{number(value)} ({where}){unmet}"
 
 
 def start_cell(run, rsel):

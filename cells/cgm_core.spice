@@ -1,5 +1,4 @@
-* cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp,
-* slave-limit bleed
+* cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp
 
 
 .subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP FA FB GB CLD dA2 dB2 dA3 dB3 VC2 VC3 GB2 GB3 VDD VSS
@@ -178,17 +177,4 @@ xkf CL CLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd
 * 1.25/2.5 is a sixteenth of the tail, so the pull fades as VG0 nears its working point
 xk3 VG0 CLD nk3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4 nk3 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-
-* slave-limit bleed
-* Past about 2.5 times its working current the tail outruns the folding sources, SLV collapses
-* under VG0, and both branches starve, so the summer itself pulls VG0 back with only 0.1 uA.
-* xbs then passes the sink's Iref out of VG0, latch or no latch. At rest VG0 sits at most
-* 0.08 V over SLV (ss, 0 C, 1.62 V), far under the switch's threshold.
-* 16/1 lvt with its body on VDD: the body effect keeps its leakage at rest near 10 pA at
-* fs, 85 C, 1.62 V, where a 4/1 with its body on its source leaked 1 nA
-xbs1 nbs SLV VG0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0.29 sb=1.58
-xbs2 nbs SLV VG0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=1.58 sb=0.29
-* 2 x 5.25/7, the share's width at half its length: about 1.5 Iref, which no ratio needs
-xbk1 nbs IREF nbk VSS sky130_fd_pr__nfet_01v8 w=5.25 l=7 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 sa=0.29 sb=7.58
-xbk2 nbk IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.25 l=7 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 sa=7.58 sb=0.29
 .ends cgm_core

@@ -842,8 +842,8 @@ def build():
     # MB and VG0: met3 out of the wells, met2 across the lanes, met3 up the trunk columns
     hop = top + 1000, y_p + 300
     for net, found, x in (("MB", wells["FB"], t_mb), ("VG0", wells["FA"], t_vg0)):
-        foot = found["riser"]
-        rect(cell, MET3, x, foot[1], x + TRUNK, hop[0] + TRUNK)
+        riser = found["riser"]
+        rect(cell, MET3, x, riser[1], x + TRUNK, hop[0] + TRUNK)
         via2(cell, (x, hop[0], x + TRUNK, hop[0] + TRUNK))
         rect(cell, MET2, x, hop[0], x + TRUNK, hop[1] + TRUNK)
         via2(cell, (x, hop[1], x + TRUNK, hop[1] + TRUNK))
@@ -964,50 +964,6 @@ def build():
     hline(cell, MET2, side[0], vdd_ring["left"][2], y, 600)
     for found in (side, vdd_ring["left"]):
         via1(cell, (found[0], y, found[2], y + 600))
-
-    # slave-limit bleed: its sink beside the share, on the share's IREF bar, and its switch in
-    # a well of its own right of the units, on VDD like theirs
-    sink = island(cell, 78000, y_q, 5250, 7000, "tt", bare={1})                     # 2 x 5.25/7, about 1.5 Iref
-    implant(cell, sink["diffusion"], "n")
-    record(devices, sink, ("xbk1", "xbk2"))
-    iref_bar = share["gate"]["t"]
-    rect(cell, MET1, iref_bar[2], iref_bar[1], sink["gate"]["t"][0], iref_bar[3])
-    sd = sink["sd"][2]
-    rect(cell, MET1, sd[0], nmos_ring["bottom"][1], sd[2], sd[1])
-
-    x_sw, y_sw = 97000, top - SHELF - 10300                    # its ring clear of the shelf's tap bar
-    switch = island(cell, x_sw, y_sw, 8000, 1000, "tt")                             # 16/1 lvt as two 8/1
-    implant(cell, switch["diffusion"], "p")
-    record(devices, switch, ("xbs1", "xbs2"))
-    guard = ring(cell, (x_sw, y_sw - ENDCAP, switch["diffusion"][2], y_sw + 8000 + REACH), "n")
-    rect(cell, NWELL, well[2] - WELL, guard["outer"][1], guard["outer"][2], top)   # one well with the units' and the shelf
-    y = y_sw + 1000
-    rect(cell, MET1, vdd_ring["right"][0], y, guard["left"][2], y + 600)
-
-    # SLV from the units' bar, over the ring sides in met2
-    bar, gate = fold["bar"], switch["gate"]["t"]
-    via1(cell, (bar[2] - 500, bar[1], bar[2], bar[3]))
-    hline(cell, MET2, bar[2] - 500, gate[0] + 500, bar[1], bar[3] - bar[1])
-    rect(cell, MET2, gate[0], gate[1], gate[0] + 500, bar[3])
-    via1(cell, (gate[0], gate[1], gate[0] + 500, gate[3]))
-
-    # VG0 in met3 from the clamp's trunk in the gap, over the units, to both sources
-    y = y_sw + 1600
-    x = well[0] - WELL_SPACE // 2 - TRUNK // 2
-    hline(cell, MET3, x, switch["sd"][2][0] + TRUNK, y, TRUNK)
-    for sd in (switch["sd"][0], switch["sd"][2]):
-        riser(cell, sd, y)
-
-    # the switch's drain up in met3, along the well's top and down onto the sink's drain
-    sd = switch["sd"][1]
-    y = y_sw + 5000
-    riser(cell, sd, y)
-    lane = top + 700
-    rect(cell, MET3, sd[0], y, sd[0] + TRUNK, lane + TRUNK)
-    drain = sink["sd"][0]
-    hline(cell, MET3, drain[0], sd[0] + TRUNK, lane, TRUNK)
-    rect(cell, MET3, drain[0], lane, drain[0] + TRUNK, y_q + 1500 + TRUNK)
-    riser(cell, drain, y_q + 1500)
 
     # ports
     for name, pad in (("CMS", latch["cms"]), ("VBP", latch["vbp"])):

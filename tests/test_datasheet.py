@@ -30,9 +30,6 @@ start_vdd_mismatch_x8,ff_hot iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.0625
 start_vdd_mismatch_x8,ss_hot_low iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.125,%,schematic
 range_start_vdd_mismatch_x1,sf_hot_high iref=1.6u rail=1.0 ramp=1u rsel=3.0 sample 1,1.5,%,schematic
 range_start_vdd_mismatch_x1,sf_hot_high iref=1.6u rail=1.0 ramp=1u rsel=3.0 sample 2,2.5,%,schematic
-start_vdd_unclamped_x1,tt_hot_low clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=1.0,0.25,%,schematic
-start_vdd_unclamped_x1,fs_hot_low clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=1.0,0.5,%,schematic
-start_vdd_unclamped_x4,fs_hot_low clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=1.0,0.125,%,schematic
 """,
     "run/spec/startup/tt_iref_2u_rail_0.0_ramp_1u/post.log": "settle_time_us = 8.5\n",
     "run/spec/startup/tt_iref_2u_rail_0.45_ramp_1u/post.log": "settle_time_us = 30\n",
@@ -40,7 +37,7 @@ start_vdd_unclamped_x4,fs_hot_low clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=1.0,
     "run/spec/startup/ff_hot_iref_1.6u_rail_0.0_ramp_1u_rsel_3.0/post.log": "settle_time_us = 9\n",
     "run/spec/startup/tt_iref_2u_rail_1.0_ramp_1m/post.log": "settle_time_us = 40\n",
     "run/spec/startup/ff_hot_iref_1.6u_rail_1.0_ramp_1u_rsel_1.0_sample_1/post.log": "settle_time_us = 50\n",
-    "run/spec/startup/fs_hot_low_clamp_0.0_iref_1.6u_rail_1.0_ramp_1u_rsel_1.0/post.log": "settle_time_us = 60\n",
+    "run/spec/startup/fs_hot_low_clamp_0_iref_1.6u_rail_1_ramp_1u_rsel_1/post.log": "settle_time_us = 60\n",
     "run/spec/code_change/tt_change_1.0_iref_1.6u/run.log": "clamp_v = 1.5e-4\n",
     "run/spec/code_change/tt_change_1.0_iref_1.6u/post.log":
         "settle_x1_pct = 0.02\nsettle_x2_pct = 0.03\nsettle_x4_pct = 0.01\nsettle_x8_pct = 0.01\nsettle_time_us = 5\n",
@@ -129,21 +126,8 @@ class Codes(unittest.TestCase):
         self.assertEqual(datasheet.mismatch_start(self.rows, 1), (0.75, "ff_hot and ss_hot_low, 1.6 uA, 2 samples each"))
         self.assertEqual(datasheet.mismatch_start(self.rows, 3), (2.5, "sf_hot_high, 1.6 uA, 2 samples each"))
         self.assertEqual(datasheet.mismatch_cell(self.rows, 3), "2.5 (sf_hot_high, 1.6 uA, 2 samples each)")
-        self.assertEqual(datasheet.mismatch_cell(self.rows, 1), "0.75 (ff_hot and ss_hot_low, 1.6 uA, 2 samples each)")
-
-    def test_start_with_the_clamp_held_off_takes_the_worst_of_any_output(self):
-        self.assertEqual(datasheet.unclamped_start(self.rows), (0.5, "tt_hot_low and fs_hot_low, 1.6 uA"))
-        places = [f"{corner} clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=1.0" for corner in ("tt_hot_low", "fs_hot_low")]
-        for numbers in ([0.25, 2.0], [2.0, 0.25]):
-            rows = {"start_vdd_unclamped_x8": list(zip(places, numbers))}
-            self.assertEqual(datasheet.unclamped_start(rows)[0], 2.0)
-        with self.assertRaisesRegex(datasheet.Missing, "clamp held off"):
-            datasheet.unclamped_start({"start_vdd_mismatch_x1": self.rows["start_vdd_mismatch_x1"]})
-
-    def test_lists(self):
-        self.assertEqual(datasheet.listed(["tt"]), "tt")
-        self.assertEqual(datasheet.listed(["tt", "ff_hot"]), "tt and ff_hot")
-        self.assertEqual(datasheet.listed(["tt", "ff_hot", "ss_cold"]), "tt, ff_hot and ss_cold")
+        self.assertEqual(datasheet.mismatch_cell(self.rows, 1),
+                         "0.75 (ff_hot and ss_hot_low, 1.6 uA, 2 samples each); fails in some samples at fs_hot_low")
 
     def test_start_from_vdd_in_both_orders(self):
         places = [f"{corner} iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample {k}" for corner in ("ss_hot_low", "ff_hot") for k in (1, 2)]

@@ -77,7 +77,8 @@ At code 01, the block as it was before the R range:
 | the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.0070 % | fs_hot_low, 1.6 uA |
 | the same from 0, 10 mismatch samples | at most 1 % | 0.00048 % | ff_hot, 1.6 uA |
 | the same from VDD, 30 mismatch samples (ff_hot and ss_hot_low, 1.6 uA) | at most 1 % | 0.23 % | ss_hot_low, sample 14 |
-| the same from VDD with the collapse clamp held off, 30 mismatch samples (fs_hot_low, 1.6 uA; not a CI row) | at most 1 % | 0.0091 % | startup bench, extracted core, outside CI |
+| the same at fs_hot_low, under mismatch | at most 1 % | fails in some samples | fs_hot_low, 1.6 uA |
+| the same from VDD with the collapse clamp held off (fs_hot_low and tt_hot_low, 1.6 uA) | at most 1 % | 217 %, missed | tt_hot_low; outside CI, see below |
 | ripple of each output at rest | at most 0.1 % | 4.0e-5 % | sf_hot_high, 1.6 uA |
 | step check (change at half the step over a tenth of the margin) | at most 1 | 0.0039 | ff_hot, 1.6 uA, from VDD, sample 26 |
 | core supply current, typical | at most 40 uA | 37.6 uA | tt, 2.4 uA |
@@ -106,6 +107,15 @@ At codes 10 and 11 (25 and 12.5 uS a unit), the R range's own rows:
 | error 20 us after an RSEL pin held at VDD/2 for 50 us is driven (codes 01 and 11, tt and ff_hot, 1.6 uA) | at most 1 % | 0.052 % | tt, code 01, RSEL1 held |
 | the Schmitt inputs' draw with a pin at VDD/2 | at most 10 uA | 0.28 uA | ff_hot, code 01, RSEL0 held |
 | step checks of the transients above | at most 1 | 0.0088 | code change 00 to 11, ss_cold |
+
+Two sets of rows came after that run and have run only outside CI, on the
+same circuit (startup bench, extracted core, 1.6 uA, 1 us ramp): the start
+from VDD under mismatch now also at fs_hot_low and tt_hot_low, 30 samples
+each, 0.26 % at worst (fs_hot_low, sample 14, within 1 % at 18.0 us), and
+start_vdd_unclamped, the start from VDD with the collapse clamp held off,
+which misses: 209 % at fs_hot_low and 217 % at tt_hot_low. The start from
+VDD rests on the clamp's latch, and `signoff/pending` lists those rows, so
+a whole run now ends `SIGNOFF OPEN` rather than `PASS`; it has not been run.
 
 Code 00 is not built, and the range's start-up rows for code 10 and at the
 other corners, like its code changes and held pins at the other corners,
@@ -137,7 +147,7 @@ LVS, and a pair finger moved to a diffusion end by the matching row. The
 runs at every crossing of the ranges, fs and sf among them, are recorded
 for code 01 in `doc/crossings.md`. `signoff/pending` lists what is still
 open: the stretch row above, the extraction's missing SA/SB (a 'tool:'
-row), a margin that the design review found and no row measures yet, code
+row), the start from VDD that rests on the clamp's latch, code
 00, the R range's undrawn switches, the model at codes 10 and 11, and the
 crossings at every code.
 

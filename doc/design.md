@@ -96,9 +96,8 @@ final value from 8.2 to 14.7 us after the start of a 1 us ramp. The slowest
 is ss, 85 C, 1.62 V, res low, at 1.6 uA.
 
 The loop can collapse. If VG0 is high, the tail outgrows what the slaved
-sources can give, both folding nodes fall, both cascodes cut off, and the
-summer's pull on VG0 all but stops. Two things act on it: a slave-limit
-bleed (below) and the collapse clamp, a latch on node CL:
+sources can give, both folding nodes fall, both cascodes cut off, and VG0
+floats where it is. The collapse clamp is a latch on node CL:
 
 - It is set when both branches read dead while the tail draws current. Each
   dead sense (xda, xdb) is a copy of four times a cascode's W/L, held to
@@ -125,33 +124,30 @@ its inverters have no defined state, and in a slow ramp it can sit set
 there. That is harmless, because the pull-down draws nothing from VG0 at
 such a supply, and the latch resets by 0.35 V.
 
-The clamp is not what brings a start from VDD home. Its set level moves
-with mismatch, and in a start from VDD the branches may pass under it for
-less time than the set takes. A second, continuous path does that work:
-the slave-limit bleed.
+The start from VDD is the slowest. At ff_hot, 1.6 uA and code 01 it runs
+like this (startup bench on the extracted core, probed in a copy of its
+deck): the bias nets and VCM reach 90 % of their level 3.3 to 3.7 us after
+the ramp, the tail then outgrows the folding sources and both branches die,
+the latch sets about 1 us later and pulls VG0 down for 1 us, and the loop
+brings the last 70 mV in by itself, which takes another 7.5 us. That last
+part is slow because, with the tail at about twice its working current,
+the summer's restoring current is only 0.1 to 0.2 uA. The pair's iA - iB
+grows about as the square root of the tail, while the slaved folding units
+follow the tail in full, so a few percent of difference between the A and
+B units' response eats much of it. Over 30 mismatch samples at that corner
+the start takes 12.6 to 17.7 us against 14.7 us without mismatch, and most
+of the spread is in that last part (the slowest sample releases VG0 0.24 us
+later and then needs 2.7 us more). The latch's set feed is a 4/2.5 copy of
+VBP, four times the first design's 1/2.5, so the set is four times faster
+and its current's mismatch half as large.
 
-- Past about 2.5 times its working current the tail outruns the folding
-  sources and SLV collapses. The summer alone then pulls VG0 back with
-  under 0.3 uA between VG0 = 0.72 and 0.92 V (0.09 uA at worst), since both
-  of its branches are nearly dead.
-- xbs, a 16/1 lvt PMOS from VG0 with its gate on SLV and its body on VDD,
-  then passes about 1.5 Iref from its sink (2 x 5.25/7 on IREF) out of VG0.
-  The same DC sweep reads 0.63 uA at 0.76 V and at least 2.4 uA from 0.78
-  to 0.92 V (fs_hot_low, 1.6 uA, schematic).
-- At rest VG0 sits at most 0.08 V over SLV (ss, 0 C, 1.62 V) and at fs,
-  85 C, where the lvt threshold is lowest, 0.14 V under it. The body on VDD
-  keeps the switch's leakage under 10 pA there. It is off through a normal
-  start from 0.
-
-The start from VDD runs like this: VG0 falls fast to about 1 V, partly
-backwards through xca into the starved FA; the bleed takes it on to the
-edge of the tail's collapse; the loop brings the rest in. With the clamp
-held off (the start-up bench's `clamp=0` ties CLD to VSS) it is within 1 %
-13.2, 15.4 and 16.2 us after the ramp at fs_hot_low, tt_hot_low and
-ss_hot_low (1.6 uA, code 01, extracted core), and with the clamp active
-the figures are the same. At code 11 the bleed lets go about 0.1 V above
-the working point, which sits 0.15 V lower there, and the start from VDD
-still needs the latch; `signoff/pending` lists it.
+So the start from VDD rests on the latch. At the hot, low-supply corners
+the summer alone pulls VG0 back with under 0.3 uA between VG0 = 0.72 and
+0.92 V, 0.09 uA at worst (fs_hot_low, 1.6 uA, DC sweep with the latch held
+reset, schematic); with the clamp held off the start reads 209 % at 20 us
+(start-up bench, extracted core).
+A chip whose latch sets late enough misses the 1 %; `signoff/pending`
+(pullback_margin) has the case and the fixes tried.
 
 ## Sizing
 
@@ -390,11 +386,6 @@ FA, FB and the A gates below the row, the range's drains and the B gates
 above it. The range's drain and gate switches stay in
 `cells/cgm_range.spice`, which is not drawn.
 
-The slave-limit bleed's sink sits right of the share, on the share's IREF
-bar, and its switch in a small ring right of the units, in one n-well with
-theirs and the shelf. VG0 reaches the switch in met3 over the units from the
-clamp's VG0 trunk.
-
 The summer mirror and the Iref sinks are rows of 7/14 fingers, one finger an
 island, between dummies, so that the R_ref sink, the FB sink and the input
 diode share their row's centre. The cascode wells sit on FA and FB, with
@@ -545,7 +536,8 @@ tt_hot_low), and range_start_vdd_mismatch_x1 .. x8 and
 range_start_vdd_mismatch_step at code 11 (sf_hot_high), all at 1.6 uA with
 a 1 us ramp. The rows start_vdd_unclamped_x1 .. x8 and
 start_vdd_unclamped_step run the start from VDD at code 01 with the
-collapse clamp held off (fs_hot_low and tt_hot_low, 1.6 uA, no samples), so
-that the start does not rest on the latch. For a row whose corners
+collapse clamp held off (fs_hot_low and tt_hot_low, 1.6 uA, no samples);
+they show that the start rests on the latch, and `signoff/pending` lists
+them as unmet. For a row whose corners
 name non-typical corners, signoff draws the samples at each of them, with
 seeds 1 to N. Every sample must hold.

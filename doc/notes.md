@@ -726,8 +726,8 @@ schematic) reads 0.09 uA at VG0 = 0.85 V and under 0.3 uA from 0.72 to
 0.92 V. From VDD, VG0 falls fast to about 1 V (through xca, backwards) and
 then creeps through that range unless the latch sets.
 
-Three attempts (schematic; each design was reviewed by a helper first, and
-the first review's findings led to the third):
+Three attempts (schematic unless said; each design was reviewed by a helper
+first, and the first review's findings led to the third):
 
 1. A constant bleed of Iref/4 from VG0, with a twin sink on FB so that the
    balance iA - iB = Iref holds. The B cascode then carries Iref/4 less than
@@ -742,9 +742,9 @@ the first review's findings led to the third):
    mirror then carries nothing in the zero state, so every normal start
    overshot by 40 % and took 15.4 to 18.6 us instead of 10.5 to 10.8 us,
    and the code 01 gain margin fell by 0.4 to 0.7 dB. Dropped.
-3. Built: a bleed that acts only once SLV has collapsed. xbs, a 16/1 lvt
-   PMOS from VG0 with its gate on SLV, passes about 1.5 Iref from a sink
-   (2 x 5.25/7 on IREF) out of VG0. At rest it is held off by its
+3. A bleed that acts only once SLV has collapsed (commit a68e91f, since
+   reverted). xbs, a 16/1 lvt PMOS from VG0 with its gate on SLV, passes
+   about 1.5 Iref from a sink (2 x 5.25/7 on IREF) out of VG0. At rest it is held off by its
    threshold, since VG0 sits at most 0.08 V over SLV (ss, 0 C, 1.62 V). A
    4/1 with its body on its source turned on 20 mV sooner but leaked up to
    1.04 nA at rest (fs_hot_low, 2.4 uA, where the lvt threshold is 0.16 V),
@@ -754,31 +754,40 @@ the first review's findings led to the third):
    (closed-loop operating point, fs_hot_low, tt_hot_low, ss_hot_low and
    ss_cold_low, 2.4 uA), and the DC sweep above now reads 0.63 uA at
    0.76 V and at least 2.37 uA from 0.78 to 0.92 V, with its zero crossing
-   where it was. A body on VDD also keeps the
-   switch's drain junction reverse biased; on its source, the floating
+   where it was. A body on VDD also keeps the switch's drain junction
+   reverse biased; on its source, the floating
    sink node coupled up to 0.55 V during the ramp and forward biased it
    onto VG0 (second review).
 
-On this commit's extracted core (startup bench, 1.6 uA, 1 us ramp, code
-01) the start from VDD with the clamp held off reads 0.0063 % at 20 us at
-fs_hot_low (within 1 % at 13.2 us), 0.010 % at tt_hot_low (15.4 us) and
-0.020 % at ss_hot_low (16.2 us). With the clamp active the figures are the
-same to four digits. Starts from 0 take 11.5 to 11.7 us there (same run).
-On the schematic a start from 0 at fs_hot_low took 11.3 us with the first
-bleed prototype against 10.8 us without it; the switch stays off through
-it (SLV at least 0.13 V over VG0, second review), and we did not find the
-cause. The loop's gain margin at fs_hot_low, 2.4 uA moves from 12.49 to
-12.48 dB (loop bench, schematic, with a 1 Iref sink).
+On the extracted core of commit a68e91f (startup bench, 1.6 uA, 1 us
+ramp, code 01) the start from VDD with the clamp held off read 0.0063 % at
+20 us at fs_hot_low (within 1 % at 13.2 us), 0.010 % at tt_hot_low (15.4
+us) and 0.020 % at ss_hot_low (16.2 us), and 30 mismatch samples of it at
+fs_hot_low 0.0091 % at worst. Its gain margin (11.08 dB) and core current
+(37.63 uA) stayed as they were (loop and idd benches in its `.ci/run`). But
+the bleed does not cover the hot, high-supply corner. At ff_hot (1.98 V)
+SLV recovers once VG0 is under about 0.78 V, with the tail still at three
+times its working current, and the summer alone brings the rest in over
+about 14 us. In that `.ci/run`, sample 11 of start_vdd_mismatch at ff_hot
+read 2.85 % at 20 us (step check inf) and sample 16 read 0.39 %, where the
+design without the bleed holds all 30 (0.23 % at worst over its rows). A
+rerun of sample 11 at the full step set the latch briefly near 7 us and
+settled by 18 us, and with the clamp held off it read 9.8 % at 20 us: the
+outcome is again a race with the latch, which the bleed, pulling VG0 down
+early, may make shorter. At
+codes 10 and 11 the bleed also let go too soon (with the clamp held off
+0.047 and 8.29 % at code 10, 247 and 413 % at code 11, fs_hot_low and
+tt_hot_low). We stopped that `.ci/run` once the failing row was read and
+reverted the circuit, keeping the bench switch and the rows.
 
-Thirty mismatch samples of the same start with the clamp held off
-(fs_hot_low, same bench and core) read 0.0091 % at worst at 20 us and
-settle within 1 % 11.5 to 14.5 us after the ramp, so no sample rests on the
-latch. At codes 10 and 11 the bleed does not carry the start alone: with
-the clamp held off it reads 0.047 and 8.29 % at code 10 and 247 and 413 %
-at code 11 (fs_hot_low and tt_hot_low), because the switch lets go while
-the tail is still far above those codes' smaller working current; with the
-clamp active the same four starts read at most 0.029 % (within 1 % by 15.8
-us). `signoff/pending` lists it.
+What the fix needs: a restoring force over the whole range from about 1.1
+to 3 times the working tail at every corner and code, with no threshold
+that moves with the supply. The summer's own pull-back there is weak even
+with healthy branches at ff_hot (FA and FB within 0.1 V of their working
+level from 10 us on in the rerun above), so the next place to look is the
+large-signal gain of the summer itself, as the second review's
+alternatives (a code-scaled slave as the sense, legs on VG2 and VG3) cover
+only part of it.
 
 ## CI time near its 30 minutes
 
