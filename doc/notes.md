@@ -783,15 +783,15 @@ reverted the circuit, keeping the bench switch and the rows.
 What the fix needs: a restoring force over the whole range from about 1.1
 to 3 times the working tail at every corner and code, with no threshold
 that moves with the supply. At ff_hot, 1.6 uA, the DC sweep above (latch
-held reset, schematic, this circuit) reads at most 0.32 uA, at VG0 = 0.70 V
+held reset, schematic, commit b51e024) reads at most 0.32 uA, at VG0 = 0.70 V
 with the tail at 2.1 times its working current, 0.13 uA at 0.80 V and under
-0.03 uA from 0.86 V (4.1 times), while FA and FB stay within 0.26 V of
-their working level and SLV collapses only from about 0.8 V. The summer's own pull-back there is weak even
-with healthy branches at ff_hot (FA and FB within 0.1 V of their working
-level from 10 us on in the rerun above), so the next place to look is the
-large-signal gain of the summer itself, as the second review's
-alternatives (a code-scaled slave as the sense, legs on VG2 and VG3) cover
-only part of it.
+0.03 uA from 0.86 V (4.2 times), while FA and FB stay within 0.35 V of
+their working level up to 0.90 V and SLV collapses only from about 0.8 V.
+The summer's own pull-back there is weak even with healthy branches at
+ff_hot (FA and FB within 0.1 V of their working level from 10 us on in the
+rerun above), so the next place to look is the large-signal gain of the
+summer itself, as the second review's alternatives (a code-scaled slave as
+the sense, legs on VG2 and VG3) cover only part of it.
 
 ## CI time near its 30 minutes
 
