@@ -192,7 +192,7 @@ def key(run, rows, size):
          number(max(supply)), "%"],
         ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
         ["output error 20 us after a supply ramp, without mismatch", "", "", number(max(start)), "%"],
-        [f"the same from VDD under mismatch, at ff_hot and ss_hot_low; {UNMET_STARTS[1]}", "", "",
+        [f"the same from VDD under mismatch, at {' and '.join(mismatch_corners(rows, 1))}; {UNMET_STARTS[1]}", "", "",
          number(mismatch_start(rows, 1)[0]), "%"],
         ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
          number(max(values(rows, "idd_core"))), "uA"],
@@ -246,20 +246,33 @@ def start_times(run, rsel):
     return times
 
 
-# where the start from VDD under mismatch is known to miss outside CI's rows, by code (signoff/pending, pullback_margin)
+# where the start from VDD under mismatch is known to miss outside CI's rows, by code
+# (signoff/pending, start_vdd_unclamped)
 UNMET_STARTS = {1: "fails in some samples at fs_hot_low"}
 
 
-def mismatch_start(rows, rsel):
-    """The worst error of any output 20 us after a start from VDD over the mismatch samples at a code,
-    and where those samples ran."""
+def mismatch_samples(rows, rsel):
+    """The start from VDD under mismatch at a code: (place, value) of every output and sample."""
     prefix = "" if rsel == 1 else "range_"
     found = [(where, value) for n in (1, 2, 4, 8) for where, value in rows.get(f"{prefix}start_vdd_mismatch_x{n}", [])
              if float(place(where)[1].get("rsel", 1)) == rsel]
     if not found:
         raise Missing(f"the run has no start from VDD under mismatch at code rsel={rsel}")
+    return found
+
+
+def mismatch_corners(rows, rsel):
+    """The corners of the start from VDD under mismatch at a code, in the project's order."""
+    at_corners = {place(where)[0] for where, _ in mismatch_samples(rows, rsel)}
+    return [corner for corner in CORNERS if corner in at_corners]
+
+
+def mismatch_start(rows, rsel):
+    """The worst error of any output 20 us after a start from VDD over the mismatch samples at a code,
+    and where those samples ran."""
+    found = mismatch_samples(rows, rsel)
     places = [place(where) for where, _ in found]
-    corners = [corner for corner in CORNERS if any(at_corner == corner for at_corner, _ in places)]
+    corners = mismatch_corners(rows, rsel)
     irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
     samples = len({where for where, _ in found}) // len(corners)
     where = f"{' and '.join(corners)}, {' and '.join(iref[:-1] + ' uA' for iref in irefs)}, {samples} samples each"
@@ -388,6 +401,7 @@ def main(argv):
             "codes": codes(run, rows),
             "transitions": transitions(run),
             "characteristics": characteristics(run, rows),
+            "vdd corners": " and ".join(mismatch_corners(rows, 1)),
             "budget 2u": budget(run, "2u"),
             "budget 2.4u": budget(run, "2.4u"),
             "mismatch": mismatch(run, rows),

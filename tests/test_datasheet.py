@@ -129,6 +129,12 @@ class Codes(unittest.TestCase):
         self.assertEqual(datasheet.mismatch_cell(self.rows, 1),
                          "0.75 (ff_hot and ss_hot_low, 1.6 uA, 2 samples each); fails in some samples at fs_hot_low")
 
+    def test_start_from_vdd_corners_in_the_projects_order(self):
+        self.assertEqual(datasheet.mismatch_corners(self.rows, 1), ["ff_hot", "ss_hot_low"])
+        self.assertEqual(datasheet.mismatch_corners(self.rows, 3), ["sf_hot_high"])
+        with self.assertRaisesRegex(datasheet.Missing, "no start from VDD under mismatch at code rsel=2"):
+            datasheet.mismatch_corners(self.rows, 2)
+
     def test_start_from_vdd_in_both_orders(self):
         places = [f"{corner} iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample {k}" for corner in ("ss_hot_low", "ff_hot") for k in (1, 2)]
         for numbers in ([0.25, 0.5, 0.125, 0.0625], [0.0625, 0.125, 0.5, 0.25]):

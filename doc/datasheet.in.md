@@ -104,7 +104,7 @@ The start-up figure is the largest error of any output from 20 us after
 the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
 between them until the ramp ends. The start from VDD is the slowest and
 the one that mismatch moves most, so it is also run under mismatch at
-ff_hot and ss_hot_low, with a 1 us ramp. At fs_hot_low, 1.6 uA, a start
+<!-- vdd corners -->, with a 1 us ramp. At fs_hot_low, 1.6 uA, a start
 from VDD in which the collapse clamp's latch does not set fails the 1 % in
 some mismatch samples. The output compliance is the lowest
 voltage on IOUTN that keeps its current within 1 % of its value at the

@@ -145,9 +145,9 @@ So the start from VDD rests on the latch. At the hot, low-supply corners
 the summer alone pulls VG0 back with under 0.3 uA between VG0 = 0.72 and
 0.92 V, 0.09 uA at worst (fs_hot_low, 1.6 uA, DC sweep with the latch held
 reset, schematic); with the clamp held off the start reads 209 % at 20 us
-(start-up bench, extracted core).
-A chip whose latch sets late enough misses the 1 %; `signoff/pending`
-(pullback_margin) has the case and the fixes tried.
+(start-up bench, extracted core). A chip whose latch sets late enough
+misses the 1 %; `signoff/pending` (start_vdd_unclamped) and the design
+notes have the case and the fixes tried.
 
 ## Sizing
 
