@@ -78,7 +78,7 @@ At code 01, the block as it was before the R range:
 | the same from 0, 10 mismatch samples | at most 1 % | 0.00048 % | ff_hot, 1.6 uA |
 | the same from VDD, 30 mismatch samples (ff_hot and ss_hot_low, 1.6 uA) | at most 1 % | 0.23 % | ss_hot_low, sample 14 |
 | the same at fs_hot_low, under mismatch | at most 1 % | fails in some samples | fs_hot_low, 1.6 uA |
-| the same from VDD with the collapse clamp held off (fs_hot_low and tt_hot_low, 1.6 uA) | at most 1 % | 217 %, missed | tt_hot_low; outside CI, see below |
+| the same from VDD with the collapse clamp held off (fs_hot_low and tt_hot_low, 1.6 uA) | at most 1 % | 217 %, missed | tt_hot_low; .ci/run on c9dff46, see below |
 | ripple of each output at rest | at most 0.1 % | 4.0e-5 % | sf_hot_high, 1.6 uA |
 | step check (change at half the step over a tenth of the margin) | at most 1 | 0.0039 | ff_hot, 1.6 uA, from VDD, sample 26 |
 | core supply current, typical | at most 40 uA | 37.6 uA | tt, 2.4 uA |
@@ -108,14 +108,16 @@ At codes 10 and 11 (25 and 12.5 uS a unit), the R range's own rows:
 | the Schmitt inputs' draw with a pin at VDD/2 | at most 10 uA | 0.28 uA | ff_hot, code 01, RSEL0 held |
 | step checks of the transients above | at most 1 | 0.0088 | code change 00 to 11, ss_cold |
 
-Two sets of rows came after that run and have run only outside CI, on the
-same circuit (startup bench, extracted core, 1.6 uA, 1 us ramp): the start
-from VDD under mismatch now also at fs_hot_low and tt_hot_low, 30 samples
-each, 0.26 % at worst (fs_hot_low, sample 14, within 1 % at 18.0 us), and
-start_vdd_unclamped, the start from VDD with the collapse clamp held off,
-which misses: 209 % at fs_hot_low and 217 % at tt_hot_low. The start from
-VDD rests on the clamp's latch, and `signoff/pending` lists those rows, so
-a whole run now ends `SIGNOFF OPEN` rather than `PASS`; it has not been run.
+Two sets of rows came after that run, on the same circuit; their figures
+come from the `.ci/run` on commit c9dff46 (94 min 14 s, clean clone, empty
+HOME; startup bench, extracted core, 1.6 uA, 1 us ramp). The start from VDD
+under mismatch now also runs at fs_hot_low and tt_hot_low, 30 samples each:
+0.26 % at worst (fs_hot_low, sample 14). start_vdd_unclamped, the start
+from VDD with the collapse clamp held off, misses: 209 % at fs_hot_low and
+217 % at tt_hot_low. The start from VDD rests on the clamp's latch, and
+`signoff/pending` lists those rows, so that run ends `SIGNOFF OPEN` for
+cgm_bias (110 of 115 rows met, the five misses all on the pending list,
+4 of 4 faults caught) and `SIGNOFF PASS` for cgm_core.
 
 Code 00 is not built, and the range's start-up rows for code 10 and at the
 other corners, like its code changes and held pins at the other corners,

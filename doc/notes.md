@@ -778,7 +778,11 @@ early, may make shorter. At
 codes 10 and 11 the bleed also let go too soon (with the clamp held off
 0.047 and 8.29 % at code 10, 247 and 413 % at code 11, fs_hot_low and
 tt_hot_low). We stopped that `.ci/run` once the failing row was read and
-reverted the circuit, keeping the bench switch and the rows.
+reverted the circuit, keeping the bench switch and the rows. The `.ci/run`
+on commit c9dff46, the reverted circuit with those rows, ends SIGNOFF OPEN:
+start_vdd_unclamped misses at 209 and 217 %, on the pending list, and the
+start from VDD under mismatch holds at all four corners, 0.26 % at worst
+(fs_hot_low, sample 14), step check 0.0045 at worst.
 
 What the fix needs: a restoring force over the whole range from about 1.1
 to 3 times the working tail at every corner and code, with no threshold
