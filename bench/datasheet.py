@@ -115,6 +115,7 @@ def characteristics(run, rows):
     supply = [value for name in ("supply_x1", "supply_x2", "supply_x4", "supply_x8") for value in values(rows, name)]
     start = [value for name in ("start_x1", "start_x2", "start_x4", "start_x8", "start_mid_x8") for value in values(rows, name)]
     from_vdd, where = mismatch_start(rows, 1)
+    unclamped, unclamped_where = unclamped_start(rows)
     figures = {(corner, iref): model(run, corner, iref) for corner in CORNERS for iref in IREFS}
     pick = lambda name: [found[name] for found in figures.values()]
     typical = figures[("tt", "2u")]
@@ -128,6 +129,7 @@ def characteristics(run, rows):
         spread("loop DC gain (model bench)", pick("loop_dc_gain_db"), typical["loop_dc_gain_db"], "dB", high=False),
         ["error 20 us after a 1 us or 1 ms supply ramp, without mismatch", "", "", number(max(start)), "%", "every corner and start"],
         ["the same from VDD under mismatch", "", "", number(from_vdd), "%", where],
+        ["the same from VDD with the clamp's latch held off", "", "", number(unclamped), "%", unclamped_where],
         spread("core supply current", values(rows, "idd_core"), at(rows, "idd_core", "tt iref=2u"), "uA", "tt, 1.6 to 2.4 uA"),
         spread("output current of IOUT1, I_T", pick("iout1_ua"), typical["iout1_ua"], "uA"),
         spread("VCM", pick("vcm_v"), typical["vcm_v"], "V"),
@@ -192,7 +194,7 @@ def key(run, rows, size):
          number(max(supply)), "%"],
         ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
         ["output error 20 us after a supply ramp, without mismatch", "", "", number(max(start)), "%"],
-        [f"the same from VDD under mismatch, at {' and '.join(mismatch_corners(rows, 1))}; {UNMET_STARTS[1]}", "", "",
+        [f"the same from VDD under mismatch, at {' and '.join(mismatch_corners(rows, 1))}", "", "",
          number(mismatch_start(rows, 1)[0]), "%"],
         ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
          number(max(values(rows, "idd_core"))), "uA"],
@@ -246,11 +248,6 @@ def start_times(run, rsel):
     return times
 
 
-# where the start from VDD under mismatch is known to miss outside CI's rows, by code
-# (signoff/pending, start_vdd_unclamped)
-UNMET_STARTS = {1: "fails in some samples at fs_hot_low"}
-
-
 def mismatch_samples(rows, rsel):
     """The start from VDD under mismatch at a code: (place, value) of every output and sample."""
     prefix = "" if rsel == 1 else "range_"
@@ -279,14 +276,27 @@ def mismatch_start(rows, rsel):
     return max(value for _, value in found), where
 
 
+def unclamped_start(rows):
+    """The worst error of any output 20 us after a start from VDD with the latch held off, and where
+    those starts ran."""
+    found = [(where, value) for n in (1, 2, 4, 8) for where, value in rows.get(f"start_vdd_unclamped_x{n}", [])]
+    if not found:
+        raise Missing("the run has no start from VDD with the latch held off")
+    places = [place(where) for where, _ in found]
+    corners = [corner for corner in CORNERS if corner in {corner for corner, _ in places}]
+    irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
+    codes = sorted({code for code, rsel, _ in CODES for _, conditions in places if float(conditions.get("rsel", 1)) == rsel})
+    where = f"{' and '.join(corners)}, {' and '.join(iref[:-1] + ' uA' for iref in irefs)}, code {' and '.join(codes)}"
+    return max(value for _, value in found), where
+
+
 def mismatch_cell(rows, rsel):
     """The worst start from VDD under mismatch at a code, or a note where CI runs none there."""
     try:
         value, where = mismatch_start(rows, rsel)
     except Missing:
         return "not run"
-    unmet = f"; {UNMET_STARTS[rsel]}" if rsel in UNMET_STARTS else ""
-    return f"{number(value)} ({where}){unmet}"
+    return f"{number(value)} ({where})"
 
 
 def start_cell(run, rsel):

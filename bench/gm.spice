@@ -51,6 +51,10 @@ let viref = v(IREF)
 let it_ua = 1e6 * (i(v.xfix.xc1.va) + i(v.xfix.xc1.vb))
 print r vdd_vcm fa fb tail slv vg0_margin vbpc vbnc viref it_ua
 
+* the starve bleed's gate, low at rest
+let starve_v = v(xdut.xsplit.STARVE)
+print starve_v
+
 * the x1 copy pair's load: its resistance and the drop across it at rest
 let load_drop_v = v(VDDB) - v(xfix.xc1.DA)
 let load_kohm = 1e-3 * load_drop_v / i(v.xfix.xc1.va)

@@ -97,6 +97,7 @@ def group_of(device):
         ("nfet", "iref", {"db", "vss"}, "sense_db"),
         ("nfet", "iref", {"rb", "vss"}, "sense_rb"),
         ("nfet", "cld", {"nk3", "vg0"}, "pull_down"),
+        ("nfet", "starve", {"nk5", "vg0"}, "pull_down"),
         ("nfet", "iref", {"iref", "ni1"}, "input_diode"),
         ("nfet", "iref", {"ni1", "vss"}, "input_diode"),
         ("nfet", "iref", {"nq1", "vss"}, "share"),

@@ -25,7 +25,7 @@ xcode RSEL1 RSEL0 VDD 0 code_pins
 xdut IREF VCM IOUT1 IOUT2 IOUT4 IOUT8 RSEL1 RSEL0 VDD 0 cgm_bias
 
 * clamp=0 holds the collapse clamp's latch output CLD at VSS, so that the start shows what
-* the loop does without the clamp
+* the summer and the starve bleed do without the latch
 rclamp xdut.xsplit.CLD 0 {clamp > 0.5 ? 1e15 : 1}
 
 * kit transmission gate holds VG0 at rail x VDD until the ramp ends, with 10 ns edges,

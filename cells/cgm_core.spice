@@ -1,7 +1,7 @@
 * cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp
 
 
-.subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP FA FB GB CLD dA2 dB2 dA3 dB3 VC2 VC3 GB2 GB3 VDD VSS
+.subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP FA FB GB CLD STARVE dA2 dB2 dA3 dB3 VC2 VC3 GB2 GB3 VDD VSS
 
 * Iref input diode
 * 2 x 7/14 in series, the unit of every Iref sink; W/L 0.25 puts gm/ID near 10
@@ -177,4 +177,16 @@ xkf CL CLB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd
 * 1.25/2.5 is a sixteenth of the tail, so the pull fades as VG0 nears its working point
 xk3 VG0 CLD nk3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4 nk3 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
+* starve bleed
+* Past two to three times its working current the tail outruns the folding sources, both
+* branches starve, and the summer's own pull-back falls under 0.1 uA. So while A's healthy
+* sense reads low (RA, which trips with the cascode at 0.16 to 0.39 Iref) a second leg like
+* the clamp's pulls VG0 down, whether the latch has set or not. A starves first above the
+* working point, and below it A carries more than Iref.
+* 1/2.5 copies the 4/1 VBP diode at Iref/20, since STARVE only drives the legs' gates
+xsp STARVE VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn STARVE RA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk5 VG0 STARVE nk5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk6 nk5 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 .ends cgm_core

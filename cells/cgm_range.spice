@@ -16,7 +16,7 @@ xp IN ENB OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=
 xd OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends plate_switch
 
-.subckt cgm_range RSEL1 RSEL0 IREF VCM GB FA FB VG0 CLD VC2 VC3 GB2 GB3 dA2 dB2 dA3 dB3 VG2 VG3 VDD VSS
+.subckt cgm_range RSEL1 RSEL0 IREF VCM GB FA FB VG0 CLD STARVE VC2 VC3 GB2 GB3 dA2 dB2 dA3 dB3 VG2 VG3 VDD VSS
 xlogic RSEL1 RSEL0 T2 T2B T3 T3B IREF VDD VSS rsel_logic
 
 * switched gate nets
@@ -72,4 +72,12 @@ xk3b VG0 CLD nk3b VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xk4b nk3b VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xk3c VG0 CLD nk3c VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4c nk3c VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+
+* starve bleed: one more leg for each added tail unit
+xk5a VG0 STARVE nk5a VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk6a nk5a VG2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xk5b VG0 STARVE nk5b VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk6b nk5b VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xk5c VG0 STARVE nk5c VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk6c nk5c VG3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 .ends cgm_range

@@ -403,7 +403,7 @@ It ran no start-up transient and no mismatch sample.
        -0.16 uA (about 11 % of Iref) at tt, 85 C, 1.62 V, 1.6 uA with I_T
        near 40 uA, in the committed design too.
      - should fix
-     - Open; see R23.
+     - Fixed by the starve bleed (R23).
      - ``start_x*``, ``start_mid_x8``, ``start_vdd_unclamped_*``
    * - V3
      - Loop: gain margin 11.28 dB at worst (ff_hot, 2.4 uA), phase margin
@@ -677,5 +677,5 @@ came from the runs made while building.
      - From VDD at fs_hot_low, 1.6 uA, a sample whose latch set late was
        165 % off at 20 us; the summer's own pull-back is 0.09 uA.
      - high
-     - Open: a slave-gated bleed broke ff_hot under mismatch; reverted.
-     - ``start_vdd_unclamped_*`` (pending)
+     - Starve bleed on A's healthy sense, one leg per tail unit.
+     - ``start_vdd_unclamped_*``, ``starve_at_rest``

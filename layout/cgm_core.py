@@ -654,8 +654,8 @@ def folding_sources(cell, x0, yr, devices):
 
 
 def clamp(cell, cx, cy, devices):
-    """The collapse clamp from (cx, cy): its sense sinks, latch and pull-down in a p+ ring, and its
-    PMOS in an n+ ring above, joined by three met3 risers."""
+    """The collapse clamp and the starve bleed from (cx, cy): the sense sinks, latch and both
+    pull-down legs in a p+ ring, and their PMOS in an n+ ring above, joined by four met3 risers."""
 
     # sense sinks, drains to the left
     sinks = [island(cell, cx, cy + 1600 * i, 500, 20000, "b") for i in range(4)]   # 0.5/20 at Iref/10
@@ -680,12 +680,17 @@ def clamp(cell, cx, cy, devices):
     kill = island(cell, x, y, 420, 4000, "bb", split=True)             # xka xkb 0.42/4, weaker than the pull-up
     reset = island(cell, kill["diffusion"][2] + 600, y, 2000, 1000, "bb", bare={1}, split=True)   # xkr1 xkr2 2/1
     invert = island(cell, reset["diffusion"][2] + 600, y, 420, 1000, "tt", split=True)          # xh4 xh2 0.42/1
-    pull = island(cell, invert["diffusion"][2] + 600, y, 1000, 1000, "t")                       # xk3 1/1
+    starve = island(cell, invert["diffusion"][2] + 600, y, 420, 1000, "b")                      # xsn 0.42/1
+    pull = island(cell, starve["diffusion"][2] + 600, y, 1000, 1000, "t")                       # xk3 1/1
     fade = island(cell, pull["diffusion"][2] + DIFF_SPACE, y, 1250, 2500, "t")   # xk4 1.25/2.5, a sixteenth of the tail
-    implant(cell, (cx, cy, fade["diffusion"][2], y + 4000), "n")
-    for found, names in ((kill, ("xka", "xkb")), (reset, ("xkr1", "xkr2")), (invert, ("xh4", "xh2")), (pull, ("xk3",)), (fade, ("xk4",))):
+    bleed = island(cell, fade["diffusion"][2] + 600, y, 1000, 1000, "t")                        # xk5 1/1
+    bleed_fade = island(cell, bleed["diffusion"][2] + DIFF_SPACE, y, 1250, 2500, "t")            # xk6, as xk4
+    implant(cell, (cx, cy, bleed_fade["diffusion"][2], y + 4000), "n")
+    for found, names in ((kill, ("xka", "xkb")), (reset, ("xkr1", "xkr2")), (invert, ("xh4", "xh2")), (starve, ("xsn",)),
+                         (pull, ("xk3",)), (fade, ("xk4",)), (bleed, ("xk5",)), (bleed_fade, ("xk6",))):
         record(devices, found, names)
-    rect(cell, MET1, pull["sd"][1][0], y, fade["sd"][0][2], y + 1000)
+    for first, second in ((pull, fade), (bleed, bleed_fade)):
+        rect(cell, MET1, first["sd"][1][0], y, second["sd"][0][2], y + 1000)
 
     # sense gates down to their nets
     for pad, name in zip(kill["pads"] + reset["pads"], ("DA", "DB", "RA", "RB")):
@@ -693,57 +698,68 @@ def clamp(cell, cx, cy, devices):
         rect(cell, MET1, pad[0], track[1], pad[0] + 260, pad[3])
         via1(cell, (pad[0], track[1], pad[0] + 260, track[3]))
         hline(cell, MET2, track[0], pad[0] + 260, track[1])
+    pad, track = starve["gate"]["b"], arrive["RA"]
+    rect(cell, MET1, pad[0], track[1], pad[0] + 260, pad[3])
+    via1(cell, (pad[0], track[1], pad[0] + 260, track[3]))
+    hline(cell, MET2, track[0], pad[0] + 260, track[1])
 
     # sources down to the ring
-    for sd in (kill["sd"][1], reset["sd"][2], invert["sd"][1], fade["sd"][1]):
+    for sd in (kill["sd"][1], reset["sd"][2], invert["sd"][1], starve["sd"][1], fade["sd"][1], bleed_fade["sd"][1]):
         rect(cell, MET1, sd[0], cy - 1005, sd[2], sd[1])
 
     # channel above
     base = y + 4000 + REACH + 300
-    tracks = {name: track_y(base, k) for k, name in enumerate(("CL", "CLB", "CLD", "VG0"))}
-    right = fade["diffusion"][2] + 1000
+    tracks = {name: track_y(base, k) for k, name in enumerate(("CL", "CLB", "CLD", "VG0", "STARVE"))}
+    right = bleed_fade["diffusion"][2] + 1000
     for name, ty in tracks.items():
         hline(cell, MET2, cx, right, ty)
     for box, name in ((kill["sd"][0], "CL"), (kill["sd"][2], "CL"), (reset["sd"][0], "CL"), (cap["gate"]["t"], "CL"),
                       (invert["sd"][0], "CLD"), (invert["pads"][0], "CLB"), (invert["pads"][1], "CL"),
-                      (invert["sd"][2], "CLB"), (pull["sd"][0], "VG0"), (pull["gate"]["t"], "CLD"), (fade["gate"]["t"], "VG0")):
+                      (invert["sd"][2], "CLB"), (starve["sd"][0], "STARVE"), (pull["sd"][0], "VG0"), (pull["gate"]["t"], "CLD"),
+                      (fade["gate"]["t"], "VG0"), (bleed["sd"][0], "VG0"), (bleed["gate"]["t"], "STARVE"),
+                      (bleed_fade["gate"]["t"], "VG0")):
         x = box[0] if box[2] - box[0] < 600 else box[0] + 200
         rect(cell, MET1, x, box[3], x + 260, tracks[name] + TRACK)
         via1(cell, (x, tracks[name], x + 260, tracks[name] + TRACK))
-    guard = ring(cell, (cx, cy - REACH, right, tracks["VG0"] + TRACK), "p")
+    guard = ring(cell, (cx, cy - REACH, right, tracks["STARVE"] + TRACK), "p")
 
     # latch PMOS, keeper, set path
     base = guard["outer"][3] + 1270 + WELL + STRIP + TAP_GAP
-    upper = {name: track_y(base, k) for k, name in enumerate(("CL", "CLB", "CLD"))}
-    y = upper["CLD"] + TRACK + 300 + REACH
+    upper = {name: track_y(base, k) for k, name in enumerate(("CL", "CLB", "CLD", "STARVE"))}
+    y = upper["STARVE"] + TRACK + 300 + REACH
     p_invert = island(cell, cx + 2000, y, 420, 1000, "bb", split=True)     # xh3 xh1 0.42/1
     p_keep = island(cell, p_invert["diffusion"][2] + 600, y, 420, 2000, "b")   # xkf 0.42/2
     p_set = island(cell, p_keep["diffusion"][2] + 600, y, 4000, 1000, "b")  # xkp2 4/1, off on CMS in the zero state
     p_feed = island(cell, p_set["diffusion"][2] + DIFF_SPACE, y, 4000, 2500, "b")   # xkp1 4/2.5, Iref/5 from VBP
-    implant(cell, (p_invert["diffusion"][0], y, p_feed["diffusion"][2], y + 4000), "p")
-    for found, names in ((p_invert, ("xh3", "xh1")), (p_keep, ("xkf",)), (p_set, ("xkp2",)), (p_feed, ("xkp1",))):
+    p_starve = island(cell, p_feed["diffusion"][2] + 600, y, 1000, 2500, "b")   # xsp 1/2.5, Iref/20 from VBP
+    implant(cell, (p_invert["diffusion"][0], y, p_starve["diffusion"][2], y + 4000), "p")
+    for found, names in ((p_invert, ("xh3", "xh1")), (p_keep, ("xkf",)), (p_set, ("xkp2",)), (p_feed, ("xkp1",)), (p_starve, ("xsp",))):
         record(devices, found, names)
     rect(cell, MET1, p_set["sd"][1][0], y, p_feed["sd"][0][2], y + 1000)
-    right = p_feed["diffusion"][2] + 1000
+    # VBP along the heads, so xsp has its source on the left and its drain on the right
+    feed, own = p_feed["gate"]["b"], p_starve["gate"]["b"]
+    rect(cell, MET1, feed[2], own[1], own[0], own[3])
+    right = p_starve["diffusion"][2] + 1000
     for name, ty in upper.items():
         hline(cell, MET2, cx, right, ty)
     for box, name in ((p_invert["sd"][0], "CLD"), (p_invert["pads"][0], "CLB"), (p_invert["pads"][1], "CL"), (p_invert["sd"][2], "CLB"),
-                      (p_keep["sd"][0], "CL"), (p_keep["gate"]["b"], "CLB"), (p_set["sd"][0], "CL")):
+                      (p_keep["sd"][0], "CL"), (p_keep["gate"]["b"], "CLB"), (p_set["sd"][0], "CL"), (p_starve["sd"][1], "STARVE")):
         x = box[0] if box[2] - box[0] < 600 else box[0] + 200
         rect(cell, MET1, x, upper[name], x + 260, box[1])
         via1(cell, (x, upper[name], x + 260, upper[name] + TRACK))
     pmos_ring = ring(cell, (cx, upper["CL"], right, y + 4500), "n", gap=TAP_GAP + 300)
-    for sd in (p_invert["sd"][1], p_keep["sd"][1], p_feed["sd"][1]):
+    for sd in (p_invert["sd"][1], p_keep["sd"][1], p_feed["sd"][1], p_starve["sd"][0]):
         rect(cell, MET1, sd[0], sd[3], sd[2], pmos_ring["inner"][3])
 
-    # latch nets from one channel to the other
-    for k, name in enumerate(("CL", "CLB", "CLD")):
+    # latch and bleed nets from one channel to the other
+    for k, name in enumerate(("CL", "CLB", "CLD", "STARVE")):
         x = cx + 6000 + 900 * k
         via2(cell, (x, tracks[name], x + TRUNK, tracks[name] + TRACK))
         via2(cell, (x, upper[name], x + TRUNK, upper[name] + TRACK))
         trunk(cell, x, tracks[name], upper[name] + TRACK)
     return {"arrive": arrive, "iref": iref, "vg0": tracks["VG0"], "ring": guard, "pring": pmos_ring, "right": guard["inner"][2] - TAP_GAP,
-            "cms": p_set["gate"]["b"], "vbp": p_feed["gate"]["b"], "cld": (cx, tracks["CLD"], right, tracks["CLD"] + TRACK)}
+            "cms": p_set["gate"]["b"], "vbp": p_feed["gate"]["b"], "cld": (cx, tracks["CLD"], right, tracks["CLD"] + TRACK),
+            "starve": (cx, tracks["STARVE"], right, tracks["STARVE"] + TRACK)}
 
 
 
@@ -889,7 +905,7 @@ def build():
 
     # collapse clamp under the cascode wells, its inputs on its left
     cy = y_w - 30010
-    cx = snap(x_fa + 8730 - 45125)
+    cx = snap(x_fa + 8730 - 52925)
     latch = clamp(cell, cx, cy, devices)
     entry = latch["ring"]["outer"][0] - 300
     column = {name: entry - (2 * k + 1) * TRUNK for k, name in enumerate(("DB", "RB", "DA", "RA", "IREF"))}
@@ -969,7 +985,7 @@ def build():
     for name, pad in (("CMS", latch["cms"]), ("VBP", latch["vbp"])):
         via1(cell, (pad[0], pad[1], pad[0] + TRUNK, pad[3]))
         label(cell, MET2, name, pad[0] + TRUNK // 2, (pad[1] + pad[3]) // 2)
-    # the replica row's nets, the range's among them, and the clamp's pull-down gate
+    # the replica row's nets, the range's among them, and the gates of the clamp's and the bleed's legs
     columns = dict(pair["columns"])
     bars = dict(pair["bars"])
     for name in ("FA", "FB"):
@@ -979,7 +995,8 @@ def build():
     for name in ("TAIL", "dA2", "dB2", "dA3", "dB3", "VC2", "VC3", "GB2", "GB3"):
         stack = pair["stacks"][name][0]
         label(cell, MET3, name, stack[2] + 1000, lanes[name] + TRUNK // 2)
-    label(cell, MET2, "CLD", latch["cld"][0] + 500, (latch["cld"][1] + latch["cld"][3]) // 2)
+    for name in ("CLD", "STARVE"):
+        label(cell, MET2, name, latch[name.lower()][0] + 500, (latch[name.lower()][1] + latch[name.lower()][3]) // 2)
     label(cell, MET1, "VDD", *middle(vdd_ring["right"]))
     label(cell, MET1, "VSS", *middle(nmos_ring["left"]))
     return library, cell, devices

@@ -30,6 +30,9 @@ start_vdd_mismatch_x8,ff_hot iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.0625
 start_vdd_mismatch_x8,ss_hot_low iref=1.6u rail=1.0 ramp=1u rsel=1.0 sample 2,0.125,%,schematic
 range_start_vdd_mismatch_x1,sf_hot_high iref=1.6u rail=1.0 ramp=1u rsel=3.0 sample 1,1.5,%,schematic
 range_start_vdd_mismatch_x1,sf_hot_high iref=1.6u rail=1.0 ramp=1u rsel=3.0 sample 2,2.5,%,schematic
+start_vdd_unclamped_x1,fs_hot_low clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=1.0,0.125,%,schematic
+start_vdd_unclamped_x1,tt_hot_low clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=3.0,0.5,%,schematic
+start_vdd_unclamped_x8,fs_hot_low clamp=0.0 iref=1.6u rail=1.0 ramp=1u rsel=3.0,0.25,%,schematic
 """,
     "run/spec/startup/tt_iref_2u_rail_0.0_ramp_1u/post.log": "settle_time_us = 8.5\n",
     "run/spec/startup/tt_iref_2u_rail_0.45_ramp_1u/post.log": "settle_time_us = 30\n",
@@ -126,8 +129,14 @@ class Codes(unittest.TestCase):
         self.assertEqual(datasheet.mismatch_start(self.rows, 1), (0.75, "ff_hot and ss_hot_low, 1.6 uA, 2 samples each"))
         self.assertEqual(datasheet.mismatch_start(self.rows, 3), (2.5, "sf_hot_high, 1.6 uA, 2 samples each"))
         self.assertEqual(datasheet.mismatch_cell(self.rows, 3), "2.5 (sf_hot_high, 1.6 uA, 2 samples each)")
-        self.assertEqual(datasheet.mismatch_cell(self.rows, 1),
-                         "0.75 (ff_hot and ss_hot_low, 1.6 uA, 2 samples each); fails in some samples at fs_hot_low")
+        self.assertEqual(datasheet.mismatch_cell(self.rows, 1), "0.75 (ff_hot and ss_hot_low, 1.6 uA, 2 samples each)")
+
+    def test_start_with_the_latch_held_off_takes_the_worst_of_any_output(self):
+        self.assertEqual(datasheet.unclamped_start(self.rows), (0.5, "tt_hot_low and fs_hot_low, 1.6 uA, code 01 and 11"))
+        rows = {name: [(where, 0.75 if value == 0.125 else value) for where, value in found] for name, found in self.rows.items()}
+        self.assertEqual(datasheet.unclamped_start(rows)[0], 0.75)
+        with self.assertRaisesRegex(datasheet.Missing, "no start from VDD with the latch held off"):
+            datasheet.unclamped_start({name: found for name, found in self.rows.items() if "unclamped" not in name})
 
     def test_start_from_vdd_corners_in_the_projects_order(self):
         self.assertEqual(datasheet.mismatch_corners(self.rows, 1), ["ff_hot", "ss_hot_low"])

@@ -104,9 +104,9 @@ The start-up figure is the largest error of any output from 20 us after
 the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
 between them until the ramp ends. The start from VDD is the slowest and
 the one that mismatch moves most, so it is also run under mismatch at
-<!-- vdd corners -->, with a 1 us ramp. At fs_hot_low, 1.6 uA, a start
-from VDD in which the collapse clamp's latch does not set fails the 1 % in
-some mismatch samples. The output compliance is the lowest
+<!-- vdd corners -->, with a 1 us ramp, and at fs_hot_low and tt_hot_low
+with the collapse clamp's latch held off, to show that it does not rest on
+the latch. The output compliance is the lowest
 voltage on IOUTN that keeps its current within 1 % of its value at the
 client's working point, found by the compliance bench. The supply current
 counts what the block draws from VDD, without the output currents and the

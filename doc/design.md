@@ -110,8 +110,9 @@ floats where it is. The collapse clamp is a latch on node CL:
   same Iref/5 flows to ground through the dead senses' pull-downs, which
   hold CL low.
 - Once set, xkf holds it against the deliberately weak dead-sense NOR.
-- It is reset only when both branches carry more than about Iref/2 (xra, xrb
-  and the series pair xkr1, xkr2).
+- It is reset only when both healthy senses read high (xra and xrb, a fifth
+  of a cascode against Iref/10, through the series pair xkr1, xkr2). They
+  trip with their cascode at 0.16 to 0.39 Iref.
 - While set, it sinks a copy of a sixteenth of the tail's unit from VG0, so
   the pull fades as VG0 comes down.
 
@@ -124,30 +125,36 @@ its inverters have no defined state, and in a slow ramp it can sit set
 there. That is harmless, because the pull-down draws nothing from VG0 at
 such a supply, and the latch resets by 0.35 V.
 
-The start from VDD is the slowest. At ff_hot, 1.6 uA and code 01 it runs
-like this (startup bench on the extracted core, probed in a copy of its
-deck): the bias nets and VCM reach 90 % of their level 3.3 to 3.7 us after
-the ramp, the tail then outgrows the folding sources and both branches die,
-the latch sets about 1 us later and pulls VG0 down for 1 us, and the loop
-brings the last 70 mV in by itself, which takes another 7.5 us. That last
-part is slow because, with the tail at about twice its working current,
-the summer's restoring current is only 0.1 to 0.2 uA. The pair's iA - iB
-grows about as the square root of the tail, while the slaved folding units
-follow the tail in full, so a few percent of difference between the A and
-B units' response eats much of it. Over 30 mismatch samples at that corner
-the start takes 12.6 to 17.7 us against 14.7 us without mismatch, and most
-of the spread is in that last part (the slowest sample releases VG0 0.24 us
-later and then needs 2.7 us more). The latch's set feed is a 4/2.5 copy of
-VBP, four times the first design's 1/2.5, so the set is four times faster
-and its current's mismatch half as large.
+The latch alone does not make the start from VDD safe. Above its working
+point the summer pulls VG0 back with at most about 0.3 uA. From about two
+to three times the working tail the slaved folding sources run out of
+headroom, both branches starve while neither yet reads dead, and the pull
+falls under 0.1 uA between VG0 = 0.82 and 0.88 V (fs_hot_low, 1.6 uA, DC
+sweep with the latch held reset, schematic). A start from VDD then crept
+through that band unless the latch set, and a chip whose latch set late
+was 165 % off 20 us after the ramp.
 
-So the start from VDD rests on the latch. At the hot, low-supply corners
-the summer alone pulls VG0 back with under 0.3 uA between VG0 = 0.72 and
-0.92 V, 0.09 uA at worst (fs_hot_low, 1.6 uA, DC sweep with the latch held
-reset, schematic); with the clamp held off the start reads 209 % at 20 us
-(start-up bench, extracted core). A chip whose latch sets late enough
-misses the 1 %; `signoff/pending` (start_vdd_unclamped) and the design
-notes have the case and the fixes tried.
+The starve bleed covers that band. Above the working point the pair hands
+the A branch more of the tail as it grows, so A is the first branch to
+lose current, and below it A carries more than Iref. While the A
+cascode's healthy sense (xra against Iref/10) reads low, xsn lets xsp pull
+STARVE up, and a leg like the clamp's, xk5 over xk6 with a sixteenth of a
+tail unit, pulls VG0 down. cgm_range adds one such leg for each added tail
+unit, as for the clamp. The bleed has no state and no threshold of its
+own on VG0 or the supply. It sets in with the A cascode at 0.16 to 0.39
+Iref, where the tail is 2.9 to 4.7 times its working current, and at rest
+the A cascode carries at least twice that (DC sweeps of the design review
+over eight corners, 1.6 and 2.4 uA and all codes, schematic). The least
+ratio, 2.0, is at sf_hot_high, 2.4 uA, and the row starve_at_rest reads
+STARVE there under mismatch. While the sources catch up with a rising
+tail in a start from 0, RA can read low for about 0.2 us, which costs a few
+mV on VG0.
+
+With the bleed the start from VDD no longer waits for the latch: at
+fs_hot_low, ff_hot and ss_cold_low it settles at the same time to four
+digits with the latch working or held off (design review runs, schematic).
+The rows start_vdd_unclamped hold the latch off at fs_hot_low and
+tt_hot_low, codes 01 and 11, and the README gives their figures.
 
 ## Sizing
 
@@ -426,7 +433,7 @@ the code's own R.
 | gm | operating point, then +-0.5 mV about VCM | err_x1_pct .. err_x8_pct, node voltages, headroom_pair .. headroom_feeds, unit_cgg_ff, unit_gm_us, unit_ft_mhz |
 | supply | the same at 1.62 and 1.98 V | change_x1_pct .. change_x8_pct |
 | loop | AC with a Tian probe between SUM and the whole VG0 net | pm_deg, crossover_hz, gain_margin_db |
-| startup | a reference power-up, then VG0 held at rail x VDD through the ramp; clamp=0 ties the collapse clamp's CLD to VSS | settle_x1_pct .. settle_x8_pct, settle_time_us, overshoot_pct, step_ratio, ref_gm_err_pct, ripple_x1_pct .. ripple_x8_pct, switch_leak_pa, hold_error_mv |
+| startup | a reference power-up, then VG0 held at rail x VDD through the ramp; clamp=0 ties the collapse clamp's latch output CLD to VSS | settle_x1_pct .. settle_x8_pct, settle_time_us, overshoot_pct, step_ratio, ref_gm_err_pct, ripple_x1_pct .. ripple_x8_pct, switch_leak_pa, hold_error_mv |
 | code_change | a reference power-up at the new code, then a power-up at the old one with the code changed at 80 us by kit inverters with 10 ns edges | settle_x1_pct .. settle_x8_pct, settle_time_us, step_ratio, clamp_v, ref_gm_err_pct |
 | mid_rail | a reference power-up at the code, then one pin held at VDD/2 through 10 kOhm until 51 us, then driven | settle_x1_pct .. settle_x8_pct, settle_time_us, step_ratio, clamp_v, crowbar_ua, extra_ua |
 | idd | power-up transient to idle, with the reference and the loads on supplies of their own | core_ua, step_ratio |
@@ -535,9 +542,8 @@ start_vdd_mismatch_step at code 01 (ff_hot, ss_hot_low, fs_hot_low and
 tt_hot_low), and range_start_vdd_mismatch_x1 .. x8 and
 range_start_vdd_mismatch_step at code 11 (sf_hot_high), all at 1.6 uA with
 a 1 us ramp. The rows start_vdd_unclamped_x1 .. x8 and
-start_vdd_unclamped_step run the start from VDD at code 01 with the
-collapse clamp held off (fs_hot_low and tt_hot_low, 1.6 uA, no samples);
-they show that the start rests on the latch, and `signoff/pending` lists
-them as unmet. For a row whose corners
+start_vdd_unclamped_step run the start from VDD at codes 01 and 11 with
+the clamp's latch held off (fs_hot_low and tt_hot_low, 1.6 uA, no
+samples), so that it cannot rest on the latch. For a row whose corners
 name non-typical corners, signoff draws the samples at each of them, with
 seeds 1 to N. Every sample must hold.

@@ -797,6 +797,55 @@ rerun above), so the next place to look is the large-signal gain of the
 summer itself, as the second review's alternatives (a code-scaled slave as
 the sense, legs on VG2 and VG3) cover only part of it.
 
+A fourth attempt looked at where the pull-back goes. DC sweeps of VG0 with
+0 V sources at xca and xcb (latch held reset, schematic, commit cc84a46,
+1.6 uA, code 01) show that both cascode currents fall together from about
+1.6 times the working tail on, as the slaved sources run out of headroom.
+The A cascode drops under half its working current at VG0 = 0.76 V
+(ff_hot), 0.78 V (tt_hot_low), 0.80 V (ss_hot_low) and 0.82 V
+(fs_hot_low), which is where the pull-back falls under 0.2 uA. Past about
+0.86 to 1.04 V xca conducts backwards and pulls VG0 down hard again, so
+the band that crept is the one between.
+
+4. The starve bleed (built): A's healthy sense RA, already there for the
+   latch's reset, gates a second pull-down leg like the clamp's (xsn and
+   xsp make STARVE, xk5 over xk6, one more leg for each added tail unit in
+   cgm_range). With the latch held off (startup bench, 1.6 uA, 1 us ramp,
+   schematic) the start from VDD read 0.0028 % at 20 us at fs_hot_low,
+   0.00075 % at tt_hot_low and 0.00093 % at ff_hot at code 01, within
+   0.0038 % at code 10, and at code 11 0.26 % (fs_hot_low, 18.4 us to 1 %)
+   with the core's leg alone, against 0.0077 % (14.4 us) with the range's
+   legs. Raising the sense's trip instead (xra and xrb 2/1.2) read 0.23 %
+   at code 11 and was dropped. On the extracted core the rows
+   start_vdd_unclamped read 0.0078 % (fs_hot_low) and 0.011 % (tt_hot_low)
+   at code 01 and 0.017 and 0.0014 % at code 11, within 1 % by 13.4 to
+   15.1 us, and 30 mismatch samples of the start from VDD with the latch
+   working at ff_hot read 0.017 % at worst (step check 0.0014), where the
+   design before read 0.23 % and attempt 3 read 2.85 %.
+
+A fresh helper reviewed the bleed on the schematic before it was drawn.
+It found no sample or corner with STARVE high at rest (48 sweeps over
+eight corners, 1.6 and 2.4 uA, all codes, and ten mismatch samples), and
+a leakage under 13 pA. The sense trips with the A cascode at 0.16 to 0.39
+Iref, not the Iref/2 that its sizes suggest, and at rest the cascode
+carries at least 2.0 times that (sf_hot_high, 2.4 uA). The row
+starve_at_rest now reads STARVE there under mismatch at codes 01 and 10
+(30 samples each, extracted core, 4.2 mV at worst). STARVE goes high for
+about 0.2 us during a start from 0 while the sources catch up, once with
+VG0 below its working point, which cost nothing in the runs (starts from
+0 within 0.04 us of the design before). The loop margins moved by at most
+0.04 dB, and idd at tt, 2.4 uA read 37.87 uA against 40. A PMOS from VG0
+with its gate on RA would draw nothing at rest, but it would need VG0 well
+over its threshold, which moves with the supply and the body, and was not
+tried.
+
+Drawing it met two failures. The clamp's p+ ring, longer by the three
+NMOS, overlapped the folding units' n+ ring, so the clamp moved 7.8 um to
+the left and the core is 362.11 um wide instead of 354.31 um. And the
+first draw shorted VBP to STARVE, because xsp's drain dropped to its
+track across the met1 that joins its gate to xkp1's; xsp now has its
+source on the left.
+
 ## CI time near its 30 minutes
 
 With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,
