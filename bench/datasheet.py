@@ -69,6 +69,12 @@ def values(rows, name):
     return [value for _, value in rows[name]]
 
 
+def listed(words):
+    """Words as a sentence lists them: 'a', 'a and b', 'a, b and c'."""
+    words = list(words)
+    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def at(rows, name, where):
     found = [value for place, value in rows.get(name, []) if place == where]
     if len(found) != 1:
@@ -194,7 +200,7 @@ def key(run, rows, size):
          number(max(supply)), "%"],
         ["loop phase margin", number(min(values(rows, "loop_pm"))), number(at(rows, "loop_pm", "tt iref=2u")), "", "deg"],
         ["output error 20 us after a supply ramp, without mismatch", "", "", number(max(start)), "%"],
-        [f"the same from VDD under mismatch, at {' and '.join(mismatch_corners(rows, 1))}", "", "",
+        [f"the same from VDD under mismatch, at {listed(mismatch_corners(rows, 1))}", "", "",
          number(mismatch_start(rows, 1)[0]), "%"],
         ["core supply current (tt)", number(min(values(rows, "idd_core"))), number(at(rows, "idd_core", "tt iref=2u")),
          number(max(values(rows, "idd_core"))), "uA"],
@@ -272,7 +278,7 @@ def mismatch_start(rows, rsel):
     corners = mismatch_corners(rows, rsel)
     irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
     samples = len({where for where, _ in found}) // len(corners)
-    where = f"{' and '.join(corners)}, {' and '.join(iref[:-1] + ' uA' for iref in irefs)}, {samples} samples each"
+    where = f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}, {samples} samples each"
     return max(value for _, value in found), where
 
 
@@ -286,7 +292,7 @@ def unclamped_start(rows):
     corners = [corner for corner in CORNERS if corner in {corner for corner, _ in places}]
     irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
     codes = sorted({code for code, rsel, _ in CODES for _, conditions in places if float(conditions.get("rsel", 1)) == rsel})
-    where = f"{' and '.join(corners)}, {' and '.join(iref[:-1] + ' uA' for iref in irefs)}, code {' and '.join(codes)}"
+    where = f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}, code {listed(codes)}"
     return max(value for _, value in found), where
 
 
@@ -411,7 +417,7 @@ def main(argv):
             "codes": codes(run, rows),
             "transitions": transitions(run),
             "characteristics": characteristics(run, rows),
-            "vdd corners": " and ".join(mismatch_corners(rows, 1)),
+            "vdd corners": listed(mismatch_corners(rows, 1)),
             "budget 2u": budget(run, "2u"),
             "budget 2.4u": budget(run, "2.4u"),
             "mismatch": mismatch(run, rows),

@@ -131,6 +131,11 @@ class Codes(unittest.TestCase):
         self.assertEqual(datasheet.mismatch_cell(self.rows, 3), "2.5 (sf_hot_high, 1.6 uA, 2 samples each)")
         self.assertEqual(datasheet.mismatch_cell(self.rows, 1), "0.75 (ff_hot and ss_hot_low, 1.6 uA, 2 samples each)")
 
+    def test_words_are_listed_as_in_a_sentence(self):
+        self.assertEqual(datasheet.listed(["ff_hot"]), "ff_hot")
+        self.assertEqual(datasheet.listed(["ff_hot", "tt"]), "ff_hot and tt")
+        self.assertEqual(datasheet.listed(["ff_hot", "tt", "ss_cold"]), "ff_hot, tt and ss_cold")
+
     def test_start_with_the_latch_held_off_takes_the_worst_of_any_output(self):
         self.assertEqual(datasheet.unclamped_start(self.rows), (0.5, "tt_hot_low and fs_hot_low, 1.6 uA, code 01 and 11"))
         rows = {name: [(where, 0.75 if value == 0.125 else value) for where, value in found] for name, found in self.rows.items()}

@@ -31,7 +31,7 @@ units, with the tail and its slaves to match, so each unit gets
                    PMOS cascodes (VBPC)
                      │       │
                      ▼       ▼
-                    VG0 ◄── summer mirror (input on B); collapse clamp (latch)
+                    VG0 ◄── summer mirror (input on B); collapse clamp (latch); starve bleed
                      │
   out_bank: tail, IOUT1, IOUT2, IOUT4, IOUT8, quarter slaves for the folding
             diode and for cm_bias, which makes VCM and keeps it up at power-up
@@ -39,9 +39,11 @@ units, with the tail and its slaves to match, so each unit gets
 
 The blocks are hand-written SPICE subcircuits in `cells/`: `cgm_core`
 (replica pair with the R range's extra fingers, R_ref, Iref mirror and
-sinks, folding units, cascodes, summer mirror, collapse clamp), `rref`,
+sinks, folding units, cascodes, summer mirror, collapse clamp, starve
+bleed), `rref`,
 `casc_bias`, `cm_bias`, `out_bank`, `cgm_range` (the R range's switches,
-Iref split, VG0 capacitors and clamp legs), `rsel_logic` (Schmitt inputs
+Iref split, VG0 capacitors and the clamp's and the bleed's legs),
+`rsel_logic` (Schmitt inputs
 and the code lines), and the wiring-only top levels `cgm_bias_split` and
 `cgm_bias`. The core is drawn by `layout/cgm_core.py` and simulated
 extracted; the other blocks stay schematic. The design is explained in `doc/design.md`, the reviews are in
@@ -50,7 +52,7 @@ the runs at every crossing of the ranges in `doc/crossings.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on commit c786ab0 (134 min 3 s on
+Every figure below comes from the `.ci/run` on commit 5078576 (57 min 7 s on
 8 cores, a clean clone with `../shared` beside it and an empty HOME).
 The rows are judged on cgm_bias with its core and R_ref extracted from their
 layout by Magic and the bank, bias blocks, the R range's switches and logic
@@ -59,7 +61,10 @@ schematic", because the top level has no layout of its own. The worst is
 taken over tt, ss_cold and ff_hot, the project corners ss_hot_low,
 tt_hot_low, ss_cold_low, fs_hot_low (fs, 85 C, 1.62 V, res low) and
 sf_hot_high (sf, 85 C, 1.62 V, res high), and Iref of 1.6, 2 and 2.4 uA.
-cgm_core ends `SIGNOFF PASS` and cgm_bias `SIGNOFF PASS`.
+cgm_core ends `SIGNOFF PASS`. cgm_bias met 115 of its 116 rows and caught
+its five planted faults; the one miss, an outlier of the x1 gm error under
+mismatch at ss_cold_low, is below and on the pending list, so cgm_bias
+ends `SIGNOFF OPEN`.
 
 At code 01, the block as it was before the R range:
 
@@ -69,65 +74,66 @@ At code 01, the block as it was before the R range:
 | total gm x R / 15 - 1 after power-up (function bench) | ±5 % | +1.02 % | ss_cold, 2.4 uA |
 | sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.69 % (x1) | tt, 1.6 uA |
 | sigma of the x1 gm error, stretch | at most 1.5 % | 1.69 %, missed | tt, 1.6 uA |
+| x1 gm error of each of 30 samples at ss_cold_low | ±5 % | -6.57 %, missed | 1.6 uA, sample 13 |
 | supply change 1.62 to 1.98 V, x1 .. x8 | ±1 % | -0.58 % | fs_hot_low, 2.4 uA |
-| loop phase margin | at least 55 deg | 95.2 deg | ss_cold, 2.4 uA |
-| loop phase margin, 10 mismatch samples | at least 55 deg | 99.9 deg | ff_hot, 1.6 uA |
+| loop phase margin | at least 55 deg | 95.1 deg | ss_cold, 2.4 uA |
+| loop phase margin, 10 mismatch samples | at least 55 deg | 101.0 deg | ff_hot, 1.6 uA |
 | loop gain margin | at least 10 dB | 11.1 dB | fs_hot_low, 2 uA |
-| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.0097 % | fs_hot_low, 2.4 uA, 1 us ramp, from VDD |
-| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.0070 % | fs_hot_low, 1.6 uA |
-| the same from 0, 10 mismatch samples | at most 1 % | 0.00048 % | ff_hot, 1.6 uA |
-| the same from VDD, 30 mismatch samples (ff_hot and ss_hot_low, 1.6 uA) | at most 1 % | 0.23 % | ss_hot_low, sample 14 |
-| the same at fs_hot_low, under mismatch | at most 1 % | fails in some samples | fs_hot_low, 1.6 uA |
-| the same from VDD with the collapse clamp held off (fs_hot_low and tt_hot_low, 1.6 uA) | at most 1 % | 217 %, missed | tt_hot_low; .ci/run on c9dff46, see below |
-| ripple of each output at rest | at most 0.1 % | 4.0e-5 % | sf_hot_high, 1.6 uA |
-| step check (change at half the step over a tenth of the margin) | at most 1 | 0.0039 | ff_hot, 1.6 uA, from VDD, sample 26 |
-| core supply current, typical | at most 40 uA | 37.6 uA | tt, 2.4 uA |
+| start-up error from 20 us after the ramp, VG0 from 0 or VDD | at most 1 % | 0.013 % | ff_hot, 1.6 uA, 1 us ramp, from VDD |
+| the same, VG0 from 0.45 or 0.55 of VDD | at most 1 % | 0.0049 % | ff_hot, 1.6 uA |
+| the same from 0, 10 mismatch samples | at most 1 % | 0.0011 % | ff_hot, 1.6 uA |
+| the same from VDD, 30 mismatch samples (ff_hot, ss_hot_low, tt_hot_low and fs_hot_low, 1.6 uA) | at most 1 % | 0.046 % | ss_hot_low, sample 18 |
+| the same from VDD with the clamp's latch held off (fs_hot_low and tt_hot_low, 1.6 uA, codes 01 and 11) | at most 1 % | 0.017 % | fs_hot_low, code 11 |
+| the starve bleed's gate at rest, 30 mismatch samples (sf_hot_high, 2.4 uA, codes 01 and 10) | at most 0.1 V | 4.2 mV | code 01, sample 4 |
+| ripple of each output at rest | at most 0.1 % | 4.2e-5 % | sf_hot_high, 1.6 uA |
+| step check (change at half the step over a tenth of the margin) | at most 1 | 0.0015 | tt_hot_low, 1.6 uA, from VDD, sample 18 |
+| core supply current, typical | at most 40 uA | 37.8 uA | tt, 2.4 uA |
 | least VDS - VDSsat of any matched group | at least 0.02 V | 0.041 V (bank) | sf_hot_high, 2.4 uA |
 | output working voltage above its compliance, x1 and x8 | at least 0.02 V | 0.202 V | sf_hot_high, 2.4 uA |
-| model against transistors, x1 gm error | ±1 pp | +0.010 pp | ss_cold, 2.4 uA
-| model's tail current against the transistors' | ±0.5 % | -0.024 % | fs_hot_low, 1.6 uA
-| model's current accounting at the summer | ±0.05 % | +0.0002 % | ff_hot, 1.6 uA
-| model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.009 % | fs_hot_low, 1.6 uA
+| model against transistors, x1 gm error | ±1 pp | +0.010 pp | ss_cold, 2.4 uA |
+| model's tail current against the transistors' | ±0.5 % | -0.023 % | fs_hot_low, 1.6 uA |
+| model's current accounting at the summer | ±0.05 % | +0.0001 % | ff_hot, 1.6 uA |
+| model's Iref term (FB sink against R_ref sink) | ±0.5 % | -0.009 % | fs_hot_low, 1.6 uA |
 
 At codes 10 and 11 (25 and 12.5 uS a unit), the R range's own rows:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | gm x R / N - 1, x1 .. x8, with R the code's R_ref | ±5 % | +2.00 % | code 11, ss_cold, 2.4 uA |
-| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 2.04 % (x1) | code 11, tt, 1.6 uA |
+| sigma of the gm error, x1 .. x8, 30 samples | at most 2.5 % | 1.91 % (x1) | code 11, tt, 1.6 uA |
 | supply change 1.62 to 1.98 V | ±1 % | +0.32 % | code 11, ss_cold, 2.4 uA |
-| loop phase margin | at least 55 deg | 85.6 deg | code 11, ss_cold, 2.4 uA |
+| loop phase margin | at least 55 deg | 85.5 deg | code 11, ss_cold, 2.4 uA |
 | loop gain margin | at least 10 dB | 11.5 dB | code 10, fs_hot_low, 1.6 uA |
 | least VDS - VDSsat of any matched group | at least 0.02 V | 0.048 V (bank) | code 11, sf_hot_high, 2.4 uA |
-| core supply current, typical | at most 40 uA | 26.3 uA | code 10, tt, 2.4 uA |
-| start-up error 20 us after a 1 us ramp, VG0 from 0 or VDD (code 11, ss_cold and ff_hot, 1.6 uA) | at most 1 % | 0.013 % | ss_cold, from VDD |
-| the same from VDD, 30 mismatch samples (code 11, sf_hot_high, 1.6 uA) | at most 1 % | 0.21 % | sample 12 |
-| error 20 us after a code change, 00 to 11 and 11 to 01 (tt, ff_hot, ss_cold, 1.6 uA) | at most 1 % | 0.068 % | ss_cold, 11 to 01 |
-| the collapse clamp's CLD during a code change | at most 0.5 V | 0.24 mV | ff_hot, 11 to 01 |
-| error 20 us after an RSEL pin held at VDD/2 for 50 us is driven (codes 01 and 11, tt and ff_hot, 1.6 uA) | at most 1 % | 0.052 % | tt, code 01, RSEL1 held |
+| core supply current, typical | at most 40 uA | 26.4 uA | code 10, tt, 2.4 uA |
+| start-up error 20 us after a 1 us ramp, VG0 from 0 or VDD (code 11, ss_cold and ff_hot, 1.6 uA) | at most 1 % | 0.0043 % | ss_cold, from 0 |
+| the same from VDD, 30 mismatch samples (code 11, sf_hot_high, 1.6 uA) | at most 1 % | 0.089 % | sample 15 |
+| error 20 us after a code change, 00 to 11 and 11 to 01 (tt, ff_hot, ss_cold, 1.6 uA) | at most 1 % | 0.069 % | ss_cold, 11 to 01 |
+| the collapse clamp's CLD during a code change | at most 0.5 V | 0.25 mV | ff_hot, 11 to 01 |
+| error 20 us after an RSEL pin held at VDD/2 for 50 us is driven (codes 01 and 11, tt and ff_hot, 1.6 uA) | at most 1 % | 0.053 % | tt, code 01, RSEL1 held |
 | the Schmitt inputs' draw with a pin at VDD/2 | at most 10 uA | 0.28 uA | ff_hot, code 01, RSEL0 held |
-| step checks of the transients above | at most 1 | 0.0088 | code change 00 to 11, ss_cold |
+| step checks of the transients above | at most 1 | 0.0071 | code change 00 to 11, ss_cold |
 
-Two sets of rows came after that run, on the same circuit; their figures
-come from the `.ci/run` on commit c9dff46 (94 min 14 s, clean clone, empty
-HOME; startup bench, extracted core, 1.6 uA, 1 us ramp). The start from VDD
-under mismatch now also runs at fs_hot_low and tt_hot_low, 30 samples each:
-0.26 % at worst (fs_hot_low, sample 14). start_vdd_unclamped, the start
-from VDD with the collapse clamp held off, misses: 209 % at fs_hot_low and
-217 % at tt_hot_low. The start from VDD rests on the clamp's latch, and
-`signoff/pending` lists those rows, so that run ends `SIGNOFF OPEN` for
-cgm_bias (110 of 115 rows met, the five misses all on the pending list,
-4 of 4 faults caught) and `SIGNOFF PASS` for cgm_core.
+The one miss is our own row that holds every sample of the x1 gm error
+within ±5 % at ss_cold_low, 1.6 uA. Two of its 30 samples read -6.57 and
+-5.19 %, with every headroom of those samples positive. The sigma there is
+1.99 %, so ±5 % is about 2.5 sigma, and by a normal distribution a fresh
+draw of 30 samples puts a sample outside it about one time in three. The
+starve bleed's devices entered the netlist and moved every sample's draw,
+while the nominal error stayed at -0.334 %; the draw before, on the
+circuit without the bleed, read -3.76 to +4.06 %. `signoff/pending` lists
+it.
 
 Code 00 is not built, and the range's start-up rows for code 10 and at the
 other corners, like its code changes and held pins at the other corners,
 run only in `make crossings`, which has not been run on this design. Only
 the start from VDD at 1.6 uA has run at all 40 crossings, at codes 01 and
-11 (startup bench on commit c786ab0, extracted core): at worst 0.074 %
-without mismatch (code 11, sf, 0 C, 1.62 V, res high), and with 30
-mismatch samples at the slowest crossing of each code 0.58 % (code 01, ss,
-85 C, 1.98 V, res low) and 0.39 % (code 11), within 1 % but nearer to it
-than the rows in CI, which do not run those crossings.
+11, on the design before the starve bleed (startup bench on commit
+c786ab0, extracted core): at worst 0.074 % without mismatch (code 11, sf,
+0 C, 1.62 V, res high), and with 30 mismatch samples at the slowest
+crossing of each code 0.58 % (code 01, ss, 85 C, 1.98 V, res low) and
+0.39 % (code 11), within 1 % but nearer to it than the rows in CI, which
+do not run those crossings.
 
 The core's own configuration checks its sink ratio, which sets gm x R, on
 the extracted core alone: 0.99995 at its worst corner (limit 0.995 to
@@ -136,30 +142,26 @@ distance or metal between the sides of any matched group, the pair and the
 range's two sets of fingers among them, the replica row 14 um from the
 nearest well, and no difference between the drawn SA/SB and the
 schematic's. It has no DRC error in the kit's KLayout deck or in Magic's
-full rules, and its LVS matches. cgm_bias catches its four planted faults:
-a missing x8 unit, on gm_x8 (-5.70 to -7.10 %), an FB sink drawn 13.6 um
-long instead of 14 um, whose model Iref term reads 2.87 to 2.90 %, a slip in the
-error model that takes the replica's chord over half of Vd, on
-model_agreement (-50.04 to -50.79 pp), each at every point, and the folding diode's
-slave left at one quarter at every code, on range_gm_x1 (down to -59.4 %
-at code 11, ss_hot_low, 1.6 uA; 45 of the 48 points outside, code 10 at
-three of them inside). cgm_core catches its own three: a shorted R_ref
+full rules, and its LVS matches. cgm_bias catches its five planted faults:
+a missing x8 unit, on gm_x8, an FB sink drawn 13.6 um long instead of
+14 um, on the model's Iref term, a slip in the error model that takes the
+replica's chord over half of Vd, on model_agreement, the folding diode's
+slave left at one quarter at every code, on range_gm_x1, and the bleed's
+leg in the core wired to the latch's output instead of STARVE, on
+start_vdd_unclamped_x1. cgm_core catches its own three: a shorted R_ref
 segment and the replica pair's gates swapped in the core's schematic by
 LVS, and a pair finger moved to a diffusion end by the matching row. The
 runs at every crossing of the ranges, fs and sf among them, are recorded
 for code 01 in `doc/crossings.md`. `signoff/pending` lists what is still
-open: the stretch row above, the extraction's missing SA/SB (a 'tool:'
-row), the start from VDD that rests on the clamp's latch, code
-00, the R range's undrawn switches, the model at codes 10 and 11, and the
-crossings at every code.
+open: the stretch row above, the sample outlier at ss_cold_low, the
+extraction's missing SA/SB (a 'tool:' row), code 00, the R range's undrawn
+switches, the model at codes 10 and 11, and the crossings at every code.
 
 Against the run before the R range (commit 479a9bb), two code 01 figures
 moved the wrong way while staying inside their limits, where the R range
 was to leave code 01 as it was: the least phase margin fell from 96.8 to
-95.2 deg, and the least gain margin from 12.0 to 11.1 dB. Both stand in
-`signoff/pending`. The start from VDD without mismatch reads 0.0097 % at
-worst against 0.028 % before. Sigma moved from 1.68 to 1.69 % with the
-mismatch draws of the added devices.
+95.1 deg, and the least gain margin from 12.0 to 11.1 dB. Both stand in
+`signoff/pending`.
 
 The error model predicts the x1 copy pair's gm from the blocks, each run
 alone (the replica pair, the summer, the bank with the blocks it feeds, and
@@ -173,7 +175,7 @@ noise by source and the curves, all from the same run.
 
 ![cgm_core layout](doc/cgm_core_layout.png)
 
-The core takes 354.31 x 99.48 um (35 247 um2, of which R_ref is 367 um2).
+The core takes 362.11 x 99.48 um (36 023 um2, of which R_ref is 367 um2).
 `layout/cgm_core.py` draws it and writes `build/gds/cgm_core.gds`, which is
 not committed. The replica row holds the pair and the R range's twelve
 extra fingers as eight A|B and B|A islands, the code 01 pair in the middle
@@ -229,16 +231,14 @@ After `make test`, `make datasheet RUN="..."` writes `doc/datasheet.md`
 from its template and the run just made, named by RUN.
 
 `.ci/run` installs the Python packages, checks that the machine's tools
-are on PATH and runs `make test`. On a clean clone of commit c786ab0, with
-`../shared` beside it and an empty HOME, it took 134 min 3 s on 8 cores and gave
-every figure above, with `SIGNOFF PASS` on both configurations. The commit
-after it changed only the documents, two of the plots and the text of
-`signoff/pending`; its unit tests pass, and its whole CI
-was not run. The 134 min are far over the 30 minutes that CI aims at: the
-start-up bench takes about 63 minutes of them, and the model and
-compliance benches lose time to operating points that converge only by
-ngspice's transient fallback (see the notes on CI time with the R range).
-The time stands in `signoff/pending`.
+are on PATH and runs `make test`. On a clean clone of commit 5078576, with
+`../shared` beside it and an empty HOME, it took 57 min 7 s on 8 cores and
+gave every figure above; cgm_bias ended `SIGNOFF FAIL` there, on the
+outlier above, which the next commit put on the pending list. That is
+still far over the 30 minutes that CI aims at: the start-up bench takes
+most of it, and the model and compliance benches lose time to operating
+points that converge only by ngspice's transient fallback (see the notes
+on CI time with the R range). The time stands in `signoff/pending`.
 
 Every bench takes the R range's code as `rsel` (0 to 3, 1 by default), for
 example `signoff sim signoff/cgm_bias.toml gm --corner tt --at iref=2u

@@ -104,9 +104,9 @@ The start-up figure is the largest error of any output from 20 us after
 the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
 between them until the ramp ends. The start from VDD is the slowest and
 the one that mismatch moves most, so it is also run under mismatch at
-<!-- vdd corners -->, with a 1 us ramp, and at fs_hot_low and tt_hot_low
-with the collapse clamp's latch held off, to show that it does not rest on
-the latch. The output compliance is the lowest
+<!-- vdd corners -->, with a 1 us ramp, and also with the collapse clamp's
+latch held off, to show that it does not rest on the latch. The output
+compliance is the lowest
 voltage on IOUTN that keeps its current within 1 % of its value at the
 client's working point, found by the compliance bench. The supply current
 counts what the block draws from VDD, without the output currents and the
@@ -182,8 +182,8 @@ thermal noise in this run and no flicker noise, as the kit models them.
 ## Layout
 
 The core (replica pair with the R range's extra fingers, R_ref, Iref
-mirror and sinks, folding sources, cascodes, summer mirror and collapse
-clamp) is drawn by `layout/cgm_core.py`. It measures <!-- area -->, from
+mirror and sinks, folding sources, cascodes, summer mirror, collapse
+clamp and starve bleed) is drawn by `layout/cgm_core.py`. It measures <!-- area -->, from
 the bounding box of its GDS. The replica row is eight A|B and B|A islands
 with dummies at its ends, the code 01 pair in the middle and each code's
 extra fingers common-centroid about it; the Iref sinks share one row with

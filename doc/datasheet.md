@@ -2,22 +2,22 @@
 
 *This file is written by `bench/datasheet.py` from `doc/datasheet.in.md` and
 the figures of one signoff run; edit the template, not this file. Figures
-come from the `.ci/run` on commit c786ab0 (a clean clone with ../shared beside it, empty HOME, 134 min 3 s on 8 cores). In that run the core and R_ref are extracted from
+come from the `.ci/run` on commit 5078576 (a clean clone with ../shared beside it, empty HOME, 57 min 7 s on 8 cores). In that run the core and R_ref are extracted from
 their layout (capacitance only), and the bank, bias blocks and client pairs
 are schematic.*
 
 | Key parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| gm x R / N - 1, every output | −0.454 | 0.00612 | 1.04 | % |
+| gm x R / N - 1, every output | −0.454 | 0.00599 | 1.04 | % |
 | sigma of gm x R under mismatch (tt) |  | 1.44 | 1.69 | % |
-| change of gm x R over the supply range | −0.585 | −0.0765 | −0.0193 | % |
-| loop phase margin | 95.2 | 102 |  | deg |
-| output error 20 us after a supply ramp, without mismatch |  |  | 0.0097 | % |
-| the same from VDD under mismatch, at ff_hot and ss_hot_low; fails in some samples at fs_hot_low |  |  | 0.23 | % |
-| core supply current (tt) | 32.4 | 35 | 37.6 | uA |
+| change of gm x R over the supply range | −0.583 | −0.0765 | −0.0193 | % |
+| loop phase margin | 95.1 | 102 |  | deg |
+| output error 20 us after a supply ramp, without mismatch |  |  | 0.0126 | % |
+| the same from VDD under mismatch, at ff_hot, ss_hot_low, tt_hot_low and fs_hot_low |  |  | 0.0462 | % |
+| core supply current (tt) | 32.5 | 35.1 | 37.8 | uA |
 | I_T, the current of IOUT1 | 7.63 | 10.4 | 18.2 | uA |
 | output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I_T |
-| drawn area of the core |  | 35247 |  | um2 |
+| drawn area of the core |  | 36023 |  | um2 |
 
 cgm_bias is a constant-transconductance bias generator for SKY130 at 1.8 V.
 It sets the tail currents of the CML and TIA differential pairs that it
@@ -88,12 +88,12 @@ and the start-up rows at ss_cold and ff_hot, 1.6 uA.
 | gm of one client unit, tt, 2 uA (uS) | 48.9 | 24.5 | 12.2 |
 | gm x R / N - 1, outputs x1 to x8, every corner (%) | −0.454 to 1.04 | −0.541 to 1.82 | −0.654 to 2 |
 | I_T, the current of IOUT1, tt, 2 uA (uA) | 10.4 | 3.25 | 1.28 |
-| sigma of the x1 gm error, tt, 2 uA, 30 samples (%) | 1.44 | 1.61 | 1.77 |
-| loop phase margin, least (deg) | 95.2 | 88.5 | 85.6 |
+| sigma of the x1 gm error, tt, 2 uA, 30 samples (%) | 1.44 | 1.52 | 1.65 |
+| loop phase margin, least (deg) | 95.1 | 88.5 | 85.5 |
 | loop gain margin, least (dB) | 11.1 | 11.5 | 11.5 |
-| power-up to within 1 % after a 1 us ramp, longest, without mismatch (us) | 14.8 | not run (make crossings) | 15.1 |
-| error 20 us after a 1 us ramp from VDD under mismatch, worst (%) | 0.23 (ff_hot and ss_hot_low, 1.6 uA, 30 samples each); fails in some samples at fs_hot_low | not run | 0.209 (sf_hot_high, 1.6 uA, 30 samples each) |
-| core supply current, tt, 2 uA (uA) | 35 | 24.2 | 19.7 |
+| power-up to within 1 % after a 1 us ramp, longest, without mismatch (us) | 13.7 | not run (make crossings) | 13.7 |
+| error 20 us after a 1 us ramp from VDD under mismatch, worst (%) | 0.0462 (ff_hot, ss_hot_low, tt_hot_low and fs_hot_low, 1.6 uA, 30 samples each) | not run | 0.0887 (sf_hot_high, 1.6 uA, 30 samples each) |
+| core supply current, tt, 2 uA (uA) | 35.1 | 24.3 | 19.8 |
 
 The code may change while the block runs, from kit inverters with 10 ns
 edges (tt, ff_hot and ss_cold, 1.6 uA), and a pin may sit at VDD/2 from
@@ -105,9 +105,9 @@ about VDD/2.
 
 | Event | error 20 us after (%) | back within 1 % (us) | clamp's CLD, highest (mV) | Schmitt inputs' draw (uA) |
 |---|---|---|---|---|
-| code 00 to 11 (00 runs as 01) | 0.0173 | 8.04 | 0.071 |  |
-| code 11 to 01 | 0.0682 | 4.47 | 0.241 |  |
-| RSEL1 or RSEL0 at VDD/2 for 50 us, then driven | 0.0519 | 4.47 | 0.243 | 0.281 |
+| code 00 to 11 (00 runs as 01) | 0.0173 | 8.07 | 0.0676 |  |
+| code 11 to 01 | 0.0689 | 4.5 | 0.25 |  |
+| RSEL1 or RSEL0 at VDD/2 for 50 us, then driven | 0.0528 | 4.5 | 0.246 | 0.281 |
 
 ## Operating conditions
 
@@ -133,20 +133,21 @@ tt at 2 uA.
 
 | Parameter | Min | Typ | Max | Unit | Over |
 |---|---|---|---|---|---|
-| gm x R / N - 1, outputs x1 to x8 (gm bench) | −0.454 | 0.00612 | 1.04 | % | every corner, 1.6 to 2.4 uA |
+| gm x R / N - 1, outputs x1 to x8 (gm bench) | −0.454 | 0.00599 | 1.04 | % | every corner, 1.6 to 2.4 uA |
 | sigma of that error under mismatch, 30 samples |  | 1.44 | 1.69 | % | tt, 1.6 to 2.4 uA |
-| change of gm x R from 1.62 to 1.98 V | −0.585 | −0.0765 | −0.0193 | % | every corner, 1.6 to 2.4 uA |
-| loop phase margin | 95.2 | 102 |  | deg | every corner, 1.6 to 2.4 uA |
+| change of gm x R from 1.62 to 1.98 V | −0.583 | −0.0765 | −0.0193 | % | every corner, 1.6 to 2.4 uA |
+| loop phase margin | 95.1 | 102 |  | deg | every corner, 1.6 to 2.4 uA |
 | loop gain margin | 11.1 | 12.4 |  | dB | every corner, 1.6 to 2.4 uA |
 | loop DC gain (model bench) | 49.8 | 67 |  | dB | every corner, 1.6 to 2.4 uA |
-| error 20 us after a 1 us or 1 ms supply ramp, without mismatch |  |  | 0.0097 | % | every corner and start |
-| the same from VDD under mismatch |  |  | 0.23 | % | ff_hot and ss_hot_low, 1.6 uA, 30 samples each |
-| core supply current | 32.4 | 35 | 37.6 | uA | tt, 1.6 to 2.4 uA |
+| error 20 us after a 1 us or 1 ms supply ramp, without mismatch |  |  | 0.0126 | % | every corner and start |
+| the same from VDD under mismatch |  |  | 0.0462 | % | ff_hot, ss_hot_low, tt_hot_low and fs_hot_low, 1.6 uA, 30 samples each |
+| the same from VDD with the clamp's latch held off |  |  | 0.0168 | % | tt_hot_low and fs_hot_low, 1.6 uA, code 01 and 11 |
+| core supply current | 32.5 | 35.1 | 37.8 | uA | tt, 1.6 to 2.4 uA |
 | output current of IOUT1, I_T | 7.63 | 10.4 | 18.2 | uA | every corner, 1.6 to 2.4 uA |
 | VCM | 1.22 | 1.37 | 1.47 | V | every corner, 1.6 to 2.4 uA |
 | integrated output noise of IOUT1, 1 kHz to 10 MHz |  | 0.18 | 0.197 | % of I | every corner, 1.6 to 2.4 uA |
 | resulting gm noise, 1 kHz to 10 MHz |  | 0.0911 | 0.105 | % | every corner, 1.6 to 2.4 uA |
-| model minus transistors, x1 gm error | −0.00686 | 0.00342 | 0.0102 | pp | every corner, 1.6 to 2.4 uA |
+| model minus transistors, x1 gm error | −0.00647 | 0.00326 | 0.0103 | pp | every corner, 1.6 to 2.4 uA |
 | IOUT1 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
 | IOUT8 working voltage above its compliance | 0.202 | 0.32 |  | V | every corner, 1.6 to 2.4 uA |
 
@@ -154,9 +155,9 @@ The start-up figure is the largest error of any output from 20 us after
 the end of a supply ramp of 1 us or 1 ms, with VG0 held at 0, VDD or
 between them until the ramp ends. The start from VDD is the slowest and
 the one that mismatch moves most, so it is also run under mismatch at
-ff_hot and ss_hot_low, with a 1 us ramp. At fs_hot_low, 1.6 uA, a start
-from VDD in which the collapse clamp's latch does not set fails the 1 % in
-some mismatch samples. The output compliance is the lowest
+ff_hot, ss_hot_low, tt_hot_low and fs_hot_low, with a 1 us ramp, and also with the collapse clamp's
+latch held off, to show that it does not rest on the latch. The output
+compliance is the lowest
 voltage on IOUTN that keeps its current within 1 % of its value at the
 client's working point, found by the compliance bench. The supply current
 counts what the block draws from VDD, without the output currents and the
@@ -191,9 +192,9 @@ At 2 uA:
 | output unit against tail unit | +0.001 | +0.001 | 0 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 |
 | R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | **model, sum of the terms** | **+0.010** | **+0.560** | **−0.339** | **−0.355** | **−0.322** | **−0.230** | **−0.216** | **+0.179** |
-| transistors (same run) | +0.006 | +0.553 | −0.342 | −0.355 | −0.324 | −0.232 | −0.215 | +0.171 |
-| model minus transistors (pp) | +0.003 | +0.007 | +0.003 | 0 | +0.002 | +0.002 | −0.001 | +0.008 |
-| tail current, model against transistors (%) | −0.001 | 0 | +0.007 | −0.005 | 0 | −0.001 | −0.012 | +0.010 |
+| transistors (same run) | +0.006 | +0.552 | −0.343 | −0.355 | −0.324 | −0.232 | −0.215 | +0.171 |
+| model minus transistors (pp) | +0.003 | +0.007 | +0.004 | +0.001 | +0.001 | +0.002 | −0.001 | +0.008 |
+| tail current, model against transistors (%) | +0.002 | 0 | +0.008 | −0.004 | −0.002 | +0.001 | −0.011 | +0.011 |
 
 At 2.4 uA, where Vd and with it the curvature is largest:
 
@@ -211,9 +212,9 @@ At 2.4 uA, where Vd and with it the curvature is largest:
 | output unit against tail unit | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.001 | +0.004 |
 | R_ref against the client's resistor | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | **model, sum of the terms** | **+0.245** | **+1.046** | **−0.280** | **−0.237** | **−0.207** | **−0.089** | **+0.009** | **+0.485** |
-| transistors (same run) | +0.240 | +1.036 | −0.283 | −0.239 | −0.209 | −0.092 | +0.010 | +0.476 |
-| model minus transistors (pp) | +0.005 | +0.010 | +0.003 | +0.002 | +0.002 | +0.003 | −0.001 | +0.010 |
-| tail current, model against transistors (%) | 0 | 0 | +0.008 | −0.003 | 0 | −0.001 | −0.013 | +0.009 |
+| transistors (same run) | +0.240 | +1.036 | −0.284 | −0.239 | −0.211 | −0.093 | +0.009 | +0.475 |
+| model minus transistors (pp) | +0.005 | +0.010 | +0.004 | +0.002 | +0.004 | +0.003 | 0 | +0.010 |
+| tail current, model against transistors (%) | 0 | 0 | +0.006 | −0.002 | 0 | 0 | −0.009 | +0.010 |
 
 The large-Vd curvature and the real load are the two terms that matter,
 and they nearly cancel at tt. The curvature grows with Iref and is largest
@@ -245,7 +246,7 @@ the skewed crossing that has its own 30-sample rows:
 | output unit against tail unit | 0.4 | 0.4 | 0.4 | 0.38 |
 | R_ref against the client's resistor | 0.3 | 0.3 | 0.3 | 0.32 |
 | **model, root sum of squares** | **1.76** | **1.47** | **1.28** | **2.09** |
-| transistors, 30 samples | 1.69 | 1.44 | 1.28 | 1.96 |
+| transistors, 30 samples | 1.69 | 1.44 | 1.27 | 1.99 |
 
 The folding sources lead the sigma budget, then the pair's offset against
 Vd, and both fall as Iref grows. Thirty samples give the transistors' sigma
@@ -270,11 +271,11 @@ and summed by source:
 | cascode and VCM bias | 0.016 | 0.016 |
 | R range switches and logic | 0.00071 | 0.00071 |
 | reference current (bench) | 0.0075 | 0.0075 |
-| RSEL pins' drivers (bench) | 9.6e−06 | 9.6e−06 |
+| RSEL pins' drivers (bench) | 9.7e−06 | 9.7e−06 |
 | copy pairs and loads (bench) | 0.0024 | 0.0024 |
 | **total** | **0.18** | **0.166** |
 | spot noise at 1 kHz (pA/rtHz) | 60.4 | 470 |
-| spot noise at 1 MHz (pA/rtHz) | 5.39 | 38.7 |
+| spot noise at 1 MHz (pA/rtHz) | 5.38 | 38.7 |
 
 The core's noise moves VG0 and so every output by the same fraction, while
 each output's own bank units add noise of their own, which is why IOUT8
@@ -290,8 +291,8 @@ thermal noise in this run and no flicker noise, as the kit models them.
 ## Layout
 
 The core (replica pair with the R range's extra fingers, R_ref, Iref
-mirror and sinks, folding sources, cascodes, summer mirror and collapse
-clamp) is drawn by `layout/cgm_core.py`. It measures 354.3 x 99.5 um (35 247 um2), from
+mirror and sinks, folding sources, cascodes, summer mirror, collapse
+clamp and starve bleed) is drawn by `layout/cgm_core.py`. It measures 362.1 x 99.5 um (36 023 um2), from
 the bounding box of its GDS. The replica row is eight A|B and B|A islands
 with dummies at its ends, the code 01 pair in the middle and each code's
 extra fingers common-centroid about it; the Iref sinks share one row with

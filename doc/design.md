@@ -374,7 +374,7 @@ mismatch samples, and at ss_cold_low, 1.6 uA 2.09 % against 1.96 %
 ## Layout
 
 The core is drawn by `layout/cgm_core.py` with gdstk and takes
-354.31 x 99.48 um (35 247 um2). The folding units form one row at the
+362.11 x 99.48 um (36 023 um2). The folding units form one row at the
 bottom, A B D B A with a dummy finger at each end, over their resistor
 columns with the same heads and straps and a dummy segment at each side.
 The top of their n-well is the edge that every NMOS row sees, and a well

@@ -846,6 +846,26 @@ first draw shorted VBP to STARVE, because xsp's drain dropped to its
 track across the met1 that joins its gate to xkp1's; xsp now has its
 source on the left.
 
+The `.ci/run` on commit 5078576 (57 min 7 s, clean clone, empty HOME)
+reads start_vdd_unclamped at 0.017 % at worst (fs_hot_low, code 11), the
+start from VDD under mismatch at 0.046 % at code 01 (ss_hot_low, sample 18;
+0.26 % before) and 0.089 % at code 11 (sf_hot_high; 0.21 % before), and
+starve_at_rest at 4.2 mV, and it catches the planted fault
+starve_leg_on_cld. The least gain margin moved from 11.07 to 11.05 dB and
+idd at tt, 2.4 uA from 37.63 to 37.77 uA.
+
+## An outlier of the x1 gm error at ss_cold_low
+
+The same `.ci/run` failed one row, our own gm_x1_ss_cold_low_samples, which
+holds every one of 30 samples at ss_cold_low, 1.6 uA within ±5 %: samples
+13 and 5 read -6.57 and -5.19 %. The bleed's devices changed the netlist,
+and with it every sample's draw (sample 13 read -2.87 % before, and reads
+-5.57 % at tt, 1.6 uA now). The nominal error is -0.334 % before and after,
+the sigma 1.96 and 1.99 %, and both samples have every headroom positive,
+so no device left its region; a sample 2.5 sigma out is the spread that
+stretch_sigma already carries. The row stays, and `signoff/pending` lists
+it.
+
 ## CI time near its 30 minutes
 
 With the model rebuilt on block runs, `.ci/run` takes 29 min 7 s,
