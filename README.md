@@ -127,13 +127,15 @@ it.
 Code 00 is not built, and the range's start-up rows for code 10 and at the
 other corners, like its code changes and held pins at the other corners,
 run only in `make crossings`, which has not been run on this design. Only
-the start from VDD at 1.6 uA has run at all 40 crossings, at codes 01 and
-11, on the design before the starve bleed (startup bench on commit
-c786ab0, extracted core): at worst 0.074 % without mismatch (code 11, sf,
-0 C, 1.62 V, res high), and with 30 mismatch samples at the slowest
-crossing of each code 0.58 % (code 01, ss, 85 C, 1.98 V, res low) and
-0.39 % (code 11), within 1 % but nearer to it than the rows in CI, which
-do not run those crossings.
+the start from VDD at 1.6 uA with a 1 us ramp has run at all 40 crossings,
+at codes 01 and 11 (startup bench, extracted core, no mismatch). On this
+design with the clamp's latch held off it reads 0.013 % at worst at code
+01 (ff, 85 C, 1.62 V, res low) and 0.062 % at code 11 (sf, 0 C, 1.62 V,
+res high), and every start is within 1 % by 15.2 us (commit 47aa015). On
+the design before the starve bleed (commit c786ab0), 30 mismatch samples
+at the slowest crossing of each code read 0.58 % (code 01, ss, 85 C,
+1.98 V, res low) and 0.39 % (code 11), within 1 % but nearer to it than
+the rows in CI, which do not run those crossings.
 
 The core's own configuration checks its sink ratio, which sets gm x R, on
 the extracted core alone: 0.99995 at its worst corner (limit 0.995 to
@@ -234,7 +236,9 @@ from its template and the run just made, named by RUN.
 are on PATH and runs `make test`. On a clean clone of commit 5078576, with
 `../shared` beside it and an empty HOME, it took 57 min 7 s on 8 cores and
 gave every figure above; cgm_bias ended `SIGNOFF FAIL` there, on the
-outlier above, which the next commit put on the pending list. That is
+outlier above, which the next commit, 47aa015, put on the pending list.
+The `.ci/run` on 47aa015 took 55 min 21 s, gave the same figures and ends
+`SIGNOFF OPEN` for cgm_bias and `SIGNOFF PASS` for cgm_core. That is
 still far over the 30 minutes that CI aims at: the start-up bench takes
 most of it, and the model and compliance benches lose time to operating
 points that converge only by ngspice's transient fallback (see the notes

@@ -854,6 +854,14 @@ starve_at_rest at 4.2 mV, and it catches the planted fault
 starve_leg_on_cld. The least gain margin moved from 11.07 to 11.05 dB and
 idd at tt, 2.4 uA from 37.63 to 37.77 uA.
 
+At all 40 crossings, codes 01 and 11, the start from VDD with the latch
+held off (startup bench with the crossings as corners, commit 47aa015,
+extracted core, 1.6 uA, 1 us ramp, no mismatch) reads 0.013 % at worst at
+code 01 (ff, 85 C, 1.62 V, res low) and 0.062 % at code 11 (sf, 0 C,
+1.62 V, res high). Every start is within 1 % by 15.2 us (code 11, sf,
+85 C, 1.62 V, res high), and the step checks are at or under 0.0019.
+Mismatch at the crossings was not run on this design.
+
 ## An outlier of the x1 gm error at ss_cold_low
 
 The same `.ci/run` failed one row, our own gm_x1_ss_cold_low_samples, which
