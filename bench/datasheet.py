@@ -270,15 +270,18 @@ def mismatch_corners(rows, rsel):
     return [corner for corner in CORNERS if corner in at_corners]
 
 
+def irefs_of(places):
+    """The Iref values of some places, as text ('1.6 uA and 2 uA')."""
+    return listed(iref[:-1] + " uA" for iref in sorted({conditions.get("iref", "?") for _, conditions in places}))
+
+
 def mismatch_start(rows, rsel):
     """The worst error of any output 20 us after a start from VDD over the mismatch samples at a code,
     and where those samples ran."""
     found = mismatch_samples(rows, rsel)
-    places = [place(where) for where, _ in found]
     corners = mismatch_corners(rows, rsel)
-    irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
     samples = len({where for where, _ in found}) // len(corners)
-    where = f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}, {samples} samples each"
+    where = f"{listed(corners)}, {irefs_of(place(where) for where, _ in found)}, {samples} samples each"
     return max(value for _, value in found), where
 
 
@@ -290,9 +293,8 @@ def unclamped_start(rows):
         raise Missing("the run has no start from VDD with the latch held off")
     places = [place(where) for where, _ in found]
     corners = [corner for corner in CORNERS if corner in {corner for corner, _ in places}]
-    irefs = sorted({conditions.get("iref", "?") for _, conditions in places})
-    codes = sorted({code for code, rsel, _ in CODES for _, conditions in places if float(conditions.get("rsel", 1)) == rsel})
-    where = f"{listed(corners)}, {listed([iref[:-1] + ' uA' for iref in irefs])}, code {listed(codes)}"
+    codes = [code for code, rsel, _ in CODES if any(float(conditions.get("rsel", 1)) == rsel for _, conditions in places)]
+    where = f"{listed(corners)}, {irefs_of(places)}, code {listed(codes)}"
     return max(value for _, value in found), where
 
 

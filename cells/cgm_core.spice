@@ -1,4 +1,5 @@
-* cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp
+* cgm_core: replica pair, R_ref, folded-cascode summer, slaved folding sources, collapse clamp,
+* starve bleed
 
 
 .subckt cgm_core IREF VCM VG0 TAIL SLV CMS VBNC VBPC VBP FA FB GB CLD STARVE dA2 dB2 dA3 dB3 VC2 VC3 GB2 GB3 VDD VSS
@@ -186,7 +187,9 @@ xk4 nk3 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=
 * working point, and below it A carries more than Iref.
 * 1/2.5 copies the 4/1 VBP diode at Iref/20, since STARVE only drives the legs' gates
 xsp STARVE VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/1, the latch's inverter size: RA already drives xkr1, and Iref/20 needs no more
 xsn STARVE RA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xk5 and xk6 as xk3 and xk4, so the bleed pulls as hard as the latch's leg
 xk5 VG0 STARVE nk5 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk6 nk5 VG0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 .ends cgm_core

@@ -693,15 +693,11 @@ def clamp(cell, cx, cy, devices):
         rect(cell, MET1, first["sd"][1][0], y, second["sd"][0][2], y + 1000)
 
     # sense gates down to their nets
-    for pad, name in zip(kill["pads"] + reset["pads"], ("DA", "DB", "RA", "RB")):
+    for pad, name in zip(kill["pads"] + reset["pads"] + [starve["gate"]["b"]], ("DA", "DB", "RA", "RB", "RA")):
         track = arrive[name]
         rect(cell, MET1, pad[0], track[1], pad[0] + 260, pad[3])
         via1(cell, (pad[0], track[1], pad[0] + 260, track[3]))
         hline(cell, MET2, track[0], pad[0] + 260, track[1])
-    pad, track = starve["gate"]["b"], arrive["RA"]
-    rect(cell, MET1, pad[0], track[1], pad[0] + 260, pad[3])
-    via1(cell, (pad[0], track[1], pad[0] + 260, track[3]))
-    hline(cell, MET2, track[0], pad[0] + 260, track[1])
 
     # sources down to the ring
     for sd in (kill["sd"][1], reset["sd"][2], invert["sd"][1], starve["sd"][1], fade["sd"][1], bleed_fade["sd"][1]):

@@ -147,9 +147,10 @@ the A cascode carries at least twice that (DC sweeps of the design review
 over eight corners, 1.6 and 2.4 uA and all codes, schematic). The least
 ratio, 2.0, is at sf_hot_high, 2.4 uA, and the row starve_at_rest reads
 STARVE there under mismatch. While the sources catch up with a rising
-tail in a start from 0, RA can read low for about 0.2 us (design review,
-fs_hot_low, 1.6 uA, schematic), and those starts settled within 0.04 us of
-the design without the bleed.
+tail in a start from 0, RA can read low for about 0.2 us (the design
+review's own deck, fs_hot_low, 1.6 uA, schematic, not rerun at half its
+step). The start-up bench's starts from 0 there settled within 0.04 us of
+the design without the bleed (schematic, step check in the bench).
 
 With the bleed the start from VDD no longer waits for the latch: at
 fs_hot_low, ff_hot and ss_cold_low it settles at the same time to four
